@@ -1,0 +1,94 @@
+Vensig modulator from a supply ramp
+* ---------------------------------------------------------------------------
+* modulator.sp    Whole modulator on transistors, power-up to last code
+* ---------------------------------------------------------------------------
+
+.include header.spice
+.include cells.spice
+.include $ROOT/circuits/integrator1.spice
+.include $ROOT/circuits/integrator2.spice
+.include $ROOT/circuits/quantizer.spice
+.include $ROOT/circuits/modulator.spice
+.include params.spice
+
+* ---------------------------------------------------------------------------
+* Timing
+* ---------------------------------------------------------------------------
+
+.param tclk     = {1/10.24e6}
+.param tramp    = 1u
+.param tclkon   = 1u
+.param ten      = 1.5u
+* rst_n is released half a clk period after a rising edge, so it is stable
+* at the next one
+.param trelease = {tclkon + 26.5*tclk}
+.param tstop    = {trelease + (periods + 1.5)*2*tclk}
+
+* ---------------------------------------------------------------------------
+* Supply, reference and bias
+* ---------------------------------------------------------------------------
+
+vsupply  vdd      0        pwl(0 0 {tramp} {vdd})
+
+vrefp    refp_src 0        pwl(0 0 {tramp} {vdd/2 + 0.4})
+rrefp    refp_src refp     10
+cdecp    refp     0        100n
+cpinp    refp     0        5p
+vrefn    refn_src 0        pwl(0 0 {tramp} {vdd/2 - 0.4})
+rrefn    refn_src refn     10
+cdecn    refn     0        100n
+cpinn    refn     0        5p
+
+ibias    0        ibias    pwl(0 0 {tramp} 10u)
+rbias    ibias    0        10meg
+cbias    ibias    0        2p
+
+* ---------------------------------------------------------------------------
+* Input
+* ---------------------------------------------------------------------------
+
+vinp     inp_src  0        pwl(0 0 {tramp} {vdd/2 + 0.4*xin})
+rinp     inp_src  inp      1k
+cinp     inp      0        5p
+vinn     inn_src  0        pwl(0 0 {tramp} {vdd/2 - 0.4*xin})
+rinn     inn_src  inn      1k
+cinn     inn      0        5p
+
+* ---------------------------------------------------------------------------
+* Clock and control pins
+* ---------------------------------------------------------------------------
+
+vclk     clk_src  0        pulse(0 {vdd} {tclkon} 1n 1n {tclk/2 - 1n} {tclk})
+rclk     clk_src  clk      50
+cclk     clk      0        2p
+ven      en_src   0        pwl(0 0 {ten} 0 {ten + 1n} {vdd})
+ren      en_src   en       50
+cen      en       0        2p
+vrst     rst_src  0        pwl(0 0 {trelease} 0 {trelease + 1n} {vdd})
+rrst     rst_src  rst_n    50
+crst     rst_n    0        2p
+
+* ---------------------------------------------------------------------------
+* Modulator and output loads
+* ---------------------------------------------------------------------------
+
+xdut     vdd 0 inp inn refp refn ibias clk rst_n en q_high q_low clk_bit modulator
+cqhigh   q_high   0        20f
+cqlow    q_low    0        20f
+cclkbit  clk_bit  0        20f
+
+.option klu
+.tran 0.5n {tstop} 0 {tmax}
+.save v(vdd) i(vsupply) v(refp) i(vrefp) v(refn) i(vrefn) v(ibias)
+.save v(rst_n) v(clk_bit) v(q_high) v(q_low)
+.save v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+run
+wrdata modulator.dat v(vdd) i(vsupply) v(refp) i(vrefp) v(refn) i(vrefn) v(ibias) v(rst_n) v(clk_bit) v(q_high) v(q_low) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
+.endc
+
+.end

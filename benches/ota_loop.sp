@@ -1,0 +1,228 @@
+ota_loop: OTA gain, loop gains, tail headroom and supply current
+* ---------------------------------------------------------------------------
+* ota_loop.sp    OTA open-loop gain and loop stability
+* ---------------------------------------------------------------------------
+
+* ---------------------------------------------------------------------------
+* Supplies and bias
+* ---------------------------------------------------------------------------
+
+vsupply  vdd    0      {vdd}
+vsupota  vddota 0      {vdd}
+vvcm     vcm    0      {vdd/2}
+
+ven      enpad  0      {vdd}
+ren      enpad  en     50
+cen      en     0      2p
+
+iibias   0      ibias  10u
+ribias   ibias  0      10meg
+cibias   ibias  0      2p
+
+xbias    vdd 0 ibias en ib1 ib2 vcmi bias
+xdut     vddota 0 inp inn outp outn ib1 vcm en ota
+
+* second OTA's bias diode on ib2, as in the OTA
+xib2     ib2    ib2    vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* ---------------------------------------------------------------------------
+* Integrate-phase network of integrator 1
+* ---------------------------------------------------------------------------
+
+* Cs1 to the DAC level and Ci1 to the output; series resistors stand for the
+* switch on-resistances
+rswdacp  dacp   vcm    300
+rswtopp  csp    sump   300
+xcs1p    csp    dacp         sky130_fd_pr__cap_mim_m3_1 w=27.39 l=27.39
+xci1p    sump   outn         sky130_fd_pr__cap_mim_m3_1 w=38.73 l=38.73
+rswdacn  dacn   vcm    300
+rswtopn  csn    sumn   300
+xcs1n    csn    dacn         sky130_fd_pr__cap_mim_m3_1 w=27.39 l=27.39
+xci1n    sumn   outp         sky130_fd_pr__cap_mim_m3_1 w=38.73 l=38.73
+
+* integrator 2's Cs2 through its sampling switch
+rsw2p    outp   cs2p   500
+xcs2p    cs2top cs2p         sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
+rsw2n    outn   cs2n   500
+xcs2n    cs2top cs2n         sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
+rcs2top  cs2top vcmi   300
+
+* reset switches, open unless the reset network is selected
+rrstp    sump   vcmi   1e12
+rrstn    sumn   vcmi   1e12
+rrstout  outp   outn   1e12
+
+* estimated loads: MIM bottom plates (1%) and routing
+cbcs1p   dacp   0      15f
+cbcs1n   dacn   0      15f
+cbci1p   outn   0      30f
+cbci1n   outp   0      30f
+cbcs2p   cs2p   0      2.5f
+cbcs2n   cs2n   0      2.5f
+cwsump   sump   0      20f
+cwsumn   sumn   0      20f
+cwoutp   outp   0      30f
+cwoutn   outn   0      30f
+
+* ---------------------------------------------------------------------------
+* Differential loop break at the OTA inputs
+* ---------------------------------------------------------------------------
+
+* Half the differential output, inverted and centred on vcmi, reaches each
+* input and summing node through a large L: a DC path only, so offset cannot
+* rail the outputs. It carries no output common mode, which would close a
+* positive loop through the input pair.
+eservop  servop 0      vol='v(vcmi) + (v(outn) - v(outp)) / 2'
+eservon  servon 0      vol='v(vcmi) + (v(outp) - v(outn)) / 2'
+lservop  servop inp    1e9
+lservon  servon inn    1e9
+lsump    servop sump   1e9
+lsumn    servon sumn   1e9
+
+vinjp    injp   0      0 ac 0.5
+vinjn    injn   0      0 ac -0.5
+cinjp    injp   inp    1u
+cinjn    injn   inn    1u
+
+* the OTA's input capacitance, lost from the summing node by the break; set
+* from the input device before the run
+cinp     sump   0      1f
+cinn     sumn   0      1f
+
+* closes the inputs onto the summing nodes for the common-mode runs
+rclosep  sump   inp    1e12
+rclosen  sumn   inn    1e12
+
+* ---------------------------------------------------------------------------
+* Common-mode injection between the sensing node and the error amplifier
+* ---------------------------------------------------------------------------
+
+* xdut.sensegate exists only in the reloaded deck below; until then it hangs
+* on vcmsense alone.
+vcmsense xdut.sensegate xdut.sense 0 ac 0
+icmsense 0      xdut.sensegate 0 ac 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+
+* ---------------------------------------------------------------------------
+* Operating point
+* ---------------------------------------------------------------------------
+
+op
+let vdd_now = v(vddota)
+let outcm = (v(outp) + v(outn)) / 2
+let tailvds = abs(@m.xdut.xmtail.msky130_fd_pr__pfet_01v8_lvt[vds])
+let tailvdsat = abs(@m.xdut.xmtail.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let tail_margin = 1000 * (tailvds - tailvdsat)
+let supply = -1e6 * i(vsupota)
+let cgate = @m.xdut.xmin1.msky130_fd_pr__pfet_01v8_lvt[cgg]
+let opsane = (outcm gt 0.3) & (outcm lt vdd_now - 0.3) & (abs(v(outp) - v(outn)) lt 0.05)
+echo outcm $&outcm gate capacitance $&cgate
+if opsane
+  echo tail_margin_mv = $&tail_margin
+  echo ota_supply_ua = $&supply
+else
+  echo operating point off: output common mode $&outcm
+  quit 1
+end
+
+* ---------------------------------------------------------------------------
+* Differential loop and open-loop gain
+* ---------------------------------------------------------------------------
+
+alter cinp c = $&cgate
+alter cinn c = $&cgate
+ac dec 40 100 2g
+let vin_re = real(v(inp) - v(inn))
+let vin_im = imag(v(inp) - v(inn))
+let vsum_re = real(v(sump) - v(sumn))
+let vsum_im = imag(v(sump) - v(sumn))
+let vout_re = real(v(outp) - v(outn))
+let vout_im = imag(v(outp) - v(outn))
+wrdata dm_loop.txt vin_re vin_im vsum_re vsum_im vout_re vout_im
+let gdc = db(abs((v(outp)[0] - v(outn)[0]) / (v(inp)[0] - v(inn)[0])))
+if gdc gt 0
+  echo dc_gain_db = $&gdc
+end
+
+* ---------------------------------------------------------------------------
+* Common-mode loop, reloaded with the error amplifier's gate on its own net
+* ---------------------------------------------------------------------------
+
+* ngspice cannot open a net inside a subcircuit from the deck, so the deck is
+* reloaded with the sensing pair's gate moved to xdut.sensegate; vcmsense then
+* sits in series between the sensing node and the error amplifier. The sed
+* scripts are written by echo because ngspice's shell drops quotes.
+set noglob
+echo s/^xmerr1 *cmfb *sense /xmerr1 cmfb sensegate / > split.sed
+echo w cells_cm.spice >> split.sed
+echo s/^.include cells.spice/.include cells_cm.spice/ > reload.sed
+echo /^.control/Q >> reload.sed
+echo w run_cm.sp >> reload.sed
+shell sed -n -f split.sed cells.spice
+shell sed -n -f reload.sed run.sp
+source run_cm.sp
+
+alter vinjp acmag = 0
+alter vinjn acmag = 0
+alter cinjp c = 1e-18
+alter cinjn c = 1e-18
+alter rclosep = 1e-3
+alter rclosen = 1e-3
+
+* each network: series voltage run, then shunt current run
+alter vcmsense acmag = 1
+alter icmsense acmag = 0
+ac dec 40 100 2g
+let vf_re = real(v(xdut.sensegate))
+let vf_im = imag(v(xdut.sensegate))
+let vr_re = real(v(xdut.sense))
+let vr_im = imag(v(xdut.sense))
+wrdata cm_integrate_v.txt vf_re vf_im vr_re vr_im
+alter vcmsense acmag = 0
+alter icmsense acmag = 1
+ac dec 40 100 2g
+let is_re = real(i(vcmsense))
+let is_im = imag(i(vcmsense))
+wrdata cm_integrate_i.txt is_re is_im
+
+alter rswtopp = 1e12
+alter rswtopn = 1e12
+alter vcmsense acmag = 1
+alter icmsense acmag = 0
+ac dec 40 100 2g
+let vf_re = real(v(xdut.sensegate))
+let vf_im = imag(v(xdut.sensegate))
+let vr_re = real(v(xdut.sense))
+let vr_im = imag(v(xdut.sense))
+wrdata cm_hold_v.txt vf_re vf_im vr_re vr_im
+alter vcmsense acmag = 0
+alter icmsense acmag = 1
+ac dec 40 100 2g
+let is_re = real(i(vcmsense))
+let is_im = imag(i(vcmsense))
+wrdata cm_hold_i.txt is_re is_im
+
+alter rrstp = 500
+alter rrstn = 500
+alter rrstout = 1000
+alter vcmsense acmag = 1
+alter icmsense acmag = 0
+ac dec 40 100 2g
+let vf_re = real(v(xdut.sensegate))
+let vf_im = imag(v(xdut.sensegate))
+let vr_re = real(v(xdut.sense))
+let vr_im = imag(v(xdut.sense))
+wrdata cm_reset_v.txt vf_re vf_im vr_re vr_im
+alter vcmsense acmag = 0
+alter icmsense acmag = 1
+ac dec 40 100 2g
+let is_re = real(i(vcmsense))
+let is_im = imag(i(vcmsense))
+wrdata cm_reset_i.txt is_re is_im
+.endc
+
+.end

@@ -1,0 +1,74 @@
+.. ---------------------------------------------------------------------------
+.. architecture_changes.rst    Changes to the reviewed architecture plan
+.. ---------------------------------------------------------------------------
+
+=====================================
+Vensig architecture plan: changes
+=====================================
+
+The modulator follows the reviewed architecture plan. The changes below were
+made while the first circuit was built, and each one was reviewed again
+against the specification before the circuits took it up.
+
+1. Enable acts as a reset
+=========================
+
+In the reviewed plan, en low only powers the bias, OTAs and comparators down.
+If en is lowered while rst_n stays high, the SR latches keep their last code,
+clk_bit keeps running or stops with stale state, and the integrators' charge
+floats, so the words that follow mix codes from before the sleep with codes
+from the bias start-up.
+
+The clock generator now forms its internal reset from both pins and a sleep
+latch, as shown in the table below. The sleep latch is set while en is low
+and cleared only while rst_n is low with en high, so a rise of en alone never
+restarts the loop.
+
+======  ======  ======  ===================================================
+rst_n   en      sleep   State
+======  ======  ======  ===================================================
+low     low     set     reset: divider held in phase 1, latches read level
+                        0, OTA inputs at VCMI and outputs shorted, bias,
+                        OTAs and comparators off, strobe low
+high    low     set     the same
+low     high    clear   reset with the bias on (the 2 us start-up wait)
+high    high    set     reset held: en rose without a fresh rst_n pulse
+high    high    clear   normal operation
+======  ======  ======  ===================================================
+
+The reset is asserted at once and released on the rising edge of clk that
+starts a phase 1, through two flip-flops, and the strobe is gated by the
+released reset, so the first phase 1 and the first strobe are whole. The
+start-up order is the one of the plan: rst_n must be low when en rises and
+for 2 us after, while the bias settles. If en rises with rst_n high, the loop
+stays in reset until rst_n has been low with en high, so no code is taken
+from a bias that is still settling.
+
+The internal reset is brought out of the clock generator and is the only
+reset of the decimator when it is built, so both blocks clear on the same
+event and valid stays low until the decimator's kernel holds only codes taken
+after the release.
+
+The clock_phases bench lowers en during conversion with rst_n high, raises it
+again with and without a fresh rst_n pulse, and counts phases, strobes,
+clk_bit edges and latch states that are wrong while the loop is meant to be
+in reset, and a shortened first phase after the release.
+
+2. Common-mode loop gain by injection
+=====================================
+
+The reviewed plan breaks the common-mode loop between the sensing node and
+the error amplifier. A break with a large L and C removes the error
+amplifier's gate capacitance from the sensing resistors, and that pole is the
+reason for the capacitor across them. The ota_loop bench therefore keeps the
+connection and measures the common-mode loop gain by injection at that point
+(a series voltage source and a shunt current source, combined after Tian's
+method), with the differential loop closed through the integrate-phase
+network. Each summing node gets its DC level through a large L from its own
+output, shifted down by VCM - VCMI, so the outputs sit at the common mode
+that the CMFB sets, the input pair sits at VCMI, and the DC path is open
+above a few hertz. The bench checks that operating point before it prints a
+margin. The common-mode margin is taken at DAC level +1
+and at level 0, where the sampling capacitors float for common mode, and the
+smaller one is reported. The differential margin keeps its break at the OTA
+input, with a DC path through a large L and C.

@@ -1,0 +1,160 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst    Design review findings and their coverage
+.. ---------------------------------------------------------------------------
+
+=========================
+Vensig design review
+=========================
+
+1. Review
+=========
+
+The architecture plan was reviewed before any circuit design by reviewers who
+had only the specification and the plan. Each one worked concrete cases
+through it (headroom, range, stability and start-up at the worst corner, the
+logic's sequences, the CPU time of the longest run) and reported only faults
+it could show. A second reading of the plan added two cases (rows P1 and P2),
+and the changes that followed were reviewed again in the same way (rows C1
+onwards). The table below keeps each finding with its failing case, its
+severity, the fix and the test or run that covers it. "Pending" names the
+part of the specification, listed in signoff/pending, that will carry the
+test.
+
+2. Findings
+===========
+
+The findings are listed in the order of the review, serious ones first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - At +1 FS the sinc3 sum reaches 2^21 and a 22-bit register wraps it to
+       -32768, and a model with the same rule agrees.
+     - serious
+     - 23-bit integrators and combs, a model sinc3 in unbounded integers.
+     - Pending (decimator): cocotb and model cases of 400 codes of +1, -1, 0
+       and a step from -1 to +1.
+   * - 2
+     - clk_bit stops while rst_n is low, so a synchronous clear never acts,
+       the first two words are partial but flagged valid, and a 288-period
+       run holds no full word.
+     - serious
+     - Asynchronous clear, valid from the third word, the decimator in the
+       modulator run through d_cosim with 400 periods.
+     - Pending (decimator, decimator_cosim): Icarus reset test with clk_bit
+       held still, a full word compared with the model at every corner.
+   * - 3
+     - The mean of codes 32 to 287 moves only with input offset, so wrong
+       coefficients or a 40 dB OTA still give the ideal mean and the
+       agreement row cannot fail on a model fault.
+     - serious
+     - Keep the locked row and add modulator.state_error_fs, the RMS
+       difference of v2 at each strobe against the model replayed from the
+       same codes.
+     - Pending (model_error_figure, fault_model). The modulator bench
+       already writes v2 at every clk_bit edge beside each code
+       (codes.txt in its run folder) for that comparison.
+   * - 4
+     - OTA1's flicker noise with an NMOS pair of 10/0.5 is about 2.4e-9 V^2
+       in band and alone breaks 76 dB.
+     - serious
+     - PMOS input pair of at least 40 um^2 a device, a flicker line in the
+       budget, OTA1's .noise in the model.
+     - OTA input pair drawn at 20/2.5 (50 um^2) in circuits/ota.spice. The
+       .noise run and the input_noise row are pending (sndr_bench).
+   * - 5
+     - About 300 MOSFETs and 800 to 1,000 points a period suggest 12 to 15
+       minutes a modulator run, beyond the CI budget.
+     - serious
+     - Time a 20-period run at tt and ff_cold first, KLU, six modulator
+       points, no planted fault on a modulator row.
+     - make time-modulator; the figures are in the CPU time note
+       (doc/cpu_time.rst) and the CI log.
+   * - 6
+     - A common-mode break at the OTA input sees no unity crossing, and a
+       failed measure keeps its old value; with no DC path an offset drives
+       the output to a rail.
+     - serious
+     - Break the CM loop inside the CMFB, the DM loop at the input with a
+       DC path kept; print each figure only when its crossing was found.
+     - ota_loop at every corner; the phase-margin tests on a known two-pole
+       network; the planted fault without the sensing capacitors.
+   * - 7
+     - nfet_01v8_lvt with the standard pfet_01v8 reaches 45 kOhm at 1.01 V
+       at ss_cold.
+     - serious
+     - Transmission gates of LVT devices on both sides, top-plate switches
+       at VCMI as single NMOS.
+     - tgate_ron from 0.41 V to 1.21 V at every corner, then
+       integrator_step with the real switches.
+   * - 8
+     - An NMOS pair at VCM has no tail headroom at ss_cold, and reset with
+       Ci shorted had a second stable state with every node at 0 V.
+     - serious
+     - PMOS input pair at VCMI, reset ties the inputs to VCMI and shorts the
+       outputs, the CMFB margin printed for hold and reset.
+     - ota_loop.tail_margin_mv and ota_loop.pm_cm_hold_deg at every corner;
+       the modulator run from a supply ramp.
+   * - 9
+     - With coefficients of 1/2 and thresholds at VREF/4 the NTF is
+       (1-z^-1)^2 / (1 - z^-1 + 0.5 z^-2), about 6 dB above the plain one.
+     - minor
+     - Kept as specified; the datasheet states the NTF and the gain.
+     - Pending (sndr_bench): effective quantizer gain and the NTF fitted
+       from the model's bitstream.
+   * - 10
+     - The quantization line assumed exact thresholds; at the edges of the
+       40 mV row SQNR falls to 81.6 dB.
+     - minor
+     - Budget of 86 to 89 dB.
+     - Pending (sndr_bench): model runs with thresholds at +-0.30, +-0.20
+       and skewed.
+   * - 11
+     - 150 uA cannot give 60 MHz at 65 degrees.
+     - minor
+     - GBW 35 MHz, Cc of 0.6 pF or more, 180 uA.
+     - ota_loop (crossover and supply current) at every corner,
+       integrator_step.
+   * - 12
+     - v1's end states and 80 uV of input difference each move a 256-code
+       mean by about 0.004 FS.
+     - minor
+     - As finding 3; the window term goes into the error budget.
+     - Pending (model): a model test at x = 0.25 and 0.2501.
+   * - 13
+     - Each threshold moves about 2 mV per mV of OTA2 output common-mode
+       error, and a device on the 0.71 V tap is cut off at ss_cold.
+     - minor
+     - Comparator input pairs in saturation at both taps at ss_cold.
+     - quantizer_threshold with the v2 common mode at -20, 0 and +20 mV.
+   * - 14
+     - A 1 MOhm ibias source resistance took 7.5% of the bias current.
+     - minor
+     - 10 MOhm in every bench.
+     - Every bench's ibias source; the mirrored currents in ota_loop.
+   * - P1
+     - en lowered during conversion with rst_n high leaves the latches on
+       their last code and the integrators floating, so the words that
+       follow mix codes from before and after the sleep and are marked
+       valid.
+     - serious
+     - en low acts as a reset in the clock generator (divider held,
+       latches at level 0, OTA inputs at VCMI), rst_n must be low when en
+       rises; the decimator will clear on the same condition.
+     - clock_phases.sleep_errors at every corner.
+   * - P2
+     - A CM break with a large L and C removes the error amplifier's gate
+       load from the sensing resistors, so a 55 degree reading can be about
+       41 degrees in the circuit.
+     - serious
+     - Keep the connection and inject at the break (Tian's method).
+     - ota_loop.pm_cm_deg by injection; a known network with a finite load
+       at the break in the phase-margin tests; the planted fault without
+       the sensing capacitors.

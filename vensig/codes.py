@@ -1,0 +1,95 @@
+# ---------------------------------------------------------------------------
+# codes.py    Quantizer codes, mean code and power from a transient
+# ---------------------------------------------------------------------------
+
+import numpy as np
+
+
+class MeasureError(RuntimeError):
+    """A measurement whose input is missing, garbled or lacks its event."""
+
+
+# ---------------------------------------------------------------------------
+# Simulator output
+# ---------------------------------------------------------------------------
+
+def read_columns(path, names):
+    """Read an ngspice wrdata file (wr_singlescale, wr_vecnames) into arrays."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = np.loadtxt(handle, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if rows.size == 0 or rows.shape[1] != len(header):
+        raise MeasureError(f"{path}: {rows.shape[1] if rows.size else 0} columns for "
+                           f"{len(header)} names")
+    if not np.all(np.isfinite(rows)):
+        raise MeasureError(f"{path}: values that are not finite")
+    table = {name.lower(): rows[:, index] for index, name in enumerate(header)}
+    missing = [name for name in names if name.lower() not in table]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}")
+    return [table[name.lower()] for name in names]
+
+
+# ---------------------------------------------------------------------------
+# Codes
+# ---------------------------------------------------------------------------
+
+def rising_edges(time, signal, threshold, after=0.0):
+    """Times where signal rises through threshold, by linear interpolation."""
+    above = signal > threshold
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = signal[index], signal[index + 1]
+    crossing = t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+    return crossing[crossing > after]
+
+
+def sample_codes(time, clk_bit, q_high, q_low, vdd, after=0.0, margin=0.2):
+    """Three-level codes y = q_high + q_low - 1 at each rising clk_bit edge.
+
+    A bit that is not within margin*vdd of a rail at the edge raises, since a
+    metastable or slow latch would otherwise be read as a clean code.
+    """
+    edges = rising_edges(time, clk_bit, vdd / 2, after)
+    if edges.size == 0:
+        raise MeasureError("no rising clk_bit edge")
+    high = np.interp(edges, time, q_high) / vdd
+    low = np.interp(edges, time, q_low) / vdd
+    for name, level in (("q_high", high), ("q_low", low)):
+        bad = np.nonzero((level > margin) & (level < 1 - margin))[0]
+        if bad.size:
+            raise MeasureError(f"{name} undecided at clk_bit edge {bad[0]} "
+                               f"({level[bad[0]] * vdd:.3f} V)")
+    return (high > 0.5).astype(int) + (low > 0.5).astype(int) - 1, edges
+
+
+def mean_error(codes, xin, first=32, count=256):
+    """Mean of codes[first:first+count] and its distance from xin, in FS."""
+    codes = np.asarray(codes)
+    if codes.size < first + count:
+        raise MeasureError(f"{codes.size} codes, {first + count} needed")
+    if not np.all(np.isin(codes, (-1, 0, 1))):
+        raise MeasureError("codes outside -1, 0, +1")
+    mean = codes[first:first + count].mean()
+    return mean, abs(mean - xin)
+
+
+# ---------------------------------------------------------------------------
+# Power
+# ---------------------------------------------------------------------------
+
+def average_power(time, volts, source_current, start, stop):
+    """Mean power delivered by a source over [start, stop].
+
+    ngspice gives a voltage source's current flowing into its + terminal, so
+    a source that delivers power has a negative current.
+    """
+    if not start < stop or start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s is outside the run")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    power = -np.interp(grid, time, volts) * np.interp(grid, time, source_current)
+    return np.trapezoid(power, grid) / (stop - start)
