@@ -19,9 +19,9 @@ Vensig modulator from a supply ramp
 .param tramp    = 1u
 .param tclkon   = 1u
 .param ten      = 1.5u
-* rst_n is released half a clk period after a rising edge, so it is stable
-* at the next one
-.param trelease = {tclkon + 26.5*tclk}
+* rst_n is released a quarter of a clk period after a rising edge, away from
+* both edges, because the reset synchronizer samples on the falling one
+.param trelease = {tclkon + 26.25*tclk}
 .param tstop    = {trelease + (periods + 1.5)*2*tclk}
 
 * ---------------------------------------------------------------------------

@@ -20,10 +20,12 @@ ribias   ibias  0      10meg
 cibias   ibias  0      2p
 
 xbias    vdd 0 ibias en ib1 ib2 vcmi bias
-xdut     vddota 0 inp inn outp outn ib1 vcm en ota
+vib1     ota1   ib1    0
+vib2     ota2   ib2    0
+xdut     vddota 0 inp inn outp outn ota1 vcm en ota
 
 * second OTA's bias diode on ib2, as in the OTA
-xib2     ib2    ib2    vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xib2     ota2   ota2   vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * ---------------------------------------------------------------------------
 * Integrate-phase network of integrator 1
@@ -36,6 +38,8 @@ rswtopp  csp    sump   300
 xcs1p    csp    dacp         sky130_fd_pr__cap_mim_m3_1 w=27.39 l=27.39
 xci1p    sump   outn         sky130_fd_pr__cap_mim_m3_1 w=38.73 l=38.73
 rswdacn  dacn   vcm    300
+* DAC level 0 shorts the two bottom plates, open unless selected
+rlevel0  dacp   dacn   1e12
 rswtopn  csn    sumn   300
 xcs1n    csn    dacn         sky130_fd_pr__cap_mim_m3_1 w=27.39 l=27.39
 xci1n    sumn   outp         sky130_fd_pr__cap_mim_m3_1 w=38.73 l=38.73
@@ -124,6 +128,10 @@ echo outcm $&outcm gate capacitance $&cgate
 if opsane
   echo tail_margin_mv = $&tail_margin
   echo ota_supply_ua = $&supply
+  let ib1_ua = 1e6 * i(vib1)
+  let ib2_ua = 1e6 * i(vib2)
+  echo ib1_ua = $&ib1_ua
+  echo ib2_ua = $&ib2_ua
 else
   echo operating point off: output common mode $&outcm
   quit 1
@@ -188,6 +196,28 @@ ac dec 40 100 2g
 let is_re = real(i(vcmsense))
 let is_im = imag(i(vcmsense))
 wrdata cm_integrate_i.txt is_re is_im
+
+* level 0: the sampling capacitors float for common mode
+alter rswdacp = 1e12
+alter rswdacn = 1e12
+alter rlevel0 = 300
+alter vcmsense acmag = 1
+alter icmsense acmag = 0
+ac dec 40 100 2g
+let vf_re = real(v(xdut.sensegate))
+let vf_im = imag(v(xdut.sensegate))
+let vr_re = real(v(xdut.sense))
+let vr_im = imag(v(xdut.sense))
+wrdata cm_level0_v.txt vf_re vf_im vr_re vr_im
+alter vcmsense acmag = 0
+alter icmsense acmag = 1
+ac dec 40 100 2g
+let is_re = real(i(vcmsense))
+let is_im = imag(i(vcmsense))
+wrdata cm_level0_i.txt is_re is_im
+alter rswdacp = 300
+alter rswdacn = 300
+alter rlevel0 = 1e12
 
 alter rswtopp = 1e12
 alter rswtopn = 1e12

@@ -36,9 +36,11 @@ high    high    set     reset held: en rose without a fresh rst_n pulse
 high    high    clear   normal operation
 ======  ======  ======  ===================================================
 
-The reset is asserted at once and released on the rising edge of clk that
-starts a phase 1, through two flip-flops, and the strobe is gated by the
-released reset, so the first phase 1 and the first strobe are whole. The
+The reset is asserted at once and released through two flip-flops on the
+falling edge of clk, in the middle of the phase 1 that the reset holds. The
+strobe is gated by the released reset and rises on that same edge, so the
+first strobe and the first phase 2 are whole ones, and the sampling phase
+before them has lasted the whole reset. The
 start-up order is the one of the plan: rst_n must be low when en rises and
 for 2 us after, while the bias settles. If en rises with rst_n high, the loop
 stays in reset until rst_n has been low with en high, so no code is taken

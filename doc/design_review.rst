@@ -158,3 +158,46 @@ The findings are listed in the order of the review, serious ones first.
      - ota_loop.pm_cm_deg by injection; a known network with a finite load
        at the break in the phase-margin tests; the planted fault without
        the sensing capacitors.
+   * - C1
+     - With the first form of the enable change, en rising with rst_n high
+       released the loop on the next clk edge, so about ten codes came from
+       a bias that was still settling and the decimator kept them.
+     - serious
+     - A sleep latch, set while en is low and cleared only while rst_n is
+       low with en high, holds the reset until a fresh rst_n pulse.
+     - clock_phases.sleep_errors, the case in which en rises with rst_n
+       high.
+   * - C2
+     - The release edge was not named, so a release on the falling edge
+       would give a half-length first phase 1 and a runt strobe.
+     - minor
+     - The reset is asserted at once and released through two flip-flops on
+       the falling clk edge inside the held phase 1, and the strobe is gated
+       by it, so the first strobe and the first phase 2 are whole.
+     - clock_phases: the first phase 2 after a release against a normal
+       one.
+   * - C3
+     - A decimator that forms its own reset from the pins can miss a runt
+       on en that the clock generator sees.
+     - minor
+     - The clock generator's internal reset is brought out as the
+       decimator's only reset.
+     - Pending (decimator): cocotb cases with en pulses shorter than one
+       clk.
+   * - C4
+     - A common-mode injection bench with floating summing nodes has no
+       defined operating point.
+     - serious
+     - Each summing node gets its DC level through a large L from its own
+       output, shifted to VCMI, and the operating point is checked before
+       any margin is printed.
+     - ota_loop: the operating-point check (output common mode and
+       differential output) that stops the run when it fails.
+   * - C5
+     - At DAC level 0 the sampling capacitors float for common mode, so
+       the common-mode load differs from levels +1 and -1.
+     - minor
+     - The common-mode margin is taken at level +1 and at level 0, and the
+       smaller one is the row's.
+     - ota_loop.pm_cm_deg (both networks; the level-0 margin is in the
+       post log).

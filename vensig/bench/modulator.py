@@ -16,6 +16,8 @@ ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "modulator.sp"
 
 PERIODS = 288
+PERIOD = 2 / 10.24e6
+START_UP = 1e-6 + 26.25 / 10.24e6     # trelease of benches/modulator.sp
 FIRST_CODE = 32
 CODE_COUNT = 256
 MAX_STEP = "1n"
@@ -67,6 +69,11 @@ def simulate(run_dir):
     return usage.children_user + usage.children_system
 
 
+def simulated_time(run_dir):
+    (t,) = read_columns(run_dir / "modulator.dat", ["time"])
+    return float(t[-1])
+
+
 # ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
@@ -115,8 +122,11 @@ def main():
     write_deck(run_dir, xin, periods)
     seconds = simulate(run_dir)
     if periods != PERIODS:
-        print(f"modulator timing run: {periods} periods, {seconds:.1f} s of CPU, "
-              f"{seconds * PERIODS / periods / 60:.1f} min extrapolated to {PERIODS}")
+        simulated = simulated_time(run_dir)
+        full = START_UP + (PERIODS + 1.5) * PERIOD
+        print(f"modulator timing run: {periods} periods, {simulated * 1e6:.2f} us simulated "
+              f"in {seconds:.1f} s of CPU; {seconds * full / simulated / 60:.1f} min "
+              f"extrapolated to {PERIODS} periods ({full * 1e6:.1f} us)")
         return 0
     try:
         mean, error, power_mw, count = measure(run_dir, xin, vdd)

@@ -51,7 +51,7 @@ def main():
         frequency, loop_gain = differential_loop(folder)
         ugf_dm, pm_dm = crossover(frequency, loop_gain)
         cm = {}
-        for network in ("integrate", "hold", "reset"):
+        for network in ("integrate", "level0", "hold", "reset"):
             frequency, loop_gain = common_mode_loop(folder, network)
             cm[network] = crossover(frequency, loop_gain)
     except ValueError as error:
@@ -59,10 +59,13 @@ def main():
 
     print(f"pm_dm_deg = {pm_dm:.2f}")
     print(f"ugf_dm_mhz = {ugf_dm / 1e6:.3f}")
-    print(f"pm_cm_deg = {cm['integrate'][1]:.2f}")
-    print(f"ugf_cm_mhz = {cm['integrate'][0] / 1e6:.3f}")
+    # the integrate phase at DAC level +-1 and at level 0 differ for common
+    # mode, so the smaller margin is the row's
+    integrate = min(cm["integrate"], cm["level0"], key=lambda pair: pair[1])
+    print(f"pm_cm_deg = {integrate[1]:.2f}")
+    print(f"ugf_cm_mhz = {integrate[0] / 1e6:.3f}")
     print(f"pm_cm_hold_deg = {min(cm['hold'][1], cm['reset'][1]):.2f}")
-    for network in ("hold", "reset"):
+    for network in ("integrate", "level0", "hold", "reset"):
         print(f"ota_loop: {network} network {cm[network][1]:.2f} deg at {cm[network][0] / 1e6:.3f} MHz",
               file=sys.stderr)
 

@@ -1,0 +1,271 @@
+* ---------------------------------------------------------------------------
+* clock_generator.spice    Divider, non-overlapping phases and strobe
+* ---------------------------------------------------------------------------
+
+.subckt clock_generator vdd vss clk rst_n en p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b strobe rst rst_b clk_bit
+
+* ---------------------------------------------------------------------------
+* Inputs
+* ---------------------------------------------------------------------------
+
+* clock buffer
+xck_b_n     ck_b      clk       vss       vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ sharpens the 1 ns pin edge
+xck_b_p     ck_b      clk       vdd       vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as the NMOS, 2x for hole mobility
+xck_n       ck        ck_b      vss       vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the three flip-flops' gates
+xck_p       ck        ck_b      vdd       vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as the NMOS, 2x for hole mobility
+
+* sleep latch, set while en is low and cleared only while rst_n is low with
+* en high, so a rise of en alone never restarts the loop
+xen_b_n     en_b      en        vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum logic
+xen_b_p     en_b      en        vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as the NMOS, 2x for hole mobility
+xwake_na    wake      rst_n     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ NOR2, minimum logic
+xwake_nb    wake      en_b      vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ NOR2, minimum logic
+xwake_pa    wake_mid  rst_n     vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two in series
+xwake_pb    wake      en_b      wake_mid  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two in series
+xsleep_na   sleep     wake      vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ NOR latch, minimum logic
+xsleep_nb   sleep     sleep_b   vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ NOR latch, minimum logic
+xsleep_pa   sleep_mid wake      vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two in series
+xsleep_pb   sleep     sleep_b   sleep_mid vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two in series
+xsleep_b_na sleep_b   en_b      vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ NOR latch, minimum logic
+xsleep_b_nb sleep_b   sleep     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ NOR latch, minimum logic
+xsleep_b_pa sleep_b_mid en_b    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two in series
+xsleep_b_pb sleep_b   sleep     sleep_b_mid vdd sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two in series
+
+* reset request, high while rst_n or en is low or the sleep latch is set
+xrequest_na request   rst_n     request_m1 vss  sky130_fd_pr__nfet_01v8  w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08  $ three in series
+xrequest_nb request_m1 en       request_m2 vss  sky130_fd_pr__nfet_01v8  w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08  $ three in series
+xrequest_nc request_m2 sleep_b  vss       vss  sky130_fd_pr__nfet_01v8  w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08  $ three in series
+xrequest_pa request   rst_n     vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ single pull-up
+xrequest_pb request   en        vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ single pull-up
+xrequest_pc request   sleep_b   vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ single pull-up
+xrequest_b_n request_b request   vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum logic
+xrequest_b_p request_b request   vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as the NMOS, 2x for hole mobility
+
+* ---------------------------------------------------------------------------
+* Reset synchronizer
+* ---------------------------------------------------------------------------
+
+* Two flip-flops on the falling clk edge, set at once by the request and
+* cleared on the second falling edge after it ends. The release falls in
+* the middle of the held phase 1, so the first phase 2 is a whole one.
+
+xsync1_in_n vss       ck        sync1_m   vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum transmission gate
+xsync1_in_p vss       ck_b      sync1_m   vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum transmission gate
+xsync1_mnor_na sync1_mb  sync1_m   vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum logic
+xsync1_mnor_nb sync1_mb  request   vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ single pull-down
+xsync1_mnor_pa sync1_mmid sync1_m   vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two in series
+xsync1_mnor_pb sync1_mb  request   sync1_mmid vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two in series
+xsync1_mfb_n sync1_mf  sync1_mb  vss       vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ feedback only, never contends
+xsync1_mfb_p sync1_mf  sync1_mb  vdd       vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ feedback only, never contends
+xsync1_mkeep_n sync1_mf  ck_b      sync1_m   vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum transmission gate
+xsync1_mkeep_p sync1_mf  ck        sync1_m   vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum transmission gate
+xsync1_sl_n sync1_mb  ck_b      sync1_s   vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum transmission gate
+xsync1_sl_p sync1_mb  ck        sync1_s   vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum transmission gate
+xsync1_snand_na sync1     sync1_s   sync1_smid vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1 um: output drives the second stage
+xsync1_snand_nb sync1_smid request_b vss       vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two in series
+xsync1_snand_pa sync1     sync1_s   vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ single pull-up
+xsync1_snand_pb sync1     request_b vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ single pull-up
+xsync1_sfb_n sync1_f   sync1     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum logic
+xsync1_sfb_p sync1_f   sync1     vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum logic
+xsync1_skeep_n sync1_f   ck        sync1_s   vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum transmission gate
+xsync1_skeep_p sync1_f   ck_b      sync1_s   vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum transmission gate
+
+xsync2_in_n sync1     ck        sync2_m   vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum transmission gate
+xsync2_in_p sync1     ck_b      sync2_m   vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum transmission gate
+xsync2_mnor_na sync2_mb  sync2_m   vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum logic
+xsync2_mnor_nb sync2_mb  request   vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ single pull-down
+xsync2_mnor_pa sync2_mmid sync2_m   vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two in series
+xsync2_mnor_pb sync2_mb  request   sync2_mmid vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two in series
+xsync2_mfb_n sync2_mf  sync2_mb  vss       vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ feedback only, never contends
+xsync2_mfb_p sync2_mf  sync2_mb  vdd       vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ feedback only, never contends
+xsync2_mkeep_n sync2_mf  ck_b      sync2_m   vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum transmission gate
+xsync2_mkeep_p sync2_mf  ck        sync2_m   vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum transmission gate
+xsync2_sl_n sync2_mb  ck_b      sync2_s   vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum transmission gate
+xsync2_sl_p sync2_mb  ck        sync2_s   vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum transmission gate
+xsync2_snand_na rst_int   sync2_s   sync2_smid vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1 um: output drives the reset buffers
+xsync2_snand_nb sync2_smid request_b vss       vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two in series
+xsync2_snand_pa rst_int   sync2_s   vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ single pull-up
+xsync2_snand_pb rst_int   request_b vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ single pull-up
+xsync2_sfb_n rst_int_f rst_int   vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum logic
+xsync2_sfb_p rst_int_f rst_int   vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum logic
+xsync2_skeep_n rst_int_f ck        sync2_s   vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum transmission gate
+xsync2_skeep_p rst_int_f ck_b      sync2_s   vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum transmission gate
+
+* reset outputs
+xrst_int_b_n rst_int_b rst_int   vss       vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the divider, strobe gate and rst driver
+xrst_int_b_p rst_int_b rst_int   vdd       vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as the NMOS, 2x for hole mobility
+xrst_drv_n  rst       rst_int_b vss       vss  sky130_fd_pr__nfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 100 fF of reset switch gates in 0.3 ns
+xrst_drv_p  rst       rst_int_b vdd       vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as the NMOS, 2x for hole mobility
+xrst_pre_n  rst_pre   rst_int_b vss       vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pre-driver for rst_b
+xrst_pre_p  rst_pre   rst_int_b vdd       vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as the NMOS, 2x for hole mobility
+xrst_b_drv_n rst_b     rst_pre   vss       vss  sky130_fd_pr__nfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 100 fF of reset switch gates in 0.3 ns
+xrst_b_drv_p rst_b     rst_pre   vdd       vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as the NMOS, 2x for hole mobility
+
+* ---------------------------------------------------------------------------
+* Divider
+* ---------------------------------------------------------------------------
+
+* Toggles on the rising clk edge. Reset holds div high, which is phase 1.
+
+xdiv_in_n   div_b     ck_b      div_m     vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum transmission gate
+xdiv_in_p   div_b     ck        div_m     vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum transmission gate
+xdiv_mnor_na div_mb    div_m     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum logic
+xdiv_mnor_nb div_mb    rst_int   vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ single pull-down
+xdiv_mnor_pa div_mmid  div_m     vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two in series
+xdiv_mnor_pb div_mb    rst_int   div_mmid  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two in series
+xdiv_mfb_n  div_mf    div_mb    vss       vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ feedback only, never contends
+xdiv_mfb_p  div_mf    div_mb    vdd       vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ feedback only, never contends
+xdiv_mkeep_n div_mf    ck        div_m     vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum transmission gate
+xdiv_mkeep_p div_mf    ck_b      div_m     vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum transmission gate
+xdiv_sl_n   div_mb    ck        div_s     vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum transmission gate
+xdiv_sl_p   div_mb    ck_b      div_s     vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum transmission gate
+xdiv_snand_na div       div_s     div_smid  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1 um: drives the phase requests and clk_bit
+xdiv_snand_nb div_smid  rst_int_b vss       vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two in series
+xdiv_snand_pa div       div_s     vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ single pull-up
+xdiv_snand_pb div       rst_int_b vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ single pull-up
+xdiv_sfb_n  div_b     div       vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum logic
+xdiv_sfb_p  div_b     div       vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum logic
+xdiv_skeep_n div_b     ck_b      div_s     vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum transmission gate
+xdiv_skeep_p div_b     ck        div_s     vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum transmission gate
+
+* bit clock, rises as phase 2 starts
+xclk_bit_n  clk_bit   div       vss       vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 20 fF pin load
+xclk_bit_p  clk_bit   div       vdd       vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as the NMOS, 2x for hole mobility
+
+* ---------------------------------------------------------------------------
+* Strobe
+* ---------------------------------------------------------------------------
+
+* High from the falling clk edge in phase 1 to the end of phase 1, and low
+* in reset.
+
+xstrobe_na  strobe_b  div       strobe_m1 vss  sky130_fd_pr__nfet_01v8  w=1.5  l=0.15 ad=0.43 as=0.43 pd=3.58 ps=3.58  $ three in series
+xstrobe_nb  strobe_m1 ck_b      strobe_m2 vss  sky130_fd_pr__nfet_01v8  w=1.5  l=0.15 ad=0.43 as=0.43 pd=3.58 ps=3.58  $ three in series
+xstrobe_nc  strobe_m2 rst_int_b vss       vss  sky130_fd_pr__nfet_01v8  w=1.5  l=0.15 ad=0.43 as=0.43 pd=3.58 ps=3.58  $ three in series
+xstrobe_pa  strobe_b  div       vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ single pull-up
+xstrobe_pb  strobe_b  ck_b      vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ single pull-up
+xstrobe_pc  strobe_b  rst_int_b vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ single pull-up
+xstrobe_drv_n strobe    strobe_b  vss       vss  sky130_fd_pr__nfet_01v8  w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ two comparator tails and precharge gates, about 150 fF
+xstrobe_drv_p strobe    strobe_b  vdd       vdd  sky130_fd_pr__pfet_01v8  w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ as the NMOS, 2x for hole mobility
+
+* ---------------------------------------------------------------------------
+* Non-overlapping phases
+* ---------------------------------------------------------------------------
+
+* Each phase waits until the other family's p_d line has fallen and an RC
+* delay (res_high_po and MIM) has passed. The RC sets most of the gap, so
+* the gap follows process less than a gate chain would.
+
+* phase 1 request
+xreq1_na    req1_b    div       req1_mid  vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum logic
+xreq1_nb    req1_mid  en        vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ two in series
+xreq1_pa    req1_b    div       vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ single pull-up
+xreq1_pb    req1_b    en        vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ single pull-up
+xnor1_na    n1        req1_b    vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum logic
+xnor1_nb    n1        fb2       vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ single pull-down
+xnor1_pa    nor1_mid  req1_b    vdd       vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two in series
+xnor1_pb    n1        fb2       nor1_mid  vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two in series
+
+* p1 and p1_b drivers
+xpre1_n     pre1      n1        vss       vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pre-driver, fan-out of about 4
+xpre1_p     pre1      n1        vdd       vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as the NMOS, 2x for hole mobility
+xdrv1_n     p1        pre1      vss       vss  sky130_fd_pr__nfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 100 fF of switch gates in 0.3 ns
+xdrv1_p     p1        pre1      vdd       vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as the NMOS, 2x for hole mobility
+xpreb1_n    preb1     pre1      vss       vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pre-driver, fan-out of about 4
+xpreb1_p    preb1     pre1      vdd       vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as the NMOS, 2x for hole mobility
+xdrvb1_n    p1_b      preb1     vss       vss  sky130_fd_pr__nfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 100 fF of switch gates in 0.3 ns
+xdrvb1_p    p1_b      preb1     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as the NMOS, 2x for hole mobility
+
+* p1d delay, about 1 ns
+xdelay1_1_n delay1_1  pre1      vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.5  ad=0.14 as=0.14 pd=1.58 ps=1.58  $ long channel for delay
+xdelay1_1_p delay1_1  pre1      vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long channel for delay
+xdelay1_2_n delay1_2  delay1_1  vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.5  ad=0.14 as=0.14 pd=1.58 ps=1.58  $ long channel for delay
+xdelay1_2_p delay1_2  delay1_1  vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long channel for delay
+xdelay1_3_n delay1_3  delay1_2  vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.5  ad=0.14 as=0.14 pd=1.58 ps=1.58  $ long channel for delay
+xdelay1_3_p delay1_3  delay1_2  vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long channel for delay
+xdelay1_4_n delay1_4  delay1_3  vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.5  ad=0.14 as=0.14 pd=1.58 ps=1.58  $ long channel for delay
+xdelay1_4_p delay1_4  delay1_3  vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long channel for delay
+xdrvd1_n    p1d       delay1_4  vss       vss  sky130_fd_pr__nfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 100 fF of switch gates in 0.3 ns
+xdrvd1_p    p1d       delay1_4  vdd       vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as the NMOS, 2x for hole mobility
+xpred1_n    pred1     delay1_4  vss       vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pre-driver, fan-out of about 4
+xpred1_p    pred1     delay1_4  vdd       vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as the NMOS, 2x for hole mobility
+xdrvdb1_n   p1d_b     pred1     vss       vss  sky130_fd_pr__nfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 100 fF of switch gates in 0.3 ns
+xdrvdb1_p   p1d_b     pred1     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as the NMOS, 2x for hole mobility
+
+* gap delay after p1d
+xgap1_a_n   gap1_a    p1d       vss       vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the RC
+xgap1_a_p   gap1_a    p1d       vdd       vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as the NMOS, 2x for hole mobility
+xgap1_r     gap1_a    gap1_rc   vss  sky130_fd_pr__res_high_po  w=1    l=50     $ 16.6 kOhm: with 0.2 pF and the inverter, about 2.3 ns
+xgap1_c     gap1_rc   vss   sky130_fd_pr__cap_mim_m3_1  w=10   l=10     $ 0.2 pF, bottom plate on vss
+xgap1_b_n   fb1       gap1_rc   vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum logic
+xgap1_b_p   fb1       gap1_rc   vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as the NMOS, 2x for hole mobility
+
+* phase 2 request
+xreq2_na    req2_b    div_b     req2_mid  vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum logic
+xreq2_nb    req2_mid  en        vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ two in series
+xreq2_pa    req2_b    div_b     vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ single pull-up
+xreq2_pb    req2_b    en        vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ single pull-up
+xnor2_na    n2        req2_b    vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum logic
+xnor2_nb    n2        fb1       vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ single pull-down
+xnor2_pa    nor2_mid  req2_b    vdd       vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two in series
+xnor2_pb    n2        fb1       nor2_mid  vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two in series
+
+* p2 and p2_b drivers
+xpre2_n     pre2      n2        vss       vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pre-driver, fan-out of about 4
+xpre2_p     pre2      n2        vdd       vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as the NMOS, 2x for hole mobility
+xdrv2_n     p2        pre2      vss       vss  sky130_fd_pr__nfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 100 fF of switch gates in 0.3 ns
+xdrv2_p     p2        pre2      vdd       vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as the NMOS, 2x for hole mobility
+xpreb2_n    preb2     pre2      vss       vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pre-driver, fan-out of about 4
+xpreb2_p    preb2     pre2      vdd       vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as the NMOS, 2x for hole mobility
+xdrvb2_n    p2_b      preb2     vss       vss  sky130_fd_pr__nfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 100 fF of switch gates in 0.3 ns
+xdrvb2_p    p2_b      preb2     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as the NMOS, 2x for hole mobility
+
+* p2d delay, about 1 ns
+xdelay2_1_n delay2_1  pre2      vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.5  ad=0.14 as=0.14 pd=1.58 ps=1.58  $ long channel for delay
+xdelay2_1_p delay2_1  pre2      vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long channel for delay
+xdelay2_2_n delay2_2  delay2_1  vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.5  ad=0.14 as=0.14 pd=1.58 ps=1.58  $ long channel for delay
+xdelay2_2_p delay2_2  delay2_1  vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long channel for delay
+xdelay2_3_n delay2_3  delay2_2  vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.5  ad=0.14 as=0.14 pd=1.58 ps=1.58  $ long channel for delay
+xdelay2_3_p delay2_3  delay2_2  vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long channel for delay
+xdelay2_4_n delay2_4  delay2_3  vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.5  ad=0.14 as=0.14 pd=1.58 ps=1.58  $ long channel for delay
+xdelay2_4_p delay2_4  delay2_3  vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long channel for delay
+xdrvd2_n    p2d       delay2_4  vss       vss  sky130_fd_pr__nfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 100 fF of switch gates in 0.3 ns
+xdrvd2_p    p2d       delay2_4  vdd       vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as the NMOS, 2x for hole mobility
+xpred2_n    pred2     delay2_4  vss       vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pre-driver, fan-out of about 4
+xpred2_p    pred2     delay2_4  vdd       vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as the NMOS, 2x for hole mobility
+xdrvdb2_n   p2d_b     pred2     vss       vss  sky130_fd_pr__nfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 100 fF of switch gates in 0.3 ns
+xdrvdb2_p   p2d_b     pred2     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as the NMOS, 2x for hole mobility
+
+* gap delay after p2d
+xgap2_a_n   gap2_a    p2d       vss       vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the RC
+xgap2_a_p   gap2_a    p2d       vdd       vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as the NMOS, 2x for hole mobility
+xgap2_r     gap2_a    gap2_rc   vss  sky130_fd_pr__res_high_po  w=1    l=50     $ 16.6 kOhm: with 0.2 pF and the inverter, about 2.3 ns
+xgap2_c     gap2_rc   vss   sky130_fd_pr__cap_mim_m3_1  w=10   l=10     $ 0.2 pF, bottom plate on vss
+xgap2_b_n   fb2       gap2_rc   vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum logic
+xgap2_b_p   fb2       gap2_rc   vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as the NMOS, 2x for hole mobility
+
+
+* ---------------------------------------------------------------------------
+* Estimated wire loads
+* ---------------------------------------------------------------------------
+
+cw_p1       p1       vss  10f   $ estimate, route to the integrators
+cw_p1_b     p1_b     vss  10f   $ estimate, route to the integrators
+cw_p1d      p1d      vss  10f   $ estimate, route to the integrators
+cw_p1d_b    p1d_b    vss  10f   $ estimate, route to the integrators
+cw_p2       p2       vss  10f   $ estimate, route to the integrators
+cw_p2_b     p2_b     vss  10f   $ estimate, route to the integrators
+cw_p2d      p2d      vss  10f   $ estimate, route to the integrators
+cw_p2d_b    p2d_b    vss  10f   $ estimate, route to the integrators
+cw_strobe   strobe   vss  10f   $ estimate, route to the integrators
+cw_rst      rst      vss  10f   $ estimate, route to the integrators
+cw_rst_b    rst_b    vss  10f   $ estimate, route to the integrators
+cw_clk_bit  clk_bit  vss  5f    $ estimate
+cw_ck       ck       vss  3f    $ estimate, local fan-out
+cw_ck_b     ck_b     vss  3f    $ estimate, local fan-out
+cw_div      div      vss  3f    $ estimate, local fan-out
+cw_div_b    div_b    vss  3f    $ estimate, local fan-out
+cw_rst_int  rst_int  vss  3f    $ estimate, local fan-out
+cw_rst_int_b rst_int_b vss  3f    $ estimate, local fan-out
+
+.ends clock_generator

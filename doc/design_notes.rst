@@ -1,0 +1,99 @@
+.. ---------------------------------------------------------------------------
+.. design_notes.rst    Design failures met on the way, with cause and fix
+.. ---------------------------------------------------------------------------
+
+======================
+Vensig design notes
+======================
+
+1. Failures and fixes
+=====================
+
+Each failure below was seen in a simulation of the first circuit. The
+figures come from `signoff sim` runs of the named bench at the named corner,
+on the schematic.
+
+1.1 OTA tail in triode (ota_loop, tt)
+-------------------------------------
+
+The standard pfet_01v8 has a threshold of about 1.03 V at tt, so with the
+inputs at VCMI the tail had no headroom and sat in triode. The input pair
+and every PMOS current source are now pfet_01v8_lvt.
+
+1.2 OTA gain of 62 dB (ota_loop, tt)
+------------------------------------
+
+The first sizes gave 62 dB of open-loop gain against a 70 dB budget. The
+PMOS mirrors were lengthened to L = 2 um, the drivers to 20/1 and the input
+pair to 48/1.5, which gives 68 dB at tt and 71 dB at ss_cold. The budget of
+70 dB is still missed at tt and ss_hot (64.6 dB); the locked row (60 dB at
+ss_cold) is met.
+
+1.3 Positive common-mode loop through the input pair (ota_loop, ss_cold)
+------------------------------------------------------------------------
+
+With the summing nodes floating, the input common mode follows the output
+common mode through Ci (by about 0.9 in the hold phase). The tail's output
+conductance then turns an input common-mode rise into a first-stage
+common-mode fall, which the second stage inverts back to the outputs: a
+positive loop that does not pass through the CMFB. Its gain exceeded one at
+ss_cold with a 160/2 tail, so the loop gain read at the CMFB break was
+negative at low frequency (about -536) and no margin could be defined. Two
+changes fix it: half of each first-stage load is biased from the first
+stage's own common mode, which lowers that stage's common-mode gain, and the
+tail is now 320/4, which halves its output conductance. The hold-network loop
+gain is now +94 at low frequency at ss_cold.
+
+1.4 Bench servo carried the output common mode (ota_loop)
+---------------------------------------------------------
+
+The first DC servo of the differential break fed the output common mode back
+to the inputs and latched the OTA with the pair off. The servo now feeds back
+only the differential part, centred on VCMI.
+
+1.5 Ill-conditioned AC matrix (ota_loop, ss_hot, one mismatch sample)
+---------------------------------------------------------------------
+
+The DC paths of the loop break were 1e12 H inductors and the injection went
+through 1 F capacitors. In one of 30 mismatch samples at ss_hot the AC
+solution turned to noise above 10 kHz and the loop gain never crossed one.
+The admittances spanned more than 1e20, beyond double precision. The
+inductors are now 1 GH, the coupling capacitors 1 uF and the sweeps start at
+100 Hz, where the inductors are still open.
+
+1.6 A margin without a defined sign (ota_loop, ss_cold)
+-------------------------------------------------------
+
+An early version of the phase-margin code gave 88 degrees for the hold
+network of failure 1.3, whose loop gain was negative at low frequency. The
+crossover code now refuses a loop gain that is not positive at the lowest
+frequency, and a test holds it to that.
+
+1.7 Transmission gate over 1 kOhm (tgate_ron, ss_cold)
+------------------------------------------------------
+
+A gate of 8 um NMOS and 20 um PMOS, both low threshold, gave 1.32 kOhm at
+ss_cold. Integrator 1's gates are now 10 um and 40 um, 0.75 kOhm worst case.
+pfet_01v8_lvt has no model below L = 0.35 um, so the PMOS length never goes
+below that.
+
+1.8 Comments read as subcircuit names (ngspice)
+-----------------------------------------------
+
+A `*` comment after a device on the same line was read by ngspice as part of
+the instance, and the run stopped on an unknown subcircuit. Comments beside
+devices start with `$`.
+
+1.9 Slow settling with a class-A output (integrator_step, ss_cold)
+------------------------------------------------------------------
+
+With the OTA's first sizes (a 50 uA pull-up and a slower CMFB) integrator 1
+settled in 92.1 ns at ss_cold and 87.4 ns at ss_hot. The larger second stage
+and the faster CMFB of the current OTA bring ss_cold to 61 ns.
+
+1.10 Runs that share an output folder
+-------------------------------------
+
+Two `signoff sim` runs of the same bench started together overwrite each
+other's folder. Corners are run from one command, and each bench from one
+place at a time.
