@@ -55,8 +55,8 @@ xsync1_mnor_na sync1_mb  sync1_m   vss       vss  sky130_fd_pr__nfet_01v8  w=0.5
 xsync1_mnor_nb sync1_mb  request   vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ single pull-down
 xsync1_mnor_pa sync1_mmid sync1_m   vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two in series
 xsync1_mnor_pb sync1_mb  request   sync1_mmid vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two in series
-xsync1_mfb_n sync1_mf  sync1_mb  vss       vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ feedback only, never contends
-xsync1_mfb_p sync1_mf  sync1_mb  vdd       vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ feedback only, never contends
+xsync1_mfb_n sync1_mf  sync1_mb  vss       vss  sky130_fd_pr__nfet_01v8  w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak keeper, L = 1 um: loses to the latch input in the clock skew
+xsync1_mfb_p sync1_mf  sync1_mb  vdd       vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak keeper, L = 1 um: loses to the latch input in the clock skew
 xsync1_mkeep_n sync1_mf  ck_b      sync1_m   vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum transmission gate
 xsync1_mkeep_p sync1_mf  ck        sync1_m   vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum transmission gate
 xsync1_sl_n sync1_mb  ck_b      sync1_s   vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum transmission gate
@@ -65,8 +65,8 @@ xsync1_snand_na sync1     sync1_s   sync1_smid vss  sky130_fd_pr__nfet_01v8  w=1
 xsync1_snand_nb sync1_smid request_b vss       vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two in series
 xsync1_snand_pa sync1     sync1_s   vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ single pull-up
 xsync1_snand_pb sync1     request_b vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ single pull-up
-xsync1_sfb_n sync1_f   sync1     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum logic
-xsync1_sfb_p sync1_f   sync1     vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum logic
+xsync1_sfb_n sync1_f   sync1     vss       vss  sky130_fd_pr__nfet_01v8  w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak keeper, L = 1 um: loses to the latch input in the clock skew
+xsync1_sfb_p sync1_f   sync1     vdd       vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak keeper, L = 1 um: loses to the latch input in the clock skew
 xsync1_skeep_n sync1_f   ck        sync1_s   vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum transmission gate
 xsync1_skeep_p sync1_f   ck_b      sync1_s   vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum transmission gate
 
@@ -76,8 +76,8 @@ xsync2_mnor_na sync2_mb  sync2_m   vss       vss  sky130_fd_pr__nfet_01v8  w=0.5
 xsync2_mnor_nb sync2_mb  request   vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ single pull-down
 xsync2_mnor_pa sync2_mmid sync2_m   vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two in series
 xsync2_mnor_pb sync2_mb  request   sync2_mmid vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two in series
-xsync2_mfb_n sync2_mf  sync2_mb  vss       vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ feedback only, never contends
-xsync2_mfb_p sync2_mf  sync2_mb  vdd       vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ feedback only, never contends
+xsync2_mfb_n sync2_mf  sync2_mb  vss       vss  sky130_fd_pr__nfet_01v8  w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak keeper, L = 1 um: loses to the latch input in the clock skew
+xsync2_mfb_p sync2_mf  sync2_mb  vdd       vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak keeper, L = 1 um: loses to the latch input in the clock skew
 xsync2_mkeep_n sync2_mf  ck_b      sync2_m   vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum transmission gate
 xsync2_mkeep_p sync2_mf  ck        sync2_m   vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum transmission gate
 xsync2_sl_n sync2_mb  ck_b      sync2_s   vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum transmission gate
@@ -86,8 +86,8 @@ xsync2_snand_na rst_int   sync2_s   sync2_smid vss  sky130_fd_pr__nfet_01v8  w=1
 xsync2_snand_nb sync2_smid request_b vss       vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two in series
 xsync2_snand_pa rst_int   sync2_s   vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ single pull-up
 xsync2_snand_pb rst_int   request_b vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ single pull-up
-xsync2_sfb_n rst_int_f rst_int   vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum logic
-xsync2_sfb_p rst_int_f rst_int   vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum logic
+xsync2_sfb_n rst_int_f rst_int   vss       vss  sky130_fd_pr__nfet_01v8  w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak keeper, L = 1 um: loses to the latch input in the clock skew
+xsync2_sfb_p rst_int_f rst_int   vdd       vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak keeper, L = 1 um: loses to the latch input in the clock skew
 xsync2_skeep_n rst_int_f ck        sync2_s   vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum transmission gate
 xsync2_skeep_p rst_int_f ck_b      sync2_s   vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum transmission gate
 
@@ -113,8 +113,8 @@ xdiv_mnor_na div_mb    div_m     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  
 xdiv_mnor_nb div_mb    rst_int   vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ single pull-down
 xdiv_mnor_pa div_mmid  div_m     vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two in series
 xdiv_mnor_pb div_mb    rst_int   div_mmid  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two in series
-xdiv_mfb_n  div_mf    div_mb    vss       vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ feedback only, never contends
-xdiv_mfb_p  div_mf    div_mb    vdd       vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ feedback only, never contends
+xdiv_mfb_n  div_mf    div_mb    vss       vss  sky130_fd_pr__nfet_01v8  w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak keeper, L = 1 um: loses to the latch input in the clock skew
+xdiv_mfb_p  div_mf    div_mb    vdd       vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak keeper, L = 1 um: loses to the latch input in the clock skew
 xdiv_mkeep_n div_mf    ck        div_m     vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum transmission gate
 xdiv_mkeep_p div_mf    ck_b      div_m     vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum transmission gate
 xdiv_sl_n   div_mb    ck        div_s     vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum transmission gate
@@ -123,8 +123,8 @@ xdiv_snand_na div       div_s     div_smid  vss  sky130_fd_pr__nfet_01v8  w=1   
 xdiv_snand_nb div_smid  rst_int_b vss       vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two in series
 xdiv_snand_pa div       div_s     vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ single pull-up
 xdiv_snand_pb div       rst_int_b vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ single pull-up
-xdiv_sfb_n  div_b     div       vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum logic
-xdiv_sfb_p  div_b     div       vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum logic
+xdiv_sfb_n  div_b     div       vss       vss  sky130_fd_pr__nfet_01v8  w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak keeper, L = 1 um: loses to the latch input in the clock skew
+xdiv_sfb_p  div_b     div       vdd       vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak keeper, L = 1 um: loses to the latch input in the clock skew
 xdiv_skeep_n div_b     ck_b      div_s     vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum transmission gate
 xdiv_skeep_p div_b     ck        div_s     vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum transmission gate
 

@@ -97,3 +97,74 @@ and the faster CMFB of the current OTA bring ss_cold to 61 ns.
 Two `signoff sim` runs of the same bench started together overwrite each
 other's folder. Corners are run from one command, and each bench from one
 place at a time.
+
+1.11 Comparator decisions inside the strobe edge (quantizer_threshold)
+----------------------------------------------------------------------
+
+The first comparator fired inside the 0.3 ns strobe edge and gave random
+decisions up to 50 mV from a threshold. A 32 um tail and 40 fF integrating
+capacitors on the regenerative nodes slow the first instant down.
+
+1.12 Latch state on the regenerative nodes (quantizer_threshold)
+----------------------------------------------------------------
+
+The set-reset gates loaded the regenerative nodes directly, so the held
+state unbalanced the next decision. Each node now drives one identical
+inverter, which feeds a NOR3 and AOI21 latch.
+
+1.13 Kickback offset (quantizer_threshold, tt)
+----------------------------------------------
+
+The pairs draw channel charge from their gates when the strobe rises, more
+from the higher gate, so v2 and the taps both shrink at the decision. With
+1 pF on the taps the offset was +17 to +25 mV. The tap capacitors are now
+0.6 pF, matched to the capacitance of the v2 node, which leaves about
+0.5 mV at tt. The thresholds therefore depend on OTA2's output capacitance
+(about 8 mV for 0.3 pF).
+
+1.14 Gap under 2 ns (clock_phases, ff_cold)
+-------------------------------------------
+
+The non-overlap gap was 1.96 ns at ff_cold. The RC delay's resistor went
+from 15 kOhm to 16.6 kOhm, which gives 2.10 ns there and 4.80 ns at ss_hot.
+
+1.15 Negative sentinels read as failed measures (clock_phases)
+--------------------------------------------------------------
+
+The decoder checks took small negative node voltages for the -1 sentinel of
+a failed measure, so no figure was printed at ss_cold and ff_cold. The
+sentinel is now -100.
+
+1.16 Wrong decisions in the running loop (modulator, ff_cold)
+-------------------------------------------------------------
+
+A 20-period modulator run at ff_cold read code 0 with v2 held at +0.308 V
+(111 mV beyond the +0.2 V threshold) and code +1 at +0.172 V, in 6 of 21
+decisions; at tt one decision of 21 was wrong, by 18 mV. The strobe pulled
+v2p down by about 120 mV and the taps by about 60 mV for a few hundred ps.
+The threshold bench only stepped v2 within a few tens of mV of each
+threshold, so it could not see decisions far from it. The bench now also
+steps v2 over the whole range and counts wrong decisions away from the
+thresholds (quantizer_threshold.decision_errors).
+
+1.17 Reset released on the synchronizer's edge (modulator bench)
+----------------------------------------------------------------
+
+The bench released rst_n half a clk period after a rising edge, which is
+the falling edge on which the reset synchronizer samples. Two runs that
+differed only in the maximum time step started converting 1.5 periods
+apart. rst_n is now released a quarter of a clk period after a rising
+edge.
+
+1.18 Reset synchronizer captured the wrong level (modulator, ff_cold)
+---------------------------------------------------------------------
+
+A 20-period modulator run at ff_cold with a 5 ns maximum time step never
+left reset, while the same run with a 1 ns step did. At each falling clk
+edge the slave's input gate opened while its keeper, driven by a
+full-strength inverter, was still on (ck_b leads ck by one inverter). The
+keeper pulled the master's weak NOR output below the master's own switching
+point, the master flipped, and the flip-flop kept the reset level. The
+circuit sat on that tipping point, so the time step decided it. Every keeper
+inverter in the divider and both synchronizer flip-flops is now 0.42/1,
+which holds a level against leakage but loses to any driving gate.

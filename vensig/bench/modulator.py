@@ -20,7 +20,7 @@ PERIOD = 2 / 10.24e6
 START_UP = 1e-6 + 26.25 / 10.24e6     # trelease of benches/modulator.sp
 FIRST_CODE = 32
 CODE_COUNT = 256
-MAX_STEP = "1n"
+MAX_STEP = "5n"
 
 SPICEINIT = """\
 set num_threads=1
