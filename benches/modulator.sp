@@ -77,7 +77,9 @@ cqhigh   q_high   0        20f
 cqlow    q_low    0        20f
 cclkbit  clk_bit  0        20f
 
-.option klu
+* trtol=1: with the default, one accepted step can span the strobe edge and
+* the comparators' whole decision, and the latch lands either way
+.option klu trtol=1
 .tran 0.5n {tstop} 0 {tmax}
 .save v(vdd) i(vsupply) v(refp) i(vrefp) v(refn) i(vrefn) v(ibias)
 .save v(rst_n) v(clk_bit) v(q_high) v(q_low)

@@ -19,16 +19,18 @@ first cut of every block, with KLU and only the nodes that the
 measurements read saved.
 
 The table gives the CPU time of each 20-period run and its extrapolation
-to 288 periods.
+to 288 periods. The last two rows are the settings the bench uses.
 
-=========  ============  ==============  ======================
-Corner     Maximum step  20 periods (s)  288 periods (min)
-=========  ============  ==============  ======================
-tt         1 ns          43.4            5.6
-ff_cold    1 ns          58.8            7.6
-tt         5 ns          26.2            3.4
-ff_cold    5 ns          49.5            6.4
-=========  ============  ==============  ======================
+=========  ============  ======  ==============  =================
+Corner     Maximum step  trtol   20 periods (s)  288 periods (min)
+=========  ============  ======  ==============  =================
+tt         1 ns          7       43.4            5.6
+ff_cold    1 ns          7       58.8            7.6
+tt         5 ns          7       26.2            3.4
+ff_cold    5 ns          7       49.5            6.4
+tt         5 ns          1       59.6            7.7
+ff_cold    5 ns          1       66.7            8.6
+=========  ============  ======  ==============  =================
 
 An earlier pair of runs, with the comparator and clock generator as they
 stood while they were being designed, gave 73.0 s (9.4 min) at tt and
@@ -43,8 +45,8 @@ took 402 s of CPU.
 The maximum time step is 5 ns. The simulator still shortens its steps at
 every clock edge and settling transient through its truncation-error
 control, so the step bound only acts while the circuit is quiet. Two
-20-period runs at tt that differed only in the bound (1 ns and 5 ns) gave the
-same 21 codes, clk_bit edges within 0.06 ns of each other, and v1 and v2 at
+20-period runs at tt (trtol 7) that differed only in the bound (1 ns and
+5 ns) gave the same 21 codes, clk_bit edges within 0.06 ns of each other, and v1 and v2 at
 every edge within 0.03 mV and 0.3 mV.
 
 The 5 ns bound first exposed a reset synchronizer that sat on a tipping

@@ -168,3 +168,27 @@ point, the master flipped, and the flip-flop kept the reset level. The
 circuit sat on that tipping point, so the time step decided it. Every keeper
 inverter in the divider and both synchronizer flip-flops is now 0.42/1,
 which holds a level against leakage but loses to any driving gate.
+
+1.19 Latch decisions decided by the time step (modulator, ff_cold)
+------------------------------------------------------------------
+
+The wrong decisions of note 1.16 did not come from the comparator. In the
+loop the strobe is made inside the clock generator, so the simulator gets no
+time point at its edge, and at ff_cold one accepted 300 ps step covered the
+strobe edge and the latch's whole decision; both sides of the four-input
+latch can pull down hard, so the solution could land in either state. On
+the threshold bench with the real clock generator and a 1 ns step, 9 of 42
+decisions away from the thresholds were wrong (+0.5 V read as level 0);
+with trtol=1 or a 0.2 ns step, none. The modulator bench now runs with
+trtol=1 (CPU time note, section 2).
+
+1.20 Output common mode of the integrators in the loop (modulator)
+------------------------------------------------------------------
+
+In the 20-period runs the common mode of v2 sat 15 to 50 mV above vdd/2 at
+tt and -4 to 34 mV at ff_cold, beyond the +-20 mV at which the threshold
+row is taken. The summing nodes have no DC path while the loop runs, so
+their common mode is set by charge, and the OTA passes an input common-mode
+shift to its outputs through the tail's output conductance (note 1.3). The
+thresholds move by about 0.55 to 0.95 mV per mV of v2 common mode. This is
+open: neither the cause nor a fix has been simulated yet.

@@ -1,0 +1,73 @@
+# ---------------------------------------------------------------------------
+# quantizer_threshold.py    Threshold and decision figures of the quantizer
+# ---------------------------------------------------------------------------
+
+import os
+
+import numpy as np
+
+from vensig import threshold
+
+COMMON_MODES = {"lo": -0.02, "md": 0.0, "hi": 0.02}
+CM_TOLERANCE = 5e-3
+STEP = 2e-3
+WINDOW = 0.07
+MARGIN = 0.04
+LEAD = 2e-9
+
+
+def measure(table):
+    """Thresholds at each common mode and the count of wrong decisions."""
+    time = table["time"]
+    strobe = table["v(strobe)"]
+    if strobe.max() - strobe.min() < 0.5:
+        raise ValueError("strobe never switches")
+    level = 0.5 * strobe.max()
+
+    v2 = table["v(v2p)"] - table["v(v2n)"]
+    shift = 0.5 * (table["v(v2p)"] + table["v(v2n)"]) - table["v(vcm)"]
+    quarter = np.mean(table["v(refp)"] - table["v(refn)"]) / 4
+
+    inputs, high = threshold.decisions(time, strobe, level, v2, table["v(q_high)"], LEAD)
+    _, low = threshold.decisions(time, strobe, level, v2, table["v(q_low)"], LEAD)
+    shifts, _ = threshold.decisions(time, strobe, level, shift, table["v(q_high)"], LEAD)
+
+    names = list(COMMON_MODES)
+    group = threshold.nearest_group(shifts, list(COMMON_MODES.values()), CM_TOLERANCE)
+
+    results = {}
+    for index, mode in enumerate(names):
+        mine = group == index
+        if not np.any(mine):
+            raise ValueError(f"no decision at common mode {mode}")
+        for name, bits, nominal in (("q_high", high, quarter), ("q_low", low, -quarter)):
+            near = mine & (np.abs(inputs - nominal) < WINDOW)
+            value, spread = threshold.find_threshold(inputs[near], bits[near], 2 * STEP)
+            results[mode, name] = (value, nominal, spread)
+
+    errors = threshold.decision_errors(inputs, high, low, quarter, MARGIN)
+    return results, errors
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = os.path.join(folder, "decisions.txt")
+    try:
+        table = threshold.read_table(path)
+        results, errors = measure(table)
+    except (ValueError, KeyError) as error:
+        raise SystemExit(f"quantizer_threshold: {error}")
+
+    values = [value for value, _, _ in results.values()]
+    nominals = [nominal for _, nominal, _ in results.values()]
+    spreads = [spread for _, _, spread in results.values()]
+
+    print(f"threshold_error_mv = {1e3 * threshold.worst_error(values, nominals):.3f}")
+    print(f"thr_high_mv = {1e3 * results['md', 'q_high'][0]:.3f}")
+    print(f"thr_low_mv = {1e3 * results['md', 'q_low'][0]:.3f}")
+    print(f"threshold_spread_mv = {1e3 * max(spreads):.3f}")
+    print(f"decision_errors = {errors}")
+
+
+if __name__ == "__main__":
+    main()
