@@ -52,3 +52,13 @@ every edge within 0.03 mV and 0.3 mV.
 The 5 ns bound first exposed a reset synchronizer that sat on a tipping
 point at ff_cold (design note 1.18). The synchronizer was fixed; the bound
 was kept.
+
+3. Whole sign-off run
+=====================
+
+In the sign-off run of the first circuit (`signoff run signoff/vensig.toml`,
+17.6 minutes on 8 cores), the six modulator runs of 288 periods took 638 to
+750 s of CPU each (750 s at ff_cold), while the other benches ran beside
+them. That is up to 12.5 minutes a run, somewhat more than the 20-period
+runs extrapolate to and a little over the plan's 12 minutes at ff_cold. The
+whole run stayed within the 30 minutes that CI aims at.

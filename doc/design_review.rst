@@ -85,15 +85,17 @@ The findings are listed in the order of the review, serious ones first.
      - Break the CM loop inside the CMFB, the DM loop at the input with a
        DC path kept; print each figure only when its crossing was found.
      - ota_loop at every corner; the phase-margin tests on a known two-pole
-       network; the planted fault without the sensing capacitors.
+       network. The planted fault without the sensing capacitors is not
+       caught (68 to 72 degrees remain) and is listed as a miss.
    * - 7
      - nfet_01v8_lvt with the standard pfet_01v8 reaches 45 kOhm at 1.01 V
        at ss_cold.
      - serious
      - Transmission gates of LVT devices on both sides, top-plate switches
        at VCMI as single NMOS.
-     - tgate_ron from 0.41 V to 1.21 V at every corner, then
-       integrator_step with the real switches.
+     - tgate_ron from 0.41 V to 1.21 V at every corner (row
+       tgate_on_resistance), then integrator_step with the real switches;
+       the planted fault with the standard PMOS fails tgate_on_resistance.
    * - 8
      - An NMOS pair at VCM has no tail headroom at ss_cold, and reset with
        Ci shorted had a second stable state with every node at 0 V.
@@ -155,9 +157,10 @@ The findings are listed in the order of the review, serious ones first.
        41 degrees in the circuit.
      - serious
      - Keep the connection and inject at the break (Tian's method).
-     - ota_loop.pm_cm_deg by injection; a known network with a finite load
-       at the break in the phase-margin tests; the planted fault without
-       the sensing capacitors.
+     - ota_loop.pm_cm_deg by injection, with the error amplifier's gate
+       left on the sensing node; a known network with a finite load at the
+       break in the phase-margin tests. The planted fault without the
+       sensing capacitors is not caught (a listed miss).
    * - C1
      - With the first form of the enable change, en rising with rst_n high
        released the loop on the next clk edge, so about ten codes came from
