@@ -5,8 +5,8 @@
 import numpy as np
 import pytest
 
-from vensig.codes import (MeasureError, average_power, mean_error, read_columns,
-                          rising_edges, sample_codes)
+from vensig.codes import average_power, mean_error, rising_edges, sample_codes
+from vensig.wrdata import MeasureError
 
 VDD = 1.8
 PERIOD = 195.3125e-9
@@ -118,32 +118,3 @@ def test_power_window_outside_run_raises():
     time = np.linspace(0, 1e-6, 11)
     with pytest.raises(MeasureError, match="outside"):
         average_power(time, time, time, 0.5e-6, 2e-6)
-
-
-# ---------------------------------------------------------------------------
-# Files
-# ---------------------------------------------------------------------------
-
-def test_reads_wrdata_columns(tmp_path):
-    path = tmp_path / "run.dat"
-    path.write_text(" time  v(a)  v(b)\n 0 1 2\n 1e-9 3 4\n")
-    time, b = read_columns(path, ["time", "v(b)"])
-    assert list(time) == [0, 1e-9] and list(b) == [2, 4]
-
-
-@pytest.mark.parametrize("text, message", [
-    (" time v(a)\n 0 1\n 1e-9 zz\n", "cannot read"),
-    (" time v(a)\n 0 1 5\n", "columns"),
-    (" time v(a)\n 0 nan\n", "finite"),
-    (" time v(c)\n 0 1\n", "no column"),
-])
-def test_garbled_files_raise(tmp_path, text, message):
-    path = tmp_path / "run.dat"
-    path.write_text(text)
-    with pytest.raises(MeasureError, match=message):
-        read_columns(path, ["time", "v(a)"])
-
-
-def test_missing_file_raises(tmp_path):
-    with pytest.raises(MeasureError, match="cannot read"):
-        read_columns(tmp_path / "none.dat", ["time"])

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from vensig.phase_margin import crossover, read_columns, tian_loop_gain
+from vensig.phase_margin import crossover, tian_loop_gain
 
 
 def two_pole(frequency, gain, pole1, pole2):
@@ -78,34 +78,3 @@ def test_tian_recovers_loop_gain_where_voltage_injection_fails():
     _, margin_voltage = crossover(FREQUENCY, t_voltage)
     assert margin_tian == pytest.approx(margin_true, abs=0.01)
     assert abs(margin_voltage - margin_true) > 5
-
-
-# ---------------------------------------------------------------------------
-# Data files
-# ---------------------------------------------------------------------------
-
-def test_reads_named_columns(tmp_path):
-    path = tmp_path / "loop.txt"
-    path.write_text(" frequency  a_re  a_im\n 1 2 3\n 10 4 5\n")
-    frequency, real = read_columns(path, ["frequency", "a_re"])
-    assert list(frequency) == [1, 10]
-    assert list(real) == [2, 4]
-
-
-def test_missing_file_raises(tmp_path):
-    with pytest.raises(ValueError):
-        read_columns(tmp_path / "absent.txt", ["frequency"])
-
-
-def test_garbled_file_raises(tmp_path):
-    path = tmp_path / "loop.txt"
-    path.write_text(" frequency  a_re\n 1 2\n 10 oops\n")
-    with pytest.raises(ValueError):
-        read_columns(path, ["frequency", "a_re"])
-
-
-def test_missing_column_raises(tmp_path):
-    path = tmp_path / "loop.txt"
-    path.write_text(" frequency  a_re\n 1 2\n 10 3\n")
-    with pytest.raises(ValueError):
-        read_columns(path, ["frequency", "a_im"])

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from vensig.codes import MeasureError
+from vensig.wrdata import MeasureError
 from vensig.post import integrator_step
 from vensig.settling import Step, long_phase_steps, settle, worst
 

@@ -4,33 +4,7 @@
 
 import numpy as np
 
-
-class MeasureError(RuntimeError):
-    """A measurement whose input is missing, garbled or lacks its event."""
-
-
-# ---------------------------------------------------------------------------
-# Simulator output
-# ---------------------------------------------------------------------------
-
-def read_columns(path, names):
-    """Read an ngspice wrdata file (wr_singlescale, wr_vecnames) into arrays."""
-    try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            rows = np.loadtxt(handle, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"cannot read {path}: {error}") from error
-    if rows.size == 0 or rows.shape[1] != len(header):
-        raise MeasureError(f"{path}: {rows.shape[1] if rows.size else 0} columns for "
-                           f"{len(header)} names")
-    if not np.all(np.isfinite(rows)):
-        raise MeasureError(f"{path}: values that are not finite")
-    table = {name.lower(): rows[:, index] for index, name in enumerate(header)}
-    missing = [name for name in names if name.lower() not in table]
-    if missing:
-        raise MeasureError(f"{path}: no column {', '.join(missing)}")
-    return [table[name.lower()] for name in names]
+from vensig.wrdata import MeasureError
 
 
 # ---------------------------------------------------------------------------

@@ -5,30 +5,6 @@
 import numpy as np
 
 
-# ---------------------------------------------------------------------------
-# Data files
-# ---------------------------------------------------------------------------
-
-def read_columns(path, names):
-    """Read a wrdata file with a header row; return the named columns."""
-    try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            rows = np.loadtxt(handle, ndmin=2)
-    except OSError as error:
-        raise ValueError(f"{path}: cannot read ({error.strerror})") from error
-    except ValueError as error:
-        raise ValueError(f"{path}: garbled data ({error})") from error
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise ValueError(f"{path}: missing columns {', '.join(missing)}")
-    if rows.shape[0] < 2 or rows.shape[1] != len(header):
-        raise ValueError(f"{path}: expected {len(header)} columns and two or more rows")
-    if not np.all(np.isfinite(rows)):
-        raise ValueError(f"{path}: non-finite values")
-    return [rows[:, header.index(name)] for name in names]
-
-
 def complex_column(columns, stem):
     return columns[f"{stem}_re"] + 1j * columns[f"{stem}_im"]
 

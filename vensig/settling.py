@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from vensig.codes import MeasureError, read_columns
+from vensig.wrdata import MeasureError, read_columns
 
 
 @dataclass

@@ -4,26 +4,15 @@
 
 import numpy as np
 
+from vensig import wrdata
+
 
 def read_table(path):
-    """Read a wrdata table with one time column and a header of names."""
-    try:
-        with open(path) as handle:
-            names = handle.readline().split()
-            rows = np.loadtxt(handle, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise ValueError(f"{path}: unreadable table ({error})") from error
-
-    if not names or rows.size == 0:
-        raise ValueError(f"{path}: empty table")
-    if rows.shape[1] != len(names):
-        raise ValueError(f"{path}: {rows.shape[1]} columns under {len(names)} names")
-    if not np.all(np.isfinite(rows)):
-        raise ValueError(f"{path}: values that are not finite")
-    if np.any(np.diff(rows[:, 0]) < 0):
+    """Read the decision table, whose first column is time."""
+    table = wrdata.read_table(path)
+    if np.any(np.diff(next(iter(table.values()))) < 0):
         raise ValueError(f"{path}: time runs backwards")
-
-    return {name: rows[:, column] for column, name in enumerate(names)}
+    return table
 
 
 def crossings(time, signal, level, direction):

@@ -9,8 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from vensig.codes import (MeasureError, average_power, mean_error, read_columns,
-                          rising_edges, sample_codes)
+from vensig.codes import average_power, mean_error, rising_edges, sample_codes
+from vensig.wrdata import MeasureError, read_columns
 
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "modulator.sp"

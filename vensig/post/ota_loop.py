@@ -7,7 +7,8 @@ import sys
 
 import numpy as np
 
-from vensig.phase_margin import crossover, read_columns, tian_loop_gain
+from vensig.phase_margin import crossover, tian_loop_gain
+from vensig.wrdata import read_columns
 
 
 def differential_loop(folder):
