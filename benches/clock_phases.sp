@@ -39,20 +39,20 @@ cen     en     0  2p
 
 xclock  vdd_clock 0 clk rst_n en p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b strobe rst rst_b clk_bit  clock_generator
 
-* Switch gates on each phase line, an estimate: integrator 1 has two 10 to
-* 20 um LVT switches a phase line and integrator 2 two to four smaller ones,
-* about 25 fF and 8 fF of gate each, so 100 fF a line. The reset lines
-* drive both integrators' input and output reset switches, also 100 fF.
-cload_p1     p1     0  100f
-cload_p1_b   p1_b   0  100f
-cload_p1d    p1d    0  100f
-cload_p1d_b  p1d_b  0  100f
-cload_p2     p2     0  100f
-cload_p2_b   p2_b   0  100f
-cload_p2d    p2d    0  100f
-cload_p2d_b  p2d_b  0  100f
-cload_rst    rst    0  100f
-cload_rst_b  rst_b  0  100f
+* Switch gates on each line, from the kit's cgg at the operating point
+* (tt): nfet_01v8_lvt 10/0.15 8.7 fF, 4/0.15 3.4 fF; pfet_01v8_lvt 40/0.35
+* 103 fF, 10/0.35 26 fF; plus about 20 fF of wire a line. p1d_b carries the
+* PMOS of both integrators' sampling gates (two 40 um and four 10 um).
+cload_p1     p1     0  30f
+cload_p1_b   p1_b   0  20f
+cload_p1d    p1d    0  55f
+cload_p1d_b  p1d_b  0  330f
+cload_p2     p2     0  30f
+cload_p2_b   p2_b   0  20f
+cload_p2d    p2d    0  30f
+cload_p2d_b  p2d_b  0  50f
+cload_rst    rst    0  40f
+cload_rst_b  rst_b  0  45f
 cload_bit    clk_bit  0  20f
 
 * ---------------------------------------------------------------------------
@@ -79,13 +79,14 @@ xdecoder    vdd 0 q_high q_low p2d dacp dacp_b dacn dacn_b dacz dacz_b  dac_deco
 cq_high  q_high  0  20f
 cq_low   q_low   0  20f
 
-* DAC switch gates, 50 fF a line
-cdacp    dacp    0  50f
-cdacp_b  dacp_b  0  50f
-cdacn    dacn    0  50f
-cdacn_b  dacn_b  0  50f
-cdacz    dacz    0  50f
-cdacz_b  dacz_b  0  50f
+* DAC switch gates, as above: dacp_b and dacn_b each carry two 40 um and
+* two 10 um PMOS, dacz_b one of each
+cdacp    dacp    0  45f
+cdacp_b  dacp_b  0  280f
+cdacn    dacn    0  45f
+cdacn_b  dacn_b  0  280f
+cdacz    dacz    0  35f
+cdacz_b  dacz_b  0  150f
 
 * ---------------------------------------------------------------------------
 * Decoder truth table on the real p2d
@@ -96,12 +97,12 @@ cdacz_b  dacz_b  0  50f
 vcode_high  code_high  0  pwl(0 0 1.2u 0 1.201u {vdd} 1.8u {vdd} 1.801u 0)
 vcode_low   code_low   0  pwl(0 0 0.9u 0 0.901u {vdd} 1.2u {vdd} 1.201u 0 1.5u 0 1.501u {vdd} 1.8u {vdd} 1.801u 0)
 xtable   vdd 0 code_high code_low p2d tp tp_b tn tn_b tz tz_b  dac_decoder
-ctp      tp    0  50f
-ctp_b    tp_b  0  50f
-ctn      tn    0  50f
-ctn_b    tn_b  0  50f
-ctz      tz    0  50f
-ctz_b    tz_b  0  50f
+ctp      tp    0  45f
+ctp_b    tp_b  0  280f
+ctn      tn    0  45f
+ctn_b    tn_b  0  280f
+ctz      tz    0  35f
+ctz_b    tz_b  0  150f
 
 * ---------------------------------------------------------------------------
 * Run and checks

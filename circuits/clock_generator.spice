@@ -187,15 +187,15 @@ xdelay1_4_n delay1_4  delay1_3  vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l
 xdelay1_4_p delay1_4  delay1_3  vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long channel for delay
 xdrvd1_n    p1d       delay1_4  vss       vss  sky130_fd_pr__nfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 100 fF of switch gates in 0.3 ns
 xdrvd1_p    p1d       delay1_4  vdd       vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as the NMOS, 2x for hole mobility
-xpred1_n    pred1     delay1_4  vss       vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pre-driver, fan-out of about 4
-xpred1_p    pred1     delay1_4  vdd       vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as the NMOS, 2x for hole mobility
-xdrvdb1_n   p1d_b     pred1     vss       vss  sky130_fd_pr__nfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 100 fF of switch gates in 0.3 ns
-xdrvdb1_p   p1d_b     pred1     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as the NMOS, 2x for hole mobility
+xpred1_n    pred1     delay1_4  vss       vss  sky130_fd_pr__nfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ pre-driver, fan-out of about 4
+xpred1_p    pred1     delay1_4  vdd       vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as the NMOS, 2x for hole mobility
+xdrvdb1_n   p1d_b     pred1     vss       vss  sky130_fd_pr__nfet_01v8  w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 330 fF: the sampling gates' PMOS of both integrators
+xdrvdb1_p   p1d_b     pred1     vdd       vdd  sky130_fd_pr__pfet_01v8  w=12   l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ as the NMOS, 2x for hole mobility
 
 * gap delay after p1d
 xgap1_a_n   gap1_a    p1d       vss       vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the RC
 xgap1_a_p   gap1_a    p1d       vdd       vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as the NMOS, 2x for hole mobility
-xgap1_r     gap1_a    gap1_rc   vss  sky130_fd_pr__res_high_po  w=1    l=50     $ 16.6 kOhm: with 0.2 pF and the inverter, about 2.3 ns
+xgap1_r     gap1_a    gap1_rc   vss  sky130_fd_pr__res_high_po  w=1    l=53.5   $ 17.8 kOhm: centres the gap between ff_cold and ss_hot with the real phase loads
 xgap1_c     gap1_rc   vss   sky130_fd_pr__cap_mim_m3_1  w=10   l=10     $ 0.2 pF, bottom plate on vss
 xgap1_b_n   fb1       gap1_rc   vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum logic
 xgap1_b_p   fb1       gap1_rc   vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as the NMOS, 2x for hole mobility
@@ -239,7 +239,7 @@ xdrvdb2_p   p2d_b     pred2     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4    l
 * gap delay after p2d
 xgap2_a_n   gap2_a    p2d       vss       vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the RC
 xgap2_a_p   gap2_a    p2d       vdd       vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as the NMOS, 2x for hole mobility
-xgap2_r     gap2_a    gap2_rc   vss  sky130_fd_pr__res_high_po  w=1    l=50     $ 16.6 kOhm: with 0.2 pF and the inverter, about 2.3 ns
+xgap2_r     gap2_a    gap2_rc   vss  sky130_fd_pr__res_high_po  w=1    l=53.5   $ 17.8 kOhm: centres the gap between ff_cold and ss_hot with the real phase loads
 xgap2_c     gap2_rc   vss   sky130_fd_pr__cap_mim_m3_1  w=10   l=10     $ 0.2 pF, bottom plate on vss
 xgap2_b_n   fb2       gap2_rc   vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum logic
 xgap2_b_p   fb2       gap2_rc   vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as the NMOS, 2x for hole mobility

@@ -192,3 +192,21 @@ their common mode is set by charge, and the OTA passes an input common-mode
 shift to its outputs through the tail's output conductance (note 1.3). The
 thresholds move by about 0.55 to 0.95 mV per mV of v2 common mode. This is
 open: neither the cause nor a fix has been simulated yet.
+
+1.21 Phase-line loads three to six times the estimate (clock_phases)
+--------------------------------------------------------------------
+
+The clock_phases bench loaded every phase line with 100 fF and every DAC line
+with 50 fF. The kit's cgg at the operating point gives 103 fF for one
+40/0.35 pfet_01v8_lvt, so p1d_b, which carries the PMOS of both
+integrators' sampling gates, sees about 330 fF, dacp_b and dacn_b about
+280 fF and dacz_b about 150 fF. With those loads the non-overlap gap fell to
+1.64 ns at ff_cold. The p1d_b driver is now 6/12 with a 2/4 pre-driver, the
+DAC complement drivers 4/8 (dacz_b 2/4) with 1/2 pre-drivers, and the gap
+resistors 17.8 kOhm, which gives 2.04 ns at ff_cold and 4.86 ns at ss_hot.
+The gap row is met with about 40 ps of margin at ff_cold and 140 ps at
+ss_hot, because the RC gap spreads by a factor of 2.4 between those
+corners; a gap that tracks process less would need another delay element.
+The integrator_step bench still drives its switches from ideal phase
+sources, so the DAC gates' slower edges in the loop are not in its settling
+figure.

@@ -51,7 +51,7 @@ Rows that are not met, and parts not built yet, stand in signoff/pending.
 | tail_headroom (own) | at least 50 mV | 296.9 mV | ota_loop, ss_cold | met |
 | phase_margin_cm_hold (own) | at least 50 deg | 86.84 deg | ota_loop, ff_cold | met |
 | quantizer_decisions (own) | 0 | 0 | quantizer_threshold, all four corners | met |
-| clock_gap_min, clock_gap_max (own) | 2 to 5 ns | 2.146 ns, 4.81 ns | clock_phases, ff_cold, ss_hot | met |
+| clock_gap_min, clock_gap_max (own) | 2 to 5 ns | 2.042 ns, 4.857 ns | clock_phases, ff_cold, ss_hot | met |
 | sleep_sequence, dac_decoding (own) | 0 | 0, 0 | clock_phases, all four corners | met |
 
 The modulator runs 288 periods from a supply ramp with en and rst_n low,
