@@ -61,4 +61,6 @@ In the sign-off run of the first circuit (`signoff run signoff/vensig.toml`,
 750 s of CPU each (750 s at ff_cold), while the other benches ran beside
 them. That is up to 12.5 minutes a run, somewhat more than the 20-period
 runs extrapolate to and a little over the plan's 12 minutes at ff_cold. The
-whole run stayed within the 30 minutes that CI aims at.
+whole run stayed within the 30 minutes that CI aims at. In the later run
+that `.ci/run` made after the phase-line loads were corrected (design note
+1.21), the six modulator runs took 546 to 681 s of CPU each.

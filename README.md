@@ -30,7 +30,8 @@ ends with SIGNOFF PASS is signed off.
 
 The table gives each row of the specification and each row of the
 project's own with its worst figure. Every figure comes from the sign-off run
-of the first circuit (`signoff run signoff/vensig.toml`, report in
+that `.ci/run` made of the first circuit after the phase-line loads were
+corrected (`signoff run signoff/vensig.toml`, report in
 build/signoff/vensig/report.json) on the schematic netlists of circuits/,
 with junction areas and estimated wire loads; no block is laid out yet.
 Rows that are not met, and parts not built yet, stand in signoff/pending.
@@ -39,7 +40,7 @@ Rows that are not met, and parts not built yet, stand in signoff/pending.
 |---|---|---|---|---|
 | mean_code, +0.25 FS | error at most 0.02 FS | 0.000 FS (mean 0.25000) | modulator, all four corners | met |
 | transfer, -0.5 and 0 FS | error at most 0.02 FS | 0.000 FS | modulator, tt | met |
-| power | at most 2.5 mW | 0.678 mW | modulator, tt | met |
+| power | at most 2.5 mW | 0.679 mW | modulator, tt | met |
 | ota_gain | at least 60 dB | 70.97 dB | ota_loop, ss_cold, 30 samples | met |
 | settling | at most 85 ns | 67.98 ns | integrator_step, ss_cold, 30 samples | met |
 | thresholds | at most 40 mV | 53.1 mV | quantizer_threshold, ss_cold, 30 samples | not met |
