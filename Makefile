@@ -2,20 +2,36 @@
 # Makefile    Vensig build, tests and sign-off
 # ---------------------------------------------------------------------------
 
-PYTHON  ?= python3
 CONFIG  := signoff/vensig.toml
 XIN     ?= 0.25
 CORNER  ?= tt
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
 
-.PHONY: all test modulator bench signoff time-modulator clean
+# Benches start their scripts as python3, so the environment's comes first
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all env test modulator bench signoff time-modulator check-step crossed clean
 
 all: test
+
+# ---------------------------------------------------------------------------
+# Python environment
+# ---------------------------------------------------------------------------
+
+env: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
 
 # ---------------------------------------------------------------------------
 # Tests of the project's own measurement code
 # ---------------------------------------------------------------------------
 
-test:
+test: env
 	$(PYTHON) -m pytest -q tests
 
 # ---------------------------------------------------------------------------
@@ -23,23 +39,35 @@ test:
 # ---------------------------------------------------------------------------
 
 # Whole modulator on transistors at one corner and input
-modulator:
+modulator: env
 	signoff sim $(CONFIG) modulator --corner $(CORNER) --at xin=$(XIN)
 
 # Any other bench at one corner: make bench BENCH=ota_loop CORNER=ss_cold
-bench:
+bench: env
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # CPU time of a 20-period modulator run at tt and ff_cold, one thread each
-time-modulator:
-	VENSIG_PERIODS=20 signoff sim $(CONFIG) modulator --corner tt --at xin=$(XIN)
-	VENSIG_PERIODS=20 signoff sim $(CONFIG) modulator --corner ff_cold --at xin=$(XIN)
+time-modulator: env
+	-VENSIG_PERIODS=20 signoff sim $(CONFIG) modulator --corner tt --at xin=$(XIN) --out build/sim/time_tt
+	-VENSIG_PERIODS=20 signoff sim $(CONFIG) modulator --corner ff_cold --at xin=$(XIN) --out build/sim/time_ff_cold
+
+# The bench's time-step settings against trtol=1 and a 1 ns step, 20 periods
+STEP_RUN := build/sim/step_check_$(CORNER)
+check-step: env
+	-VENSIG_PERIODS=20 signoff sim $(CONFIG) modulator --corner $(CORNER) --at xin=$(XIN) --out $(STEP_RUN)/run
+	-VENSIG_PERIODS=20 VENSIG_REFERENCE=1 signoff sim $(CONFIG) modulator --corner $(CORNER) --at xin=$(XIN) --out $(STEP_RUN)/reference
+	$(PYTHON) -m vensig.step_check $(STEP_RUN)/run/spec/modulator/$(CORNER)_xin_$(XIN)/codes.txt $(STEP_RUN)/reference/spec/modulator/$(CORNER)_xin_$(XIN)/codes.txt
+
+# Each block's shortest bench at the crossed corners, outside sign-off
+CROSSED := ss_cold_high,ff_hot_low,ss_cold_rc_low,ff_cold_rc_high,sf_cold_low,fs_hot_low
+crossed: env
+	signoff sim benches/crossed_corners.toml ota_loop tgate_ron integrator_step quantizer_threshold clock_phases power_down --corner $(CROSSED) --samples 0 --out build/sim/crossed
 
 # ---------------------------------------------------------------------------
 # Sign-off
 # ---------------------------------------------------------------------------
 
-signoff:
+signoff: env
 	signoff run $(CONFIG)
 
 clean:

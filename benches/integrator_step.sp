@@ -1,10 +1,35 @@
-integrator_step: integrator 1 settling of a 0.4 V step, integrator 2 load
+integrator_step: integrator 1 settling on the clock generator's phases, integrator 2 load
 * ---------------------------------------------------------------------------
-* integrator_step.sp    Integrator 1 step settling with its next stage
+* integrator_step.sp    Integrator 1 step settling on real phases
 * ---------------------------------------------------------------------------
 
 .include $ROOT/circuits/integrator1.spice
 .include $ROOT/circuits/integrator2.spice
+
+* ---------------------------------------------------------------------------
+* Timing
+* ---------------------------------------------------------------------------
+
+* clk stays low through reset and starts 20 ns after rst_n rises; the
+* synchronizer releases the loop on the second falling edge. One normal
+* phase 2 at level 0 follows, then four blocks of a 500 ns phase 2 and a
+* normal phase 1, so that each final value shows any slow tail:
+*   A  level +1, input 0        step -0.4 V
+*   B  level -1, input 0        step +0.4 V
+*   C  level -1, input +0.95 FS step +0.78 V, the largest in the loop
+*   D  level +1, input -0.95 FS step -0.78 V
+.param tclk    = 97.65625n
+.param tlong   = 500n
+.param edge    = 1n
+.param release = 1u
+.param a0      = {release + 20n}
+.param b1      = {a0 + 4*tclk}
+.param block   = {tlong + tclk}
+.param b2      = {b1 + block}
+.param b3      = {b1 + 2*block}
+.param b4      = {b1 + 3*block}
+.param b5      = {b1 + 4*block}
+.param level   = {0.95*0.4}
 
 * ---------------------------------------------------------------------------
 * Supplies, bias and enable
@@ -36,11 +61,16 @@ rrefn     refn_src    refn   10
 cdrefn    refn        0      100n
 cprefn    refn        0      5p
 
-* Zero differential input: the steps come from the DAC alone.
-vinp      inp_src     0  {vdd/2}
+* The input moves in the middle of the long phases 2 of B and C, while the
+* sampling gates are open, and has settled by the next phase 1.
+vinp      inp_src     0  pwl(0 {vdd/2}
++                           {b2+tlong/2} {vdd/2}        {b2+tlong/2+edge} {vdd/2+level}
++                           {b3+tlong/2} {vdd/2+level}  {b3+tlong/2+edge} {vdd/2-level})
 rinp      inp_src     inp    1k
 cinp      inp         0      5p
-vinn      inn_src     0  {vdd/2}
+vinn      inn_src     0  pwl(0 {vdd/2}
++                           {b2+tlong/2} {vdd/2}        {b2+tlong/2+edge} {vdd/2-level}
++                           {b3+tlong/2} {vdd/2-level}  {b3+tlong/2+edge} {vdd/2+level})
 rinn      inn_src     inn    1k
 cinn      inn         0      5p
 
@@ -51,82 +81,65 @@ rvcm      vcm_src     vcm    20k
 cvcm      vcm         0      2p
 
 * ---------------------------------------------------------------------------
-* Clock phases
+* Clock, reset and the clock generator
 * ---------------------------------------------------------------------------
 
-* Reset is released at 200 ns, inside the first phase 1. Phase 2 then runs
-* once at its ordinary length with level 0, and twice for 500 ns so that the
-* final value shows any slow tail: level +1 (step -0.4 V), then level -1
-* (step +0.4 V). Edges are 0.4 ns, the delayed phases trail by 1 ns and the
-* gap is 2 ns.
-vp1      p1_src      0  pwl(0 {vdd}
-+                           298n {vdd}     298.4n 0
-+                        397.65n 0        398.05n {vdd}     493.3n {vdd}     493.7n 0
-+                         995.3n 0         995.7n {vdd}   1090.95n {vdd}   1091.35n 0
-+                       1592.95n 0       1593.35n {vdd})
-vp1_b    p1_b_src    0  pwl(0 0
-+                           298n 0         298.4n {vdd}
-+                        397.65n {vdd}    398.05n 0         493.3n 0         493.7n {vdd}
-+                         995.3n {vdd}     995.7n 0       1090.95n 0       1091.35n {vdd}
-+                       1592.95n {vdd}   1593.35n 0)
-vp1d     p1d_src     0  pwl(0 {vdd}
-+                           299n {vdd}     299.4n 0
-+                        398.65n 0        399.05n {vdd}     494.3n {vdd}     494.7n 0
-+                         996.3n 0         996.7n {vdd}   1091.95n {vdd}   1092.35n 0
-+                       1593.95n 0       1594.35n {vdd})
-vp1d_b   p1d_b_src   0  pwl(0 0
-+                           299n 0         299.4n {vdd}
-+                        398.65n {vdd}    399.05n 0         494.3n 0         494.7n {vdd}
-+                         996.3n {vdd}     996.7n 0       1091.95n 0       1092.35n {vdd}
-+                       1593.95n {vdd}   1594.35n 0)
-vp2      p2_src      0  pwl(0 0
-+                           300n 0         300.4n {vdd}    395.65n {vdd}    396.05n 0
-+                         495.3n 0         495.7n {vdd}     993.3n {vdd}     993.7n 0
-+                       1092.95n 0       1093.35n {vdd}   1590.95n {vdd}   1591.35n 0)
-vp2_b    p2_b_src    0  pwl(0 {vdd}
-+                           300n {vdd}     300.4n 0        395.65n 0        396.05n {vdd}
-+                         495.3n {vdd}     495.7n 0         993.3n 0         993.7n {vdd}
-+                       1092.95n {vdd}   1093.35n 0       1590.95n 0       1591.35n {vdd})
-vp2d     p2d_src     0  pwl(0 0
-+                           301n 0         301.4n {vdd}    396.65n {vdd}    397.05n 0
-+                         496.3n 0         496.7n {vdd}     994.3n {vdd}     994.7n 0
-+                       1093.95n 0       1094.35n {vdd}   1591.95n {vdd}   1592.35n 0)
-vp2d_b   p2d_b_src   0  pwl(0 {vdd}
-+                           301n {vdd}     301.4n 0        396.65n 0        397.05n {vdd}
-+                         496.3n {vdd}     496.7n 0         994.3n 0         994.7n {vdd}
-+                       1093.95n {vdd}   1094.35n 0       1591.95n 0       1592.35n {vdd})
-vdacp    dacp_src    0  pwl(0 0
-+                         496.3n 0         496.7n {vdd}     994.3n {vdd}     994.7n 0)
-vdacp_b  dacp_b_src  0  pwl(0 {vdd}
-+                         496.3n {vdd}     496.7n 0         994.3n 0         994.7n {vdd})
-vdacn    dacn_src    0  pwl(0 0
-+                       1093.95n 0       1094.35n {vdd}   1591.95n {vdd}   1592.35n 0)
-vdacn_b  dacn_b_src  0  pwl(0 {vdd}
-+                       1093.95n {vdd}   1094.35n 0       1591.95n 0       1592.35n {vdd})
-vdacz    dacz_src    0  pwl(0 0
-+                           301n 0         301.4n {vdd}    396.65n {vdd}    397.05n 0)
-vdacz_b  dacz_b_src  0  pwl(0 {vdd}
-+                           301n {vdd}     301.4n 0        396.65n 0        397.05n {vdd})
-vrst     rst_src     0  pwl(0 {vdd}      200n {vdd}     200.4n 0)
-vrst_b   rst_b_src   0  pwl(0 0          200n 0         200.4n {vdd})
+vclk      clk_src     0  pwl(0 0
++   {a0}                0       {a0+edge}               {vdd}
++   {a0+tclk/2}         {vdd}   {a0+tclk/2+edge}        0
++   {a0+tclk}           0       {a0+tclk+edge}          {vdd}
++   {a0+1.5*tclk}       {vdd}   {a0+1.5*tclk+edge}      0
++   {a0+2*tclk}         0       {a0+2*tclk+edge}        {vdd}
++   {a0+2.5*tclk}       {vdd}   {a0+2.5*tclk+edge}      0
++   {a0+3*tclk}         0       {a0+3*tclk+edge}        {vdd}
++   {a0+3.5*tclk}       {vdd}   {a0+3.5*tclk+edge}      0
++   {b1}                0       {b1+edge}               {vdd}
++   {b1+tlong/2}        {vdd}   {b1+tlong/2+edge}       0
++   {b1+tlong}          0       {b1+tlong+edge}         {vdd}
++   {b1+tlong+tclk/2}   {vdd}   {b1+tlong+tclk/2+edge}  0
++   {b2}                0       {b2+edge}               {vdd}
++   {b2+tlong/2}        {vdd}   {b2+tlong/2+edge}       0
++   {b2+tlong}          0       {b2+tlong+edge}         {vdd}
++   {b2+tlong+tclk/2}   {vdd}   {b2+tlong+tclk/2+edge}  0
++   {b3}                0       {b3+edge}               {vdd}
++   {b3+tlong/2}        {vdd}   {b3+tlong/2+edge}       0
++   {b3+tlong}          0       {b3+tlong+edge}         {vdd}
++   {b3+tlong+tclk/2}   {vdd}   {b3+tlong+tclk/2+edge}  0
++   {b4}                0       {b4+edge}               {vdd}
++   {b4+tlong/2}        {vdd}   {b4+tlong/2+edge}       0
++   {b4+tlong}          0       {b4+tlong+edge}         {vdd}
++   {b4+tlong+tclk/2}   {vdd}   {b4+tlong+tclk/2+edge}  0
++   {b5}                0       {b5+edge}               {vdd})
+rclk      clk_src     clk    50
+cclk      clk         0      2p
+vrst      rst_src     0  pwl(0 0 {release} 0 {release+edge} {vdd})
+rrst      rst_src     rst_n  50
+crst      rst_n       0      2p
 
-* Phase drivers: 50 Ohm each
-rp1      p1_src      p1      50
-rp1_b    p1_b_src    p1_b    50
-rp1d     p1d_src     p1d     50
-rp1d_b   p1d_b_src   p1d_b   50
-rp2      p2_src      p2      50
-rp2_b    p2_b_src    p2_b    50
-rp2d     p2d_src     p2d     50
-rp2d_b   p2d_b_src   p2d_b   50
-rdacp    dacp_src    dacp    50
-rdacp_b  dacp_b_src  dacp_b  50
-rdacn    dacn_src    dacn    50
-rdacn_b  dacn_b_src  dacn_b  50
-rdacz    dacz_src    dacz    50
-rdacz_b  dacz_b_src  dacz_b  50
-rrst     rst_src     rst     50
-rrst_b   rst_b_src   rst_b   50
+xclock    vdd vss clk rst_n en p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b strobe rst rst_b clk_bit
++         clock_generator
+cbit      clk_bit     0      20f
+
+* ---------------------------------------------------------------------------
+* Quantizer bits and the DAC decoder
+* ---------------------------------------------------------------------------
+
+* The bits change a quarter of a clk period before each phase 2, after the
+* strobe, as the quantizer's latches do. Level 0 is (0, 1), +1 is (1, 1)
+* and -1 is (0, 0).
+vqhigh    qhigh_src   0  pwl(0 0
++                           {b1-tclk/4} 0      {b1-tclk/4+0.3n} {vdd}
++                           {b2-tclk/4} {vdd}  {b2-tclk/4+0.3n} 0
++                           {b4-tclk/4} 0      {b4-tclk/4+0.3n} {vdd})
+vqlow     qlow_src    0  pwl(0 {vdd}
++                           {b2-tclk/4} {vdd}  {b2-tclk/4+0.3n} 0
++                           {b4-tclk/4} 0      {b4-tclk/4+0.3n} {vdd})
+rqhigh    qhigh_src   q_high 2k
+rqlow     qlow_src    q_low  2k
+cqhigh    q_high      0      20f
+cqlow     q_low       0      20f
+
+xdac      vdd vss q_high q_low p2d dacp dacp_b dacn dacn_b dacz dacz_b  dac_decoder
 
 * ---------------------------------------------------------------------------
 * Integrator 1 and its next stage
@@ -144,13 +157,32 @@ xint2  vdd vss v1p v1n inp inn refp refn v2p v2n vcm vcmi ib2 en
 cv2p   v2p   0  20f
 cv2n   v2n   0  20f
 
+* Phase and DAC lines between the blocks, as in the modulator
+cw_p1       p1      0 20f
+cw_p1_b     p1_b    0 20f
+cw_p1d      p1d     0 20f
+cw_p1d_b    p1d_b   0 20f
+cw_p2       p2      0 20f
+cw_p2_b     p2_b    0 20f
+cw_p2d      p2d     0 20f
+cw_p2d_b    p2d_b   0 20f
+cw_dacp     dacp    0 20f
+cw_dacp_b   dacp_b  0 20f
+cw_dacn     dacn    0 20f
+cw_dacn_b   dacn_b  0 20f
+cw_dacz     dacz    0 20f
+cw_dacz_b   dacz_b  0 20f
+cw_rst      rst     0 20f
+cw_rst_b    rst_b   0 20f
+
 * ---------------------------------------------------------------------------
 * Run
 * ---------------------------------------------------------------------------
 
+.option klu
 .control
 save v(v1p) v(v1n) v(p2)
-tran 0.1n 1600n
+tran 0.5n 3.95u 0 0.5n
 let v1 = v(v1p) - v(v1n)
 let phase2 = v(p2)
 set wr_singlescale

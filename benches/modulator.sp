@@ -77,12 +77,10 @@ cqhigh   q_high   0        20f
 cqlow    q_low    0        20f
 cclkbit  clk_bit  0        20f
 
-* trtol=1: with the default, one accepted step can span the strobe edge and
-* the comparators' whole decision, and the latch lands either way
-.option klu trtol=1
+.include options.spice
 .tran 0.5n {tstop} 0 {tmax}
 .save v(vdd) i(vsupply) v(refp) i(vrefp) v(refn) i(vrefn) v(ibias)
-.save v(rst_n) v(clk_bit) v(q_high) v(q_low)
+.save v(rst_n) v(clk_bit) v(q_high) v(q_low) v(xdut.strobe) v(xdut.vcm)
 .save v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 
 .control
@@ -90,7 +88,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 run
-wrdata modulator.dat v(vdd) i(vsupply) v(refp) i(vrefp) v(refn) i(vrefn) v(ibias) v(rst_n) v(clk_bit) v(q_high) v(q_low) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
+wrdata modulator.dat v(vdd) i(vsupply) v(refp) i(vrefp) v(refn) i(vrefn) v(ibias) v(rst_n) v(clk_bit) v(q_high) v(q_low) v(xdut.strobe) v(xdut.vcm) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 .endc
 
 .end

@@ -5,7 +5,8 @@
 import numpy as np
 import pytest
 
-from vensig.codes import average_power, mean_error, rising_edges, sample_codes
+from vensig.codes import (average_power, before_strobe, common_mode_error, mean_error,
+                          rising_edges, sample_codes)
 from vensig.wrdata import MeasureError
 
 VDD = 1.8
@@ -118,3 +119,57 @@ def test_power_window_outside_run_raises():
     time = np.linspace(0, 1e-6, 11)
     with pytest.raises(MeasureError, match="outside"):
         average_power(time, time, time, 0.5e-6, 2e-6)
+
+
+# ---------------------------------------------------------------------------
+# Samples before the strobe
+# ---------------------------------------------------------------------------
+
+def strobed(count=6, strobe_at=0.25, edge_at=0.5):
+    """A ramp, a strobe pulse and a code edge in every period."""
+    time = np.arange(count * 1000) * PERIOD / 1000
+    place = (time / PERIOD) % 1
+    strobe = np.where((place >= strobe_at) & (place < strobe_at + 0.2), VDD, 0.0)
+    edges = (np.arange(count) + edge_at) * PERIOD
+    return time, strobe, edges
+
+
+def test_value_just_before_each_strobe():
+    time, strobe, edges = strobed()
+    ramp = time * 1e6
+    (values,) = before_strobe(time, strobe, edges, [ramp], VDD / 2, lead=1e-9)
+    expected = ((np.arange(6) + 0.25) * PERIOD - 1e-9) * 1e6
+    assert values == pytest.approx(expected, abs=2 * PERIOD / 1000 * 1e6)
+
+
+def test_kickback_after_the_strobe_is_not_read():
+    time, strobe, edges = strobed()
+    v2 = np.where(strobe > 0, 0.3, 0.2)
+    (values,) = before_strobe(time, strobe, edges, [v2], VDD / 2)
+    assert values == pytest.approx(np.full(6, 0.2))
+
+
+def test_missing_strobe_raises():
+    time, strobe, edges = strobed()
+    strobe[(time > 2 * PERIOD) & (time < 3 * PERIOD)] = 0.0
+    with pytest.raises(MeasureError, match="no strobe between"):
+        before_strobe(time, strobe, edges, [time], VDD / 2)
+
+
+def test_edge_before_any_strobe_raises():
+    time, strobe, edges = strobed(strobe_at=0.6, edge_at=0.5)
+    with pytest.raises(MeasureError, match="before the first strobe"):
+        before_strobe(time, strobe, edges, [time], VDD / 2)
+
+
+@pytest.mark.parametrize("shifts", [(0.004, -0.012), (-0.012, 0.004)])
+def test_common_mode_error_is_the_largest_magnitude(shifts):
+    reference = np.array([0.9, 0.9])
+    positive = reference + 0.2 + np.array(shifts)
+    negative = reference - 0.2 + np.array(shifts)
+    assert common_mode_error(positive, negative, reference) == pytest.approx(0.012)
+
+
+def test_common_mode_error_of_nothing_raises():
+    with pytest.raises(MeasureError):
+        common_mode_error([], [], [])

@@ -133,11 +133,53 @@ def test_post_fails_without_its_file(tmp_path, monkeypatch):
         integrator_step.main()
 
 
-def test_post_prints_both_figures(tmp_path, monkeypatch, capsys):
+def four_phase_record(path, taus, steps=(-0.4, 0.4, 0.78, -0.78)):
+    """Four 500 ns phases 2 with exponential steps of the given time constants."""
+    time = np.arange(0, 2600e-9, 0.1e-9)
+    starts = (100e-9, 700e-9, 1300e-9, 1900e-9)
+    output = np.zeros_like(time)
+    level = np.zeros_like(time)
+    for start, step, tau in zip(starts, steps, taus):
+        output += step * (1 - np.exp(-np.clip(time - start, 0, None) / tau))
+        level[(time >= start) & (time < start + 500e-9)] = 1.8
+    rows = np.column_stack([time, output, level])
+    np.savetxt(path, rows, header="time v1 phase2", comments=" ", fmt="%.10e")
+
+
+def post_figures(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    integrator_step.main()
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+@pytest.mark.parametrize("taus", [(TAU, 2 * TAU, 3 * TAU, TAU), (2 * TAU, TAU, TAU, 3 * TAU)])
+def test_post_splits_locked_and_largest_steps(tmp_path, monkeypatch, capsys, taus):
+    four_phase_record(tmp_path / "step.txt", taus)
+    figures = post_figures(tmp_path, monkeypatch, capsys)
+    assert figures["settle_ns"] == pytest.approx(2 * BAND_TIME * 1e9, rel=0.01)
+    assert figures["settle_large_ns"] == pytest.approx(3 * BAND_TIME * 1e9, rel=0.01)
+    assert figures["step_v"] == pytest.approx(0.4, rel=1e-3)
+    assert figures["step_large_v"] == pytest.approx(0.78, rel=1e-3)
+
+
+def test_post_refuses_a_step_of_the_wrong_sign(tmp_path, monkeypatch):
+    four_phase_record(tmp_path / "step.txt", (TAU,) * 4, steps=(0.4, -0.4, 0.78, -0.78))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit, match="long phase 1"):
+        integrator_step.main()
+
+
+def test_post_refuses_a_half_size_step(tmp_path, monkeypatch):
+    four_phase_record(tmp_path / "step.txt", (TAU,) * 4, steps=(-0.4, 0.4, 0.39, -0.78))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit, match="long phase 3"):
+        integrator_step.main()
+
+
+def test_post_refuses_two_long_phases(tmp_path, monkeypatch):
     output = exponential(100e-9, -STEP) + exponential(700e-9, STEP, 2 * TAU)
     write_record(tmp_path / "step.txt", output, phase((100e-9, 600e-9), (700e-9, 1150e-9)))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    integrator_step.main()
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(figures["settle_ns"]) == pytest.approx(2 * BAND_TIME * 1e9, rel=0.01)
-    assert float(figures["step_v"]) == pytest.approx(-STEP, rel=1e-3)
+    with pytest.raises(SystemExit, match="2 long phases"):
+        integrator_step.main()

@@ -51,6 +51,34 @@ def mean_error(codes, xin, first=32, count=256):
     return mean, abs(mean - xin)
 
 
+def before_strobe(time, strobe, edges, signals, threshold, lead=1e-9):
+    """Each signal lead seconds before the last strobe rise ahead of each edge.
+
+    The comparators kick back onto v2 as the strobe rises, so v2 is read just
+    before it. An edge with no strobe rise since the previous edge raises.
+    """
+    rises = rising_edges(time, strobe, threshold)
+    if rises.size == 0:
+        raise MeasureError("no rising strobe edge")
+    index = np.searchsorted(rises, edges) - 1
+    if np.any(index < 0):
+        raise MeasureError("a code edge comes before the first strobe")
+    taken = rises[index]
+    previous = np.concatenate(([-np.inf], edges[:-1]))
+    if np.any(taken <= previous):
+        missing = np.flatnonzero(taken <= previous)[0]
+        raise MeasureError(f"no strobe between code edges {missing - 1} and {missing}")
+    return [np.interp(taken - lead, time, signal) for signal in signals]
+
+
+def common_mode_error(positive, negative, reference):
+    """Largest |(positive + negative) / 2 - reference|."""
+    values = 0.5 * (np.asarray(positive) + np.asarray(negative)) - np.asarray(reference)
+    if values.size == 0:
+        raise MeasureError("no common-mode sample")
+    return float(np.max(np.abs(values)))
+
+
 # ---------------------------------------------------------------------------
 # Power
 # ---------------------------------------------------------------------------

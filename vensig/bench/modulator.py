@@ -9,7 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from vensig.codes import average_power, mean_error, rising_edges, sample_codes
+from vensig.codes import (average_power, before_strobe, common_mode_error, mean_error,
+                          rising_edges, sample_codes)
 from vensig.wrdata import MeasureError, read_columns
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -21,6 +22,13 @@ START_UP = 1e-6 + 26.25 / 10.24e6     # trelease of benches/modulator.sp
 FIRST_CODE = 32
 CODE_COUNT = 256
 MAX_STEP = "5n"
+TRTOL = 7
+STROBE_LEAD = 1e-9
+
+# The reference run of the time-step check: the tightest truncation-error
+# bound and a 1 ns step
+REFERENCE_TRTOL = 1
+REFERENCE_MAX_STEP = "1n"
 
 SPICEINIT = """\
 set num_threads=1
@@ -31,6 +39,7 @@ set ngbehavior=hsa
 
 COLUMNS = ["time", "v(vdd)", "i(vsupply)", "v(refp)", "i(vrefp)", "v(refn)",
            "i(vrefn)", "v(ibias)", "v(rst_n)", "v(clk_bit)", "v(q_high)", "v(q_low)",
+           "v(xdut.strobe)", "v(xdut.vcm)", "v(xdut.v1p)", "v(xdut.v1n)",
            "v(xdut.v2p)", "v(xdut.v2n)"]
 
 
@@ -45,12 +54,13 @@ def environment(name):
 # Deck
 # ---------------------------------------------------------------------------
 
-def write_deck(run_dir, xin, periods):
+def write_deck(run_dir, xin, periods, trtol, max_step):
     deck = DECK.read_text().replace("$ROOT", str(ROOT))
     (run_dir / "params.spice").write_text(
         f".param xin     = {xin}\n"
         f".param periods = {periods}\n"
-        f".param tmax    = {MAX_STEP}\n")
+        f".param tmax    = {max_step}\n")
+    (run_dir / "options.spice").write_text(f".option klu trtol={trtol}\n")
     (run_dir / "run.sp").write_text(deck)
     (run_dir / ".spiceinit").write_text(SPICEINIT)
 
@@ -78,30 +88,53 @@ def simulated_time(run_dir):
 # Figures
 # ---------------------------------------------------------------------------
 
-def measure(run_dir, xin, vdd):
-    (t, supply, i_supply, refp, i_refp, refn, i_refn, ibias, rst_n, clk_bit,
-     q_high, q_low, v2p, v2n) = read_columns(run_dir / "modulator.dat", COLUMNS)
+def records(run_dir, vdd):
+    """Codes after the release, with v1 and v2 at each code and the power trace."""
+    columns = dict(zip(COLUMNS, read_columns(run_dir / "modulator.dat", COLUMNS)))
+    t = columns["time"]
 
-    release = rising_edges(t, rst_n, vdd / 2)
+    release = rising_edges(t, columns["v(rst_n)"], vdd / 2)
     if release.size != 1:
         raise MeasureError(f"{release.size} rst_n releases, one expected")
-    codes, edges = sample_codes(t, clk_bit, q_high, q_low, vdd, after=release[0])
+    codes, edges = sample_codes(t, columns["v(clk_bit)"], columns["v(q_high)"],
+                                columns["v(q_low)"], vdd, after=release[0])
+
+    v1 = columns["v(xdut.v1p)"] - columns["v(xdut.v1n)"]
+    v2 = columns["v(xdut.v2p)"] - columns["v(xdut.v2n)"]
+    v2p, v2n, vcm, v2_strobe = before_strobe(
+        t, columns["v(xdut.strobe)"], edges,
+        [columns["v(xdut.v2p)"], columns["v(xdut.v2n)"], columns["v(xdut.vcm)"], v2],
+        vdd / 2, STROBE_LEAD)
+    table = {
+        "code": codes,
+        "edge_s": edges,
+        "v1_edge_v": np.interp(edges, t, v1),
+        "v2_edge_v": np.interp(edges, t, v2),
+        "v2_strobe_v": v2_strobe,
+        "v2_cm_strobe_v": 0.5 * (v2p + v2n) - vcm,
+    }
+    with open(run_dir / "codes.txt", "w") as handle:
+        handle.write("# " + "  ".join(table) + "\n")
+        for row in zip(*table.values()):
+            handle.write(f"{row[0]:+d} {row[1]:.9e} " + " ".join(f"{value:+.7f}" for value in row[2:]) + "\n")
+    return columns, table, (v2p, v2n, vcm)
+
+
+def measure(run_dir, xin, vdd):
+    columns, table, (v2p, v2n, vcm) = records(run_dir, vdd)
+    codes, edges = table["code"], table["edge_s"]
     mean, error = mean_error(codes, xin, FIRST_CODE, CODE_COUNT)
+    cm_error = common_mode_error(v2p[FIRST_CODE:], v2n[FIRST_CODE:], vcm[FIRST_CODE:])
 
     # power over the codes that are judged, supply and reference pins alike;
     # ibias is a current source, so its pin voltage times 10 uA
+    t = columns["time"]
     start, stop = edges[FIRST_CODE], edges[FIRST_CODE + CODE_COUNT - 1]
-    power = (average_power(t, supply, i_supply, start, stop)
-             + average_power(t, refp, i_refp, start, stop)
-             + average_power(t, refn, i_refn, start, stop)
-             + 10e-6 * float(ibias[(t >= start) & (t <= stop)].mean()))
-
-    with open(run_dir / "codes.txt", "w") as handle:
-        handle.write("# code  clk_bit_edge_s  v2_at_edge_v\n")
-        v2 = (v2p - v2n)
-        for code, edge in zip(codes, edges):
-            handle.write(f"{code:+d} {edge:.9e} {float(np.interp(edge, t, v2)):+.6f}\n")
-    return mean, error, power * 1e3, codes.size
+    power = (average_power(t, columns["v(vdd)"], columns["i(vsupply)"], start, stop)
+             + average_power(t, columns["v(refp)"], columns["i(vrefp)"], start, stop)
+             + average_power(t, columns["v(refn)"], columns["i(vrefn)"], start, stop)
+             + 10e-6 * float(columns["v(ibias)"][(t >= start) & (t <= stop)].mean()))
+    return mean, error, power * 1e3, cm_error * 1e3, codes.size
 
 
 def main():
@@ -118,18 +151,28 @@ def main():
 
     # VENSIG_PERIODS shortens the run for CPU timing only; such a run prints
     # no figure, so it can never stand in for the judged one
+    # VENSIG_REFERENCE runs the same deck with the reference time-step
+    # settings. Such runs, like shortened ones, print no figure, so they can
+    # never stand in for the judged one.
     periods = int(os.environ.get("VENSIG_PERIODS", PERIODS))
-    write_deck(run_dir, xin, periods)
+    reference = os.environ.get("VENSIG_REFERENCE") == "1"
+    trtol, max_step = (REFERENCE_TRTOL, REFERENCE_MAX_STEP) if reference else (TRTOL, MAX_STEP)
+    write_deck(run_dir, xin, periods, trtol, max_step)
     seconds = simulate(run_dir)
-    if periods != PERIODS:
+    if periods != PERIODS or reference:
         simulated = simulated_time(run_dir)
         full = START_UP + (PERIODS + 1.5) * PERIOD
-        print(f"modulator timing run: {periods} periods, {simulated * 1e6:.2f} us simulated "
+        try:
+            _, table, _ = records(run_dir, vdd)
+        except MeasureError as failure:
+            raise SystemExit(f"modulator: {failure}")
+        print(f"modulator timing run: {periods} periods, trtol {trtol}, maximum step "
+              f"{max_step}, {table['code'].size} codes, {simulated * 1e6:.2f} us simulated "
               f"in {seconds:.1f} s of CPU; {seconds * full / simulated / 60:.1f} min "
               f"extrapolated to {PERIODS} periods ({full * 1e6:.1f} us)")
         return 0
     try:
-        mean, error, power_mw, count = measure(run_dir, xin, vdd)
+        mean, error, power_mw, cm_error_mv, count = measure(run_dir, xin, vdd)
     except MeasureError as failure:
         raise SystemExit(f"modulator: {failure}")
 
@@ -137,6 +180,7 @@ def main():
     print(f"mean_code_fs = {mean:.6f}")
     print(f"mean_error_fs = {error:.6f}")
     print(f"power_mw = {power_mw:.4f}")
+    print(f"v2_cm_error_mv = {cm_error_mv:.3f}")
 
 
 if __name__ == "__main__":
