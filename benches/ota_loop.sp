@@ -24,8 +24,10 @@ vib1     ota1   ib1    0
 vib2     ota2   ib2    0
 xdut     vddota 0 inp inn outp outn ota1 vcm en ota
 
-* second OTA's bias diode on ib2, as in the OTA
-xib2     ota2   ota2   vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* second OTA's cascode bias on ib2, as in the OTA
+xib2     ib2mid ib2gate vdd   vdd    sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xib2c    ib2gate ota2  ib2mid vdd    sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xrib2    ib2gate ota2  0      sky130_fd_pr__res_high_po w=0.35 l=30
 
 * ---------------------------------------------------------------------------
 * Integrate-phase network of integrator 1
@@ -120,13 +122,25 @@ let vdd_now = v(vddota)
 let outcm = (v(outp) + v(outn)) / 2
 let tailvds = abs(@m.xdut.xmtail.msky130_fd_pr__pfet_01v8_lvt[vds])
 let tailvdsat = abs(@m.xdut.xmtail.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let tail_margin = 1000 * (tailvds - tailvdsat)
+let cascvds = abs(@m.xdut.xmtailc.msky130_fd_pr__pfet_01v8_lvt[vds])
+let cascvdsat = abs(@m.xdut.xmtailc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+* the smaller of the tail's two devices
+let source_margin = tailvds - tailvdsat
+let casc_margin = cascvds - cascvdsat
+let tail_margin = 1000 * ((source_margin lt casc_margin) * source_margin + (source_margin ge casc_margin) * casc_margin)
+let etailvds = abs(@m.xdut.xmetail.msky130_fd_pr__pfet_01v8_lvt[vds])
+let etailvdsat = abs(@m.xdut.xmetail.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let cmfb_tail_margin = 1000 * (etailvds - etailvdsat)
+let cm_error = 1000 * abs(outcm - v(vcm))
 let supply = -1e6 * i(vsupota)
 let cgate = @m.xdut.xmin1.msky130_fd_pr__pfet_01v8_lvt[cgg]
 let opsane = (outcm gt 0.3) & (outcm lt vdd_now - 0.3) & (abs(v(outp) - v(outn)) lt 0.05)
 echo outcm $&outcm gate capacitance $&cgate
+echo tail margins: source $&source_margin cascode $&casc_margin
 if opsane
   echo tail_margin_mv = $&tail_margin
+  echo cmfb_tail_margin_mv = $&cmfb_tail_margin
+  echo cm_error_mv = $&cm_error
   echo ota_supply_ua = $&supply
   let ib1_ua = 1e6 * i(vib1)
   let ib2_ua = 1e6 * i(vib2)
@@ -155,6 +169,18 @@ let gdc = db(abs((v(outp)[0] - v(outn)[0]) / (v(inp)[0] - v(inn)[0])))
 if gdc gt 0
   echo dc_gain_db = $&gdc
 end
+
+* hold: Cs1 leaves the summing nodes, feedback factor about 0.9
+alter rswtopp = 1e12
+alter rswtopn = 1e12
+ac dec 40 100 2g
+let vin_re = real(v(inp) - v(inn))
+let vin_im = imag(v(inp) - v(inn))
+let vsum_re = real(v(sump) - v(sumn))
+let vsum_im = imag(v(sump) - v(sumn))
+wrdata dm_hold.txt vin_re vin_im vsum_re vsum_im
+alter rswtopp = 300
+alter rswtopn = 300
 
 * ---------------------------------------------------------------------------
 * Common-mode loop, reloaded with the error amplifier's gate on its own net

@@ -11,9 +11,9 @@ from vensig.phase_margin import crossover, tian_loop_gain
 from vensig.wrdata import read_columns
 
 
-def differential_loop(folder):
+def differential_loop(folder, network="loop"):
     names = ["frequency", "vin_re", "vin_im", "vsum_re", "vsum_im"]
-    columns = dict(zip(names, read_columns(os.path.join(folder, "dm_loop.txt"), names)))
+    columns = dict(zip(names, read_columns(os.path.join(folder, f"dm_{network}.txt"), names)))
     injected = columns["vin_re"] + 1j * columns["vin_im"]
     returned = columns["vsum_re"] + 1j * columns["vsum_im"]
     return columns["frequency"], -returned / injected
@@ -51,6 +51,8 @@ def main():
     try:
         frequency, loop_gain = differential_loop(folder)
         ugf_dm, pm_dm = crossover(frequency, loop_gain)
+        frequency, loop_gain = differential_loop(folder, "hold")
+        ugf_hold, pm_hold = crossover(frequency, loop_gain)
         cm = {}
         for network in ("integrate", "level0", "hold", "reset"):
             frequency, loop_gain = common_mode_loop(folder, network)
@@ -60,6 +62,8 @@ def main():
 
     print(f"pm_dm_deg = {pm_dm:.2f}")
     print(f"ugf_dm_mhz = {ugf_dm / 1e6:.3f}")
+    print(f"pm_dm_hold_deg = {pm_hold:.2f}")
+    print(f"ugf_dm_hold_mhz = {ugf_hold / 1e6:.3f}")
     # the integrate phase at DAC level +-1 and at level 0 differ for common
     # mode, so the smaller margin is the row's
     integrate = min(cm["integrate"], cm["level0"], key=lambda pair: pair[1])
