@@ -210,3 +210,91 @@ corners; a gap that tracks process less would need another delay element.
 The integrator_step bench still drives its switches from ideal phase
 sources, so the DAC gates' slower edges in the loop are not in its settling
 figure.
+
+1.40 Mirror ratio of unequal widths (ota_loop, tt)
+--------------------------------------------------
+
+The first version of the new OTA fed 8/2 loads from a 3.2/2 CMFB diode.
+The loads carried 2.83 times the diode current instead of 2.5, and the
+error pair had to run 1 uA against 3 uA to make up the difference, which
+put the output common mode 65 mV above vcm. An 8/2 device carries about 8%
+more than two 4/2 devices at the same bias (nf = 2 does not help), because
+the kit bins its models by width. Every load is now two separate devices of
+the diode's size.
+
+1.41 Positive common-mode loop through the cascoded tail (ota_loop, ss_cold)
+----------------------------------------------------------------------------
+
+With a cascoded tail and the local common-mode loads (xmlocal, xrfcm,
+xcfcm) removed, the common-mode loop gain by injection was negative at
+100 Hz in the integrate, level-0 and hold networks (-2223 at tt) and
+positive only in reset. The summing nodes float, so the input common mode
+follows the outputs through Ci (0.64 of the output common mode reaches the
+tail). The tail's remaining output conductance turns that into first-stage
+current, and without local loads the first stage's common-mode impedance is
+about 0.5 MOhm, so this inner loop had a gain of 2.1 at tt and 5.7 at
+ss_cold with tail devices at L = 2 um. Tail devices at L = 4 um and loads at
+L = 1 um brought it to 0.6 at tt but left 2.2 at ss_cold, where the cascode
+has only 0.1 V above Vdsat. A diode and a
+cross-coupled device of 2/8 on each side now lower the first stage's
+common-mode impedance and cancel for differential signals. Their 0.9 uA
+each depends on the drivers' gate voltage and not on the bias, so they are
+kept small. The loop gain at 100 Hz is now positive in every network (569
+to 864 at ss_cold). Judged against the reset network, whose summing nodes
+are held, the inner loop is now at most about 0.35.
+
+1.42 Tail headroom with a cascode (ota_loop, ss_cold and ff_cold)
+-----------------------------------------------------------------
+
+The 48/1.5 input pair needs 0.79 V of Vsg at ss_cold, which left the tail
+cascode 73 mV above Vdsat. A 64/1 pair (64 um^2, so still above the 40 um^2
+of finding 4) needs 58 mV less and has 30% less gate capacitance. The
+cascode gate sits one resistor drop (30 kOhm at 10 uA) below the sources'
+gate. The resistor is high at ss_cold and low at ff_cold, which squeezes the
+cascode at ss_cold and the source device at ff_cold; 30 kOhm leaves 99 mV
+and 93 mV. tail_margin_mv is now the smaller margin of the two tail devices.
+
+1.43 Error amplifier starved at ss_cold (ota_loop, ss_cold)
+-----------------------------------------------------------
+
+The first error pair (10/0.5 at 10 uA) needed 0.71 V of Vsg at vcm and left
+its tail 13 mV below Vdsat. The pair is now 80/0.5 at 3.2 uA a side, in weak
+inversion, and needs 0.55 V, which leaves the tail 161 mV above Vdsat at
+ss_cold (156 mV in the worst of 30 mismatch samples).
+
+1.44 Error tail ratio in the balance (ota_loop, every corner)
+------------------------------------------------------------
+
+With the reference side of the error pair dumped into its own diode, the
+pair was balanced only while the error tail gave exactly twice the diode
+current the loads needed. The error tail cannot be cascoded at ss_cold, and
+its Vds changes by about 0.3 V between ss_cold and tt, so its ratio to the
+bias moved by 5% even at L = 8 um. The output common-mode error spread
+from -4.1 to +4.5 mV over the corners, and 30 samples at ss_cold reached
+10.5 mV (sigma 3.2 mV). xmesub now copies the reference side's current out
+of the diode node, so the diode carries a fixed, cascoded 9 uA plus the
+pair's difference current and the error tail no longer enters the balance.
+The error is now 0.9 to 2.4 mV over the corners and at most 6.95 mV in 30
+samples at ss_cold.
+
+1.45 Settling with a full-range CMFB (integrator_step, ss_cold)
+---------------------------------------------------------------
+
+With an error amplifier able to swing the loads from zero to twice their
+current, integrator 1 settled in 87.4 ns at ss_cold (61 ns with the first
+OTA). The driver pulls one output down at once while the other rises at the
+source current, so the output common mode fell 120 mV at the step. The
+CMFB answered within the slew by pulling both first-stage nodes down,
+firstn fell to 0.2 V, and the output overshot by half the step while firstn
+recovered. The error tail (6.4 uA against the 9 uA diode) now limits the
+loads to +-70%, and the second-stage sources are 400/4, the bias length,
+which gives 51 uA at ss_cold instead of 46 uA. Settling is 73.8 ns.
+
+1.46 Sense-capacitor fault now caught (ota_loop)
+------------------------------------------------
+
+Without the capacitors across the sensing resistors the new OTA's
+common-mode margin falls to 17.6 to 22.6 deg over the four corners, so the
+planted fault (tests/faults/cmfb_without_sense_cap.patch, brought to the new
+netlist) now fails phase_margin_cm. The first OTA's loop crossed over at
+5 MHz, well below the sense pole, and missed it.
