@@ -71,8 +71,8 @@ vstrobe  strobe 0      0
 * Integrator 2 around the OTA
 * ---------------------------------------------------------------------------
 
-* The devices and loads of circuits/integrator2.spice, with the OTA outside
-* so that its inputs can be broken. The p side feeds the OTA's inn.
+* Integrator 2's own devices and estimated loads, with the OTA outside so
+* that its inputs can be broken. The p side feeds the OTA's inn.
 xsample_p  v1   bottom_p  p1d   p1d_b   vdd vss tgate wn=4 wp=10 l=0.15
 xsample_n  v1   bottom_n  p1d   p1d_b   vdd vss tgate wn=4 wp=10 l=0.15
 xplus_p    refp bottom_p  dacp  dacp_b  vdd vss tgate wn=4 wp=10 l=0.15
