@@ -298,3 +298,15 @@ common-mode margin falls to 17.6 to 22.6 deg over the four corners, so the
 planted fault (tests/faults/cmfb_without_sense_cap.patch, brought to the new
 netlist) now fails phase_margin_cm. The first OTA's loop crossed over at
 5 MHz, well below the sense pole, and missed it.
+
+1.47 Integrator common mode in the running loop (modulator, tt, ss_hot and ff_cold)
+-----------------------------------------------------------------------------------
+
+In 20-period modulator runs (VENSIG_PERIODS=20, xin = 0.25), the common
+mode of v1 and of v2, 2 ns before the last clk_bit edge, sat 10.7 mV (tt),
+10.5 mV (ss_hot) and 7.2 mV (ff_cold) below the middle of the references.
+The first OTA gave +51.9 mV at tt in the same run. The operating-point
+error on ota_loop is under 2.5 mV, so most of the shift comes from the
+switching itself; its cause was not looked into. These runs took 201 s
+(tt), 154 s (ss_hot) and 166 s (ff_cold) of CPU, against 157 s (tt) and
+154 s (ff_cold) for the first OTA on the same, shared machine.
