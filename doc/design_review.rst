@@ -15,6 +15,8 @@ through it (headroom, range, stability and start-up at the worst corner, the
 logic's sequences, the CPU time of the longest run) and reported only faults
 it could show. A second reading of the plan added two cases (rows P1 and P2),
 and the changes that followed were reviewed again in the same way (rows C1
+onwards). The first circuit on transistors was then reviewed in the same
+way, on the schematic, with its benches and the whole-modulator run (rows R1
 onwards). The table below keeps each finding with its failing case, its
 severity, the fix and the test or run that covers it. "Pending" names the
 part of the specification, listed in signoff/pending, that will carry the
@@ -67,7 +69,7 @@ The findings are listed in the order of the review, serious ones first.
      - serious
      - PMOS input pair of at least 40 um^2 a device, a flicker line in the
        budget, OTA1's .noise in the model.
-     - OTA input pair drawn at 20/2.5 (50 um^2) in circuits/ota.spice. The
+     - OTA input pair drawn at 64/1 (64 um^2) in circuits/ota.spice. The
        .noise run and the input_noise row are pending (sndr_bench).
    * - 5
      - About 300 MOSFETs and 800 to 1,000 points a period suggest 12 to 15
@@ -204,3 +206,93 @@ The findings are listed in the order of the review, serious ones first.
        smaller one is the row's.
      - ota_loop.pm_cm_deg (both networks; the level-0 margin is in the
        post log).
+   * - R1
+     - With no mismatch the OTA's output common mode sat +49 to +68 mV from
+       vcm at tt, ss_hot and ff_cold (+48 to +83 mV over 30 samples at tt),
+       and v1 and v2 sat about 60 mV above vdd/2 in the loop, because local
+       common-mode loads and the drivers set the first-stage currents and
+       the CMFB's error pair had too little gain to correct them.
+     - serious
+     - A cascoded input tail, first-stage loads that all follow the CMFB
+       diode, an error amplifier whose difference current sets that diode's
+       current about a fixed 9 uA, and a small diode and cross-coupled pair
+       on each first-stage node that lower only its common-mode impedance
+       (design notes 1.40 onwards).
+     - ota_loop.cm_error_mv at most 10 mV at every corner and in 30 samples
+       at ss_cold (rows cm_error and cm_error_mismatch);
+       modulator.v2_cm_error_mv at most 20 mV at every corner (row
+       v2_common_mode).
+   * - R2
+     - The CMFB error pair needed Vsg = 0.71 V at vcm at ss_cold, which left
+       its tail 13 mV inside triode.
+     - serious
+     - Error pair in weak inversion (80/0.5), its tail biased from the
+       cascoded current-source line.
+     - ota_loop.cmfb_tail_margin_mv at least 50 mV at every corner and in
+       30 samples at ss_cold (rows cmfb_tail_margin and
+       cmfb_tail_margin_mismatch).
+   * - R3
+     - The four-input latch moved its thresholds by 0.43 to 0.95 mV per mV
+       of v2's common mode and had an offset sigma of 7 to 8 mV, so the
+       thresholds row was missed (53.1 mV at ss_cold), and in the loop the
+       thresholds sat at +-186 to 229 mV.
+     - serious
+     - A switched-capacitor front end that subtracts the tap difference
+       from v2 and hands a single-pair latch a fixed common mode.
+     - quantizer_threshold.threshold_error_mv in 30 samples at ss_cold
+       (row thresholds) and at every corner without mismatch (row
+       thresholds_corners).
+   * - R4
+     - The threshold bench drove v2 from a behavioural source with its
+       common mode tied to the ladder, so it saw neither the kickback onto
+       OTA2's output nor the in-loop common mode.
+     - serious
+     - quantizer_threshold is built on integrator 2 with OTA2 and the clock
+       generator's phases, and v2's common mode is moved by -20, 0 and
+       +20 mV about the level that OTA2's CMFB sets.
+     - quantizer_threshold at every corner and in 30 samples at ss_cold;
+       modulator.v2_cm_error_mv in the loop.
+   * - R5
+     - OTA2 and OTA1's hold phase were never checked for stability (OTA2
+       integrates at a feedback factor of about 0.39, OTA1 holds at about
+       0.9 while Cs2 switches in).
+     - minor
+     - No circuit change was needed.
+     - ota2_loop.pm_dm_deg and pm_cm_deg, ota_loop.pm_dm_hold_deg at every
+       corner (rows phase_margin_ota2, phase_margin_cm_ota2,
+       phase_margin_hold).
+   * - R6
+     - codes.txt recorded v2 after the strobe's kickback; integrator_step
+       used ideal phases and only the 0.4 V step while the loop steps up to
+       0.78 V; the DAC lines were not in the gap check; power-down currents
+       were not printed; row 4 above named the wrong input pair.
+     - minor
+     - v2 is read 1 ns before the strobe rises; integrator_step takes its
+       phases from the clock generator and its levels from the DAC decoder;
+       the DAC lines join the gap check; a power-down bench; row 4
+       corrected.
+     - codes.txt columns v2_strobe_v and v2_cm_strobe_v; row
+       settling_largest (0.78 V to 0.1% in 85 ns at every corner);
+       clock_phases gap rows; power_down.idd_off_ua and iref_off_ua at every
+       corner, printed with no limit. The ladder keeps drawing about 10 uA
+       from the reference in power-down, by choice, because a switch in the
+       ladder would sit in series with the thresholds.
+   * - R7
+     - On a fresh machine `make test` failed, because only CI made the
+       Python environment.
+     - minor
+     - The Makefile makes build/venv from requirements.txt before any
+       target that needs it.
+     - .ci/run calls `make test` on a clean clone with an empty HOME.
+   * - R8
+     - CI ended SIGNOFF FAIL on a slower machine of the same kind, because
+       the modulator run at ff_cold outran its 30-minute time-out; trtol=1,
+       kept so that one time step cannot span a latch decision, doubled the
+       run's CPU time.
+     - serious
+     - A latch decision that does not depend on the time step, so that the
+       modulator run uses the default truncation-error bound, and time-outs
+       of three times the longest run measured under CI load.
+     - make check-step at tt and ff_cold (the same codes, and v1 and v2
+       within 0.1 mV of a run at trtol=1 with a 1 ns step); the CPU time
+       note; the CI log.
