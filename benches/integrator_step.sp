@@ -1,179 +1,34 @@
-integrator_step: integrator 1 settling on the clock generator's phases, integrator 2 load
+integrator_step: integrator 1 settling of a 0.4 V step on the clock generator's phases
 * ---------------------------------------------------------------------------
-* integrator_step.sp    Integrator 1 step settling on real phases
+* integrator_step.sp    Integrator 1 settling of the DAC step
 * ---------------------------------------------------------------------------
 
 .include $ROOT/circuits/integrator1.spice
 .include $ROOT/circuits/integrator2.spice
+.include $ROOT/circuits/tgate.spice
+.include $ROOT/circuits/bias.spice
+.include $ROOT/circuits/clock_generator.spice
+.include $ROOT/circuits/dac_decoder.spice
+.include $ROOT/benches/integrator_fixture.spice
+
+* Level +1 in the first long phase 2 (step -0.4 V), level -1 in the second
+* (step +0.4 V), with the input at zero.
 
 * ---------------------------------------------------------------------------
-* Timing
+* Sources
 * ---------------------------------------------------------------------------
 
-* clk stays low through reset and starts 20 ns after rst_n rises; the
-* synchronizer releases the loop on the second falling edge. One normal
-* phase 2 at level 0 follows, then four blocks of a 500 ns phase 2 and a
-* normal phase 1, so that each final value shows any slow tail:
-*   A  level +1, input 0        step -0.4 V
-*   B  level -1, input 0        step +0.4 V
-*   C  level -1, input +0.95 FS step +0.78 V, the largest in the loop
-*   D  level +1, input -0.95 FS step -0.78 V
-.param tclk    = 97.65625n
-.param tlong   = 500n
-.param edge    = 1n
-.param release = 1u
-.param a0      = {release + 20n}
-.param b1      = {a0 + 4*tclk}
-.param block   = {tlong + tclk}
-.param b2      = {b1 + block}
-.param b3      = {b1 + 2*block}
-.param b4      = {b1 + 3*block}
-.param b5      = {b1 + 4*block}
-.param level   = {0.95*0.4}
-
-* ---------------------------------------------------------------------------
-* Supplies, bias and enable
-* ---------------------------------------------------------------------------
-
-vdd       vdd         0  {vdd}
-vss       vss         0  0
-
-ibias     0           ibias  10u
-rbias     ibias       0      10meg
-cbias     ibias       0      2p
-
-ven       en_src      0  {vdd}
-ren       en_src      en     50
-cen       en          0      2p
-
-xbias     vdd vss ibias en ib1 ib2 vcmi  bias
-
-* ---------------------------------------------------------------------------
-* Reference, input and common mode
-* ---------------------------------------------------------------------------
-
-vrefp     refp_src    0  {vdd/2+0.4}
-rrefp     refp_src    refp   10
-cdrefp    refp        0      100n
-cprefp    refp        0      5p
-vrefn     refn_src    0  {vdd/2-0.4}
-rrefn     refn_src    refn   10
-cdrefn    refn        0      100n
-cprefn    refn        0      5p
-
-* The input moves in the middle of the long phases 2 of B and C, while the
-* sampling gates are open, and has settled by the next phase 1.
-vinp      inp_src     0  pwl(0 {vdd/2}
-+                           {b2+tlong/2} {vdd/2}        {b2+tlong/2+edge} {vdd/2+level}
-+                           {b3+tlong/2} {vdd/2+level}  {b3+tlong/2+edge} {vdd/2-level})
-rinp      inp_src     inp    1k
-cinp      inp         0      5p
-vinn      inn_src     0  pwl(0 {vdd/2}
-+                           {b2+tlong/2} {vdd/2}        {b2+tlong/2+edge} {vdd/2-level}
-+                           {b3+tlong/2} {vdd/2-level}  {b3+tlong/2+edge} {vdd/2+level})
-rinn      inn_src     inn    1k
-cinn      inn         0      5p
-
-* vcm stands for the quantizer ladder's middle tap: its Thevenin resistance
-* (80 kOhm ladder) and an estimated 2 pF of tap decoupling.
-vvcm      vcm_src     0  {vdd/2}
-rvcm      vcm_src     vcm    20k
-cvcm      vcm         0      2p
-
-* ---------------------------------------------------------------------------
-* Clock, reset and the clock generator
-* ---------------------------------------------------------------------------
-
-vclk      clk_src     0  pwl(0 0
-+   {a0}                0       {a0+edge}               {vdd}
-+   {a0+tclk/2}         {vdd}   {a0+tclk/2+edge}        0
-+   {a0+tclk}           0       {a0+tclk+edge}          {vdd}
-+   {a0+1.5*tclk}       {vdd}   {a0+1.5*tclk+edge}      0
-+   {a0+2*tclk}         0       {a0+2*tclk+edge}        {vdd}
-+   {a0+2.5*tclk}       {vdd}   {a0+2.5*tclk+edge}      0
-+   {a0+3*tclk}         0       {a0+3*tclk+edge}        {vdd}
-+   {a0+3.5*tclk}       {vdd}   {a0+3.5*tclk+edge}      0
-+   {b1}                0       {b1+edge}               {vdd}
-+   {b1+tlong/2}        {vdd}   {b1+tlong/2+edge}       0
-+   {b1+tlong}          0       {b1+tlong+edge}         {vdd}
-+   {b1+tlong+tclk/2}   {vdd}   {b1+tlong+tclk/2+edge}  0
-+   {b2}                0       {b2+edge}               {vdd}
-+   {b2+tlong/2}        {vdd}   {b2+tlong/2+edge}       0
-+   {b2+tlong}          0       {b2+tlong+edge}         {vdd}
-+   {b2+tlong+tclk/2}   {vdd}   {b2+tlong+tclk/2+edge}  0
-+   {b3}                0       {b3+edge}               {vdd}
-+   {b3+tlong/2}        {vdd}   {b3+tlong/2+edge}       0
-+   {b3+tlong}          0       {b3+tlong+edge}         {vdd}
-+   {b3+tlong+tclk/2}   {vdd}   {b3+tlong+tclk/2+edge}  0
-+   {b4}                0       {b4+edge}               {vdd}
-+   {b4+tlong/2}        {vdd}   {b4+tlong/2+edge}       0
-+   {b4+tlong}          0       {b4+tlong+edge}         {vdd}
-+   {b4+tlong+tclk/2}   {vdd}   {b4+tlong+tclk/2+edge}  0
-+   {b5}                0       {b5+edge}               {vdd})
-rclk      clk_src     clk    50
-cclk      clk         0      2p
-vrst      rst_src     0  pwl(0 0 {release} 0 {release+edge} {vdd})
-rrst      rst_src     rst_n  50
-crst      rst_n       0      2p
-
-xclock    vdd vss clk rst_n en p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b strobe rst rst_b clk_bit
-+         clock_generator
-cbit      clk_bit     0      20f
-
-* ---------------------------------------------------------------------------
-* Quantizer bits and the DAC decoder
-* ---------------------------------------------------------------------------
+vinp      inp_src     0  {vdd/2}
+vinn      inn_src     0  {vdd/2}
 
 * The bits change a quarter of a clk period before each phase 2, after the
 * strobe, as the quantizer's latches do. Level 0 is (0, 1), +1 is (1, 1)
 * and -1 is (0, 0).
 vqhigh    qhigh_src   0  pwl(0 0
 +                           {b1-tclk/4} 0      {b1-tclk/4+0.3n} {vdd}
-+                           {b2-tclk/4} {vdd}  {b2-tclk/4+0.3n} 0
-+                           {b4-tclk/4} 0      {b4-tclk/4+0.3n} {vdd})
++                           {b2-tclk/4} {vdd}  {b2-tclk/4+0.3n} 0)
 vqlow     qlow_src    0  pwl(0 {vdd}
-+                           {b2-tclk/4} {vdd}  {b2-tclk/4+0.3n} 0
-+                           {b4-tclk/4} 0      {b4-tclk/4+0.3n} {vdd})
-rqhigh    qhigh_src   q_high 2k
-rqlow     qlow_src    q_low  2k
-cqhigh    q_high      0      20f
-cqlow     q_low       0      20f
-
-xdac      vdd vss q_high q_low p2d dacp dacp_b dacn dacn_b dacz dacz_b  dac_decoder
-
-* ---------------------------------------------------------------------------
-* Integrator 1 and its next stage
-* ---------------------------------------------------------------------------
-
-xint1  vdd vss inp inn refp refn v1p v1n vcm vcmi ib1 en
-+      p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dacp dacp_b dacn dacn_b dacz dacz_b rst rst_b
-+      integrator1
-
-xint2  vdd vss v1p v1n inp inn refp refn v2p v2n vcm vcmi ib2 en
-+      p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dacp dacp_b dacn dacn_b dacz dacz_b rst rst_b
-+      integrator2
-
-* Comparator inputs of the quantizer, an estimate
-cv2p   v2p   0  20f
-cv2n   v2n   0  20f
-
-* Phase and DAC lines between the blocks, as in the modulator
-cw_p1       p1      0 20f
-cw_p1_b     p1_b    0 20f
-cw_p1d      p1d     0 20f
-cw_p1d_b    p1d_b   0 20f
-cw_p2       p2      0 20f
-cw_p2_b     p2_b    0 20f
-cw_p2d      p2d     0 20f
-cw_p2d_b    p2d_b   0 20f
-cw_dacp     dacp    0 20f
-cw_dacp_b   dacp_b  0 20f
-cw_dacn     dacn    0 20f
-cw_dacn_b   dacn_b  0 20f
-cw_dacz     dacz    0 20f
-cw_dacz_b   dacz_b  0 20f
-cw_rst      rst     0 20f
-cw_rst_b    rst_b   0 20f
++                           {b2-tclk/4} {vdd}  {b2-tclk/4+0.3n} 0)
 
 * ---------------------------------------------------------------------------
 * Run
@@ -182,7 +37,7 @@ cw_rst_b    rst_b   0 20f
 .option klu
 .control
 save v(v1p) v(v1n) v(p2)
-tran 0.5n 3.95u 0 0.5n
+tran 0.5n 1.55u 0 1n
 let v1 = v(v1p) - v(v1n)
 let phase2 = v(p2)
 set wr_singlescale

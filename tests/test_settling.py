@@ -130,13 +130,13 @@ def test_no_long_phase_raises(tmp_path):
 def test_post_fails_without_its_file(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SystemExit, match="integrator_step"):
-        integrator_step.main()
+        integrator_step.main([])
 
 
-def four_phase_record(path, taus, steps=(-0.4, 0.4, 0.78, -0.78)):
-    """Four 500 ns phases 2 with exponential steps of the given time constants."""
-    time = np.arange(0, 2600e-9, 0.1e-9)
-    starts = (100e-9, 700e-9, 1300e-9, 1900e-9)
+def long_phase_record(path, taus, steps):
+    """500 ns phases 2 with exponential steps of the given time constants."""
+    time = np.arange(0, 1300e-9, 0.1e-9)
+    starts = (100e-9, 700e-9)
     output = np.zeros_like(time)
     level = np.zeros_like(time)
     for start, step, tau in zip(starts, steps, taus):
@@ -146,40 +146,52 @@ def four_phase_record(path, taus, steps=(-0.4, 0.4, 0.78, -0.78)):
     np.savetxt(path, rows, header="time v1 phase2", comments=" ", fmt="%.10e")
 
 
-def post_figures(tmp_path, monkeypatch, capsys):
+def post_figures(tmp_path, monkeypatch, capsys, arguments):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    integrator_step.main()
+    integrator_step.main(arguments)
     return {name: float(value) for name, value in
             (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
 
 
-@pytest.mark.parametrize("taus", [(TAU, 2 * TAU, 3 * TAU, TAU), (2 * TAU, TAU, TAU, 3 * TAU)])
-def test_post_splits_locked_and_largest_steps(tmp_path, monkeypatch, capsys, taus):
-    four_phase_record(tmp_path / "step.txt", taus)
-    figures = post_figures(tmp_path, monkeypatch, capsys)
+@pytest.mark.parametrize("taus", [(TAU, 2 * TAU), (2 * TAU, TAU)])
+def test_post_prints_the_slower_locked_step(tmp_path, monkeypatch, capsys, taus):
+    long_phase_record(tmp_path / "step.txt", taus, (-0.4, 0.4))
+    figures = post_figures(tmp_path, monkeypatch, capsys, [])
     assert figures["settle_ns"] == pytest.approx(2 * BAND_TIME * 1e9, rel=0.01)
-    assert figures["settle_large_ns"] == pytest.approx(3 * BAND_TIME * 1e9, rel=0.01)
     assert figures["step_v"] == pytest.approx(0.4, rel=1e-3)
-    assert figures["step_large_v"] == pytest.approx(0.78, rel=1e-3)
+
+
+@pytest.mark.parametrize("taus", [(TAU, 3 * TAU), (3 * TAU, TAU)])
+def test_post_prints_the_slower_large_step(tmp_path, monkeypatch, capsys, taus):
+    long_phase_record(tmp_path / "step.txt", taus, (0.78, -0.78))
+    figures = post_figures(tmp_path, monkeypatch, capsys, ["large"])
+    assert figures["settle_ns"] == pytest.approx(3 * BAND_TIME * 1e9, rel=0.01)
+    assert figures["step_v"] == pytest.approx(0.78, rel=1e-3)
 
 
 def test_post_refuses_a_step_of_the_wrong_sign(tmp_path, monkeypatch):
-    four_phase_record(tmp_path / "step.txt", (TAU,) * 4, steps=(0.4, -0.4, 0.78, -0.78))
+    long_phase_record(tmp_path / "step.txt", (TAU, TAU), (0.4, -0.4))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SystemExit, match="long phase 1"):
-        integrator_step.main()
+        integrator_step.main([])
 
 
 def test_post_refuses_a_half_size_step(tmp_path, monkeypatch):
-    four_phase_record(tmp_path / "step.txt", (TAU,) * 4, steps=(-0.4, 0.4, 0.39, -0.78))
+    long_phase_record(tmp_path / "step.txt", (TAU, TAU), (0.39, -0.78))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(SystemExit, match="long phase 3"):
-        integrator_step.main()
+    with pytest.raises(SystemExit, match="long phase 1"):
+        integrator_step.main(["large"])
 
 
-def test_post_refuses_two_long_phases(tmp_path, monkeypatch):
-    output = exponential(100e-9, -STEP) + exponential(700e-9, STEP, 2 * TAU)
-    write_record(tmp_path / "step.txt", output, phase((100e-9, 600e-9), (700e-9, 1150e-9)))
+def test_post_refuses_the_wrong_number_of_phases(tmp_path, monkeypatch):
+    output = exponential(100e-9, -STEP)
+    write_record(tmp_path / "step.txt", output, phase((100e-9, 600e-9)))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(SystemExit, match="2 long phases"):
-        integrator_step.main()
+    with pytest.raises(SystemExit, match="1 long phases, 2 expected"):
+        integrator_step.main([])
+
+
+def test_post_refuses_an_unknown_kind(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit, match="unknown bench kind"):
+        integrator_step.main(["huge"])
