@@ -63,25 +63,4 @@ xreset_out  outp  outn  rst  rst_b  vdd vss tgate wn=2 wp=4 l=0.15  $ 2/4: stati
 
 xota  vdd vss sum_n sum_p outp outn ib vcm en  ota
 
-* ---------------------------------------------------------------------------
-* Estimated wire loads
-* ---------------------------------------------------------------------------
-
-* MIM bottom plates to substrate, about 1% of each capacitor, because the
-* kit's MIM model has none
-cw_bottom_p  bottom_p  vss  15f
-cw_bottom_n  bottom_n  vss  15f
-cw_outp      outp      vss  30f
-cw_outn      outn      vss  30f
-
-* Routing, about 50 to 100 um of met2 per net
-cw_top_p     top_p     vss  5f
-cw_top_n     top_n     vss  5f
-cw_sum_p     sum_p     vss  5f
-cw_sum_n     sum_n     vss  5f
-cw_inp       inp       vss  10f
-cw_inn       inn       vss  10f
-cw_refp      refp      vss  10f
-cw_refn      refn      vss  10f
-
 .ends integrator1

@@ -83,22 +83,4 @@ xmerr2   edump  vcm    etail  etail  sky130_fd_pr__pfet_01v8_lvt w=10  l=0.5  ad
 xmediode cmfb   cmfb   vss    vss    sky130_fd_pr__nfet_01v8     w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
 xmedump  edump  edump  vss    vss    sky130_fd_pr__nfet_01v8     w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
 
-* ---------------------------------------------------------------------------
-* Estimated wire loads
-* ---------------------------------------------------------------------------
-
-* MIM bottom plates: about 1% of each capacitor, absent from the kit model
-cbcc1    outp   vss    8f
-cbcc2    outn   vss    8f
-cbcs1    outp   vss    2.5f
-cbcs2    outn   vss    2.5f
-* routing estimates
-cbcfcm1  firstp vss    2f
-cbcfcm2  firstn vss    2f
-cwfirstp firstp vss    10f
-cwfirstn firstn vss    10f
-cwoutp   outp   vss    20f
-cwoutn   outn   vss    20f
-cwsense  sense  vss    5f
-
 .ends ota
