@@ -7,7 +7,7 @@ CONFIG  := signoff/vensig.toml
 XIN     ?= 0.25
 CORNER  ?= tt
 
-.PHONY: all test modulator bench signoff time-modulator clean
+.PHONY: all test modulator bench signoff time-modulator layout layout-image clean
 
 all: test
 
@@ -34,6 +34,23 @@ bench:
 time-modulator:
 	VENSIG_PERIODS=20 signoff sim $(CONFIG) modulator --corner tt --at xin=$(XIN)
 	VENSIG_PERIODS=20 signoff sim $(CONFIG) modulator --corner ff_cold --at xin=$(XIN)
+
+# ---------------------------------------------------------------------------
+# Layout
+# ---------------------------------------------------------------------------
+
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT  := build/layout
+
+# The OTA is written by a run of its own (see layout/ota.tcl).
+layout:
+	mkdir -p $(LAYOUT)
+	LAYOUT_OUT=$(LAYOUT) $(MAGIC) layout/ota.tcl > $(LAYOUT)/ota.log 2>&1
+	LAYOUT_OUT=$(LAYOUT) $(MAGIC) layout/integrator1.tcl > $(LAYOUT)/integrator1.log 2>&1
+	test -s $(LAYOUT)/ota.gds -a -s $(LAYOUT)/integrator1.gds
+
+layout-image: layout
+	$(PYTHON_EXE) layout/image.py $(LAYOUT)/integrator1.gds doc/integrator1_layout.png
 
 # ---------------------------------------------------------------------------
 # Sign-off
