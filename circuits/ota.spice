@@ -8,8 +8,12 @@
 * Bias and power-down
 * ---------------------------------------------------------------------------
 
-* 10 uA unit: diode of every PMOS current source
-xmbias   ib     ib     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=40  l=2    ad=11.6  as=11.6  pd=80.58 ps=80.58
+* Low-voltage cascode bias from the 10 uA drawn at ib: the current sources
+* take their gates from sourcegate, the cascodes from ib, IR below it, which
+* leaves about 0.2 V across each source device.
+xmbias   biasmid sourcegate vdd  vdd    sky130_fd_pr__pfet_01v8_lvt w=80  l=4    ad=23.2  as=23.2  pd=160.58 ps=160.58  $ 10 uA unit
+xmbiasc  sourcegate ib  biasmid vdd    sky130_fd_pr__pfet_01v8_lvt w=80  l=4    ad=23.2  as=23.2  pd=160.58 ps=160.58  $ cascode unit
+xrcasc   sourcegate ib  vss    sky130_fd_pr__res_high_po   w=0.35 l=30   $ 30 kOhm: cascode gate step
 * pulls every PMOS gate to vdd while en is low
 xmoff    ib     en     vdd    vdd    sky130_fd_pr__pfet_01v8     w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
 
@@ -17,37 +21,37 @@ xmoff    ib     en     vdd    vdd    sky130_fd_pr__pfet_01v8     w=2   l=0.15 ad
 * First stage
 * ---------------------------------------------------------------------------
 
-* 40 uA tail: 4 units at L = 4 um. Its output conductance, fed by the input
-* common mode that follows the outputs through Ci in hold, closes a positive
-* common-mode loop; at L = 2 um that loop exceeded unity at ss_cold.
-xmtail   tail   ib     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=320 l=4    ad=92.8  as=92.8  pd=640.6 ps=640.6
-* 50 um^2 a device: flicker noise, finding 4
-xmin1    firstp inp    tail   tail   sky130_fd_pr__pfet_01v8_lvt w=48  l=1.5  ad=13.92 as=13.92 pd=96.58 ps=96.58
-xmin2    firstn inn    tail   tail   sky130_fd_pr__pfet_01v8_lvt w=48  l=1.5  ad=13.92 as=13.92 pd=96.58 ps=96.58
-* half of each load follows the CMFB diode: 10 uA
-xmload1  firstp cmfb   vss    vss    sky130_fd_pr__nfet_01v8     w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmload2  firstn cmfb   vss    vss    sky130_fd_pr__nfet_01v8     w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
+* 40 uA cascoded tail
+xmtail   tailmid sourcegate vdd  vdd    sky130_fd_pr__pfet_01v8_lvt w=320 l=4    ad=92.8  as=92.8  pd=640.6 ps=640.6  $ 4 units
+xmtailc  tail   ib     tailmid vdd    sky130_fd_pr__pfet_01v8_lvt w=320 l=4    ad=92.8  as=92.8  pd=640.6 ps=640.6  $ 4 cascode units
+xmin1    firstp inp    tail   tail   sky130_fd_pr__pfet_01v8_lvt w=64  l=1    ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 64 um^2: flicker noise, 60 mV less Vsg than 48/1.5
+xmin2    firstn inn    tail   tail   sky130_fd_pr__pfet_01v8_lvt w=64  l=1    ad=18.56 as=18.56 pd=128.58 ps=128.58 $ matches xmin1
+* The CMFB diode sets the current of every load. Each is two separate
+* diode-sized devices, because one device of twice the width carries about
+* 8% more.
+xmload1a firstp cmfb   vss    vss    sky130_fd_pr__nfet_01v8     w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 9 uA: diode unit
+xmload1b firstp cmfb   vss    vss    sky130_fd_pr__nfet_01v8     w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 9 uA: diode unit
+xmload2a firstn cmfb   vss    vss    sky130_fd_pr__nfet_01v8     w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 9 uA: diode unit
+xmload2b firstn cmfb   vss    vss    sky130_fd_pr__nfet_01v8     w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 9 uA: diode unit
 
-* The other half is biased from the first stage's own common mode, which
-* keeps the common-mode gain of the first stage low. Without it the tail's
-* output conductance, fed by the input common mode that follows the outputs
-* through Ci, closes a positive common-mode loop of gain above one.
-xmlocal1 firstp fcm    vss    vss    sky130_fd_pr__nfet_01v8     w=8   l=2    ad=2.32  as=2.32  pd=16.58 ps=16.58
-xmlocal2 firstn fcm    vss    vss    sky130_fd_pr__nfet_01v8     w=8   l=2    ad=2.32  as=2.32  pd=16.58 ps=16.58
-* 1 MOhm: light differential load on the first stage
-xrfcm1   firstp fcm    vss    sky130_fd_pr__res_high_po   w=0.35 l=1020
-xrfcm2   firstn fcm    vss    sky130_fd_pr__res_high_po   w=0.35 l=1020
-* 0.2 pF: moves the averaging pole above the loop crossovers
-xcfcm1   fcm    firstp        sky130_fd_pr__cap_mim_m3_1  w=10  l=10
-xcfcm2   fcm    firstn        sky130_fd_pr__cap_mim_m3_1  w=10  l=10
+* Common-mode load. A diode and a cross-coupled device on each side cancel
+* for differential signals and lower the first stage's common-mode
+* impedance. Without them the tail's output conductance, fed by the input
+* common mode that follows the outputs through Ci, closes a positive loop of
+* gain 2.2 at ss_cold even with the cascode. Their current is set by the
+* drivers' gate voltage and not by the bias, so it is kept under 1 uA.
+xmcmd1   firstp firstp vss    vss    sky130_fd_pr__nfet_01v8     w=2   l=8    ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 0.9 uA
+xmcmx1   firstp firstn vss    vss    sky130_fd_pr__nfet_01v8     w=2   l=8    ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 0.9 uA
+xmcmd2   firstn firstn vss    vss    sky130_fd_pr__nfet_01v8     w=2   l=8    ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 0.9 uA
+xmcmx2   firstn firstp vss    vss    sky130_fd_pr__nfet_01v8     w=2   l=8    ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 0.9 uA
 
 * ---------------------------------------------------------------------------
 * Second stage
 * ---------------------------------------------------------------------------
 
 * 50 uA sources: 5 units
-xmsrc1   outp   ib     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=200 l=2    ad=58    as=58    pd=400.6 ps=400.6
-xmsrc2   outn   ib     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=200 l=2    ad=58    as=58    pd=400.6 ps=400.6
+xmsrc1   outp   sourcegate vdd vdd    sky130_fd_pr__pfet_01v8_lvt w=400 l=4    ad=116   as=116   pd=800.6 ps=800.6
+xmsrc2   outn   sourcegate vdd vdd    sky130_fd_pr__pfet_01v8_lvt w=400 l=4    ad=116   as=116   pd=800.6 ps=800.6
 * gm2 for the non-dominant pole
 xmdrv1   outp   firstp vss    vss    sky130_fd_pr__nfet_01v8     w=20  l=1    ad=5.8   as=5.8   pd=40.58 ps=40.58
 xmdrv2   outn   firstn vss    vss    sky130_fd_pr__nfet_01v8     w=20  l=1    ad=5.8   as=5.8   pd=40.58 ps=40.58
@@ -74,13 +78,20 @@ xrs2     outn   sense  vss    sky130_fd_pr__res_high_po   w=0.35 l=510
 xcs1     sense  outp          sky130_fd_pr__cap_mim_m3_1  w=11.2 l=11.2
 xcs2     sense  outn          sky130_fd_pr__cap_mim_m3_1  w=11.2 l=11.2
 
-* 20 uA tail: 2 units
-xmetail  etail  ib     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=80  l=2    ad=23.2  as=23.2  pd=160.6 ps=160.6
-* low threshold: headroom at vcm and ss_cold
-xmerr1   cmfb   sense  etail  etail  sky130_fd_pr__pfet_01v8_lvt w=10  l=0.5  ad=2.9   as=2.9   pd=20.58 ps=20.58
-xmerr2   edump  vcm    etail  etail  sky130_fd_pr__pfet_01v8_lvt w=10  l=0.5  ad=2.9   as=2.9   pd=20.58 ps=20.58
-* 10 uA diodes: same size as the controlled loads
-xmediode cmfb   cmfb   vss    vss    sky130_fd_pr__nfet_01v8     w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmedump  edump  edump  vss    vss    sky130_fd_pr__nfet_01v8     w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
+* Error amplifier. The pair runs in weak inversion, so its source sits only
+* about 0.55 V above vcm at ss_cold and leaves its tail 0.16 V above Vdsat.
+* xmesub takes the reference side's current back out of the diode, which
+* then carries a fixed 9 uA plus the pair's difference current. The balance
+* therefore does not depend on the error tail, and the loads can move by no
+* more than 70%, so the CMFB does not hold back a slewing output stage.
+xmetail  etail  sourcegate vdd  vdd    sky130_fd_pr__pfet_01v8_lvt w=114 l=8    ad=33.06 as=33.06 pd=228.58 ps=228.58  $ 6.4 uA: load range +-70%
+xmerr1   cmfb   sense  etail  etail  sky130_fd_pr__pfet_01v8_lvt w=80  l=0.5  ad=23.2  as=23.2  pd=160.58 ps=160.58  $ 40 um^2: headroom at ss_cold, offset
+xmerr2   edump  vcm    etail  etail  sky130_fd_pr__pfet_01v8_lvt w=80  l=0.5  ad=23.2  as=23.2  pd=160.58 ps=160.58  $ matches xmerr1
+xmfix    fixmid sourcegate vdd  vdd    sky130_fd_pr__pfet_01v8_lvt w=72.5 l=4   ad=21.03 as=21.03 pd=145.58 ps=145.58  $ 9 uA: diode current at balance
+xmfixc   cmfb   ib     fixmid vdd    sky130_fd_pr__pfet_01v8_lvt w=72.5 l=4   ad=21.03 as=21.03 pd=145.58 ps=145.58  $ cascode
+xmediode cmfb   cmfb   vss    vss    sky130_fd_pr__nfet_01v8     w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 9 uA
+* reference side, copied out of the diode node
+xmedump  edump  edump  vss    vss    sky130_fd_pr__nfet_01v8     w=2   l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 3.2 uA
+xmesub   cmfb   edump  vss    vss    sky130_fd_pr__nfet_01v8     w=2   l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58   $ matches xmedump
 
 .ends ota
