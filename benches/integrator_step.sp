@@ -5,6 +5,8 @@ integrator_step: integrator 1 settling of a 0.4 V step, integrator 2 load
 
 .include $ROOT/circuits/integrator1.spice
 .include $ROOT/circuits/integrator2.spice
+.include $ROOT/circuits/tgate.spice
+.include $ROOT/circuits/bias.spice
 
 * ---------------------------------------------------------------------------
 * Supplies, bias and enable

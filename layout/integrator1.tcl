@@ -43,7 +43,7 @@ array unset spine_span
 array unset channel_nets
 
 # OTA at the origin, its ports rising from its top edge
-place ota 0 0
+box_at 0 0
 getcell ota child 0 0
 set ota_x 0
 set ota_port_net {vdd vdd vss vss inp sum_n inn sum_p outp outp outn outn ib ib vcm vcm en en}
@@ -114,13 +114,13 @@ foreach pattern $array_rows gap [concat $gap_above 0] {
 }
 
 # units, with each dummy's plates shorted together
-set column 0
+set row_index 0
 foreach pattern $array_rows y $row_y {
     set column 0
     foreach role $pattern {
         set x [expr {$array_left + $column * $pitch_x}]
-        place cap [expr {$x - $unit_side / 2.0 - 0.93}] [expr {$y - $plate_half}]
-        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 unit_${column}_[lsearch $row_y $y] \
+        box_at [expr {$x - $unit_side / 2.0 - 0.93}] [expr {$y - $plate_half}]
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 unit_${row_index}_${column} \
             w $unit_side l $unit_side
         if {$role eq "d"} {
             rect met4 [expr {$x + $unit_side / 2.0 - 1.0}] [expr {$y - $unit_side / 2.0 + 1.0}] \
@@ -128,6 +128,7 @@ foreach pattern $array_rows y $row_y {
         }
         incr column
     }
+    incr row_index
 }
 
 # dummy ring on met4, tied to vss by its own spine

@@ -12,31 +12,32 @@ source [file join [file dirname [info script]] wiring.tcl]
 # Matched groups are built from equal units, so a schematic size change is
 # one edit here and, where the unit count changes, one in the floorplan.
 array set unit {
-    source      {pfet_01v8_lvt  10    2     4}
-    tail        {pfet_01v8_lvt  20    4     16}
+    source      {pfet_01v8_lvt  20    4     4}
+    cascode     {pfet_01v8_lvt  20    4     4}
+    fixed       {pfet_01v8_lvt  14.5  4     5}
+    error_tail  {pfet_01v8_lvt  19    8     6}
     power_down  {pfet_01v8      2     0.15  1}
-    input       {pfet_01v8_lvt  12    1.5   2}
-    error       {pfet_01v8_lvt  10    0.5   1}
+    input       {pfet_01v8_lvt  8     1     4}
+    error       {pfet_01v8_lvt  10    0.5   4}
     load        {nfet_01v8      4     2     1}
-    local       {nfet_01v8      4     2     2}
-    diode       {nfet_01v8      4     2     1}
+    common      {nfet_01v8      2     8     1}
+    reference   {nfet_01v8      2     4     1}
     driver      {nfet_01v8      5     1     4}
 }
 
-# Snake resistors: segment length and segments for each half. Magic takes
-# about 0.4 to 1.3 um off a snake at its bends, so the segments are drawn
-# long by that much and the extracted halves come to 510 and 255 um.
+# Resistors: segment length and segments. Magic takes about 1.3 um off a
+# snake at its bends, so the sensing segments are drawn long by that much
+# and each half extracts to 255 um.
 array set snake {
-    averaging   {64.155  8}
-    sensing     {64.69   4}
-    zero        {3       1}
+    sensing     {64.69  4}
+    zero        {3      1}
+    cascode     {30     1}
 }
 
 # MIM sides in um
 array set plate {
     miller      22.4
     sensing     11.2
-    averaging   10
 }
 
 proc unit {key name drain gate source bulk} {
@@ -45,7 +46,7 @@ proc unit {key name drain gate source bulk} {
     return [mos $name $model $w $l $nf $drain $gate $source $bulk]
 }
 
-proc half {key name first second} {
+proc segment {key name first second} {
     global snake
     lassign $snake($key) l nx
     return [resistor $name $l $nx $first $second vss]
@@ -67,7 +68,8 @@ array unset channel_nets
 
 # Ports come first, in the order the parent meets them from the left.
 set ota_ports {vdd vss inp inn outp outn ib vcm en}
-set inner {tail firstp firstn cmfb fcm zerop zeron sense etail edump}
+set inner {tail tailmid biasmid sourcegate firstp firstn cmfb zerop zeron
+           sense etail edump fixmid}
 set x 0
 foreach net [concat $ota_ports $inner] {
     spine $net $x
@@ -78,67 +80,77 @@ set x_start [expr {$x + 2.0}]
 
 # Compensation and CMFB capacitors, mirrored about the centre
 set y [row [list \
-    [plate miller    cc1    zerop  outp] \
-    [plate sensing   cs1    sense  outp] \
-    [plate averaging cfcm1  fcm    firstp] \
-    [plate averaging cfcm2  fcm    firstn] \
-    [plate sensing   cs2    sense  outn] \
-    [plate miller    cc2    zeron  outn]] $x_start 0]
+    [plate miller    cc1  zerop  outp] \
+    [plate sensing   cs1  sense  outp] \
+    [plate sensing   cs2  sense  outn] \
+    [plate miller    cc2  zeron  outn]] $x_start 0]
 
-# Resistors: each averaging and sensing resistor in two halves, so that
-# every pair shares its centroid with the row's centre
+# Sensing resistors in two halves each, ABBA about the cascode resistor
 set y [row [list \
-    [half zero      rz1     firstp  zerop] \
-    [half averaging rfcm1a  firstp  fcm_mid_p] \
-    [half sensing   rs1a    outp    sense_mid_p] \
-    [half averaging rfcm2a  firstn  fcm_mid_n] \
-    [half sensing   rs2a    outn    sense_mid_n] \
-    [half sensing   rs2b    sense_mid_n  sense] \
-    [half averaging rfcm2b  fcm_mid_n    fcm] \
-    [half sensing   rs1b    sense_mid_p  sense] \
-    [half averaging rfcm1b  fcm_mid_p    fcm] \
-    [half zero      rz2     firstn  zeron]] $x_start $y]
+    [segment zero     rz1    firstp       zerop] \
+    [segment sensing  rs1a   outp         sense_mid_p] \
+    [segment sensing  rs2a   outn         sense_mid_n] \
+    [segment cascode  rcasc  sourcegate   ib] \
+    [segment sensing  rs2b   sense_mid_n  sense] \
+    [segment sensing  rs1b   sense_mid_p  sense] \
+    [segment zero     rz2    firstn       zeron]] $x_start $y]
 
-# First-stage loads and second-stage drivers, mirrored about the diodes
+# First-stage loads ABBA about the CMFB diode, common-mode loads and
+# drivers mirrored outside them
 set y [row [list \
-    [unit driver mdrv1    outp    firstp  vss  vss] \
-    [unit local  mlocal1  firstp  fcm     vss  vss] \
-    [unit load   mload1   firstp  cmfb    vss  vss] \
-    [unit diode  mediode  cmfb    cmfb    vss  vss] \
-    [unit diode  medump   edump   edump   vss  vss] \
-    [unit load   mload2   firstn  cmfb    vss  vss] \
-    [unit local  mlocal2  firstn  fcm     vss  vss] \
-    [unit driver mdrv2    outn    firstn  vss  vss]] $x_start $y]
+    [unit driver    mdrv1    outp    firstp  vss  vss] \
+    [unit common    mcmd1    firstp  firstp  vss  vss] \
+    [unit common    mcmx1    firstp  firstn  vss  vss] \
+    [unit load      mload2b  firstn  cmfb    vss  vss] \
+    [unit load      mload1b  firstp  cmfb    vss  vss] \
+    [unit load      mediode  cmfb    cmfb    vss  vss] \
+    [unit load      mload1a  firstp  cmfb    vss  vss] \
+    [unit load      mload2a  firstn  cmfb    vss  vss] \
+    [unit common    mcmx2    firstn  firstp  vss  vss] \
+    [unit common    mcmd2    firstn  firstn  vss  vss] \
+    [unit driver    mdrv2    outn    firstn  vss  vss] \
+    [unit reference medump   edump   edump   vss  vss] \
+    [unit reference mesub    cmfb    edump   vss  vss]] $x_start $y]
 
-# Input pair interdigitated ABBA in its own well, then the CMFB pair
+# Input pair and error pair, each ABBA in a well of its own
 set y [row [list \
-    [unit input min1a  firstp  inp  tail  tail] \
-    [unit input min2a  firstn  inn  tail  tail] \
-    [unit input min2b  firstn  inn  tail  tail] \
-    [unit input min1b  firstp  inp  tail  tail] \
-    [unit error merr1  cmfb    sense  etail  etail] \
-    [unit error merr2  edump   vcm    etail  etail]] $x_start $y]
+    [unit input min1a   firstp  inp    tail   tail] \
+    [unit input min2a   firstn  inn    tail   tail] \
+    [unit input min2b   firstn  inn    tail   tail] \
+    [unit input min1b   firstp  inp    tail   tail] \
+    [unit error merr1a  cmfb    sense  etail  etail] \
+    [unit error merr2a  edump   vcm    etail  etail] \
+    [unit error merr2b  edump   vcm    etail  etail] \
+    [unit error merr1b  cmfb    sense  etail  etail]] $x_start $y]
 
 set y [row [list \
-    [unit tail       mtail  tail  ib  vdd  vdd] \
-    [unit power_down moff   ib    en  vdd  vdd]] $x_start $y]
+    [unit error_tail metail  etail   sourcegate  vdd     vdd] \
+    [unit fixed      mfix    fixmid  sourcegate  vdd     vdd] \
+    [unit fixed      mfixc   cmfb    ib          fixmid  vdd] \
+    [unit power_down moff    ib      en          vdd     vdd]] $x_start $y]
+
+# Cascodes: the tail's four units about the bias cascode
+set y [row [list \
+    [unit cascode mtailc_1  tail        ib  tailmid  vdd] \
+    [unit cascode mtailc_2  tail        ib  tailmid  vdd] \
+    [unit cascode mbiasc    sourcegate  ib  biasmid  vdd] \
+    [unit cascode mtailc_3  tail        ib  tailmid  vdd] \
+    [unit cascode mtailc_4  tail        ib  tailmid  vdd]] $x_start $y]
 
 # Current sources: 15 equal units in a common-centroid block. The two
-# second-stage sources (a, b) have their centroids on the diode (d), as does
-# the CMFB tail (e); the two corner units are dummies (x), off
-# with every terminal on vdd.
-set mirror {
-    {b a b a x}
-    {a e d e b}
-    {x b a b a}
+# second-stage sources (a, b) and the tail (t) have their centroids on the
+# bias unit (d).
+set sources {
+    {a b t a b}
+    {b t d t a}
+    {a b t a b}
 }
-set drains {a outp b outn d ib e etail x vdd}
+set drains {a outp b outn t tailmid d biasmid}
 set index 0
-foreach pattern [lreverse $mirror] {
+foreach pattern [lreverse $sources] {
     set devices {}
     foreach role $pattern {
-        set gate [expr {$role eq "x" ? "vdd" : "ib"}]
-        lappend devices [unit source msrc$index [dict get $drains $role] $gate vdd vdd]
+        lappend devices [unit source msrc_$index [dict get $drains $role] sourcegate vdd vdd]
         incr index
     }
     set y [row $devices $x_start $y]

@@ -2,11 +2,7 @@
 # wiring.tcl    Device rows, channels and spines for the drawn cells
 # ---------------------------------------------------------------------------
 
-# Every device row has a channel of met3 tracks above it and one below it.
-# Drains and gates reach the upper channel and sources, bulks and passive
-# terminals the lower one, on met2 stubs (met4 for MIM plates). A net found
-# in more than one channel joins them on a vertical met4 spine.
-
+# spacing in um
 set track_pitch  0.9
 set track_width  0.4
 set channel_gap  0.9
@@ -36,7 +32,7 @@ proc pin {name layer x y} {
     port make
 }
 
-proc place {cell x y} {
+proc box_at {x y} {
     box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
 }
 
@@ -45,7 +41,9 @@ proc place {cell x y} {
 # ---------------------------------------------------------------------------
 
 # A description holds the generator call, the half sizes and the stubs, each
-# stub as {dx dy direction net layer width} from the device's centre.
+# stub as {dx dy direction net layer width} from the device's centre. The
+# offsets are those of the kit's generators: a finger pitch of l + 0.29 um
+# and a guard ring 0.57 um beyond the outer strips.
 
 proc mos {name model w l nf drain gate source bulk} {
     set pitch [expr {$l + 0.29}]
@@ -183,7 +181,11 @@ proc draw_spines {} {
 # Channels
 # ---------------------------------------------------------------------------
 
-# One met3 track a net, from its leftmost to its rightmost stub or spine.
+# Every device row has a channel of met3 tracks above it and one below it.
+# Drains and gates reach the upper channel and sources, bulks and passive
+# terminals the lower one, on met2 stubs (met4 for MIM plates). A net found
+# in more than one channel joins them on a vertical met4 spine. Each net
+# gets one track, from its leftmost to its rightmost stub or spine.
 proc channel {stubs direction edge} {
     global track_pitch track_width channel_gap channel_nets
     set nets {}
@@ -233,24 +235,21 @@ proc channel {stubs direction edge} {
 # Places the devices left to right from x_start with their lower channel
 # starting at y_base, and returns the top of the upper channel.
 proc row {devices x_start y_base} {
-    global device_gap
-    set lower {}
-    set upper {}
+    global device_gap track_pitch channel_gap
+
+    # channel depth first, so the devices sit above the lower tracks
     set tallest 0
+    set lower_nets {}
     foreach device $devices {
         set tallest [expr {max($tallest, [dict get $device half_height])}]
         foreach stub [dict get $device stubs] {
-            if {[lindex $stub 2] eq "down"} { lappend lower $stub } else { lappend upper $stub }
+            lassign $stub dx dy direction net
+            if {$direction eq "down" && [lsearch -exact $lower_nets $net] < 0} {
+                lappend lower_nets $net
+            }
         }
     }
-
-    # channel depth first, so the devices sit above the lower tracks
-    set nets {}
-    foreach stub $lower {
-        if {[lsearch -exact $nets [lindex $stub 3]] < 0} { lappend nets [lindex $stub 3] }
-    }
-    global track_pitch channel_gap
-    set centre_y [expr {$y_base + $channel_gap + [llength $nets] * $track_pitch \
+    set centre_y [expr {$y_base + $channel_gap + [llength $lower_nets] * $track_pitch \
         + $tallest + 0.6}]
 
     set x $x_start
@@ -260,10 +259,9 @@ proc row {devices x_start y_base} {
         set half_width [dict get $device half_width]
         set half_height [dict get $device half_height]
         set centre_x [expr {$x + $half_width}]
-        place [dict get $device name] [expr {$centre_x - $half_width}] \
-            [expr {$centre_y - $half_height}]
-        magic::gencell {*}[lrange [dict get $device call] 0 0] \
-            [dict get $device name] {*}[lrange [dict get $device call] 1 end]
+        box_at [expr {$centre_x - $half_width}] [expr {$centre_y - $half_height}]
+        set call [dict get $device call]
+        magic::gencell [lindex $call 0] [dict get $device name] {*}[lrange $call 1 end]
         foreach shape [dict get $device paint] {
             lassign $shape layer dx dy width height
             centered $layer [expr {$centre_x + $dx}] [expr {$centre_y + $dy}] $width $height
