@@ -210,3 +210,56 @@ corners; a gap that tracks process less would need another delay element.
 The integrator_step bench still drives its switches from ideal phase
 sources, so the DAC gates' slower edges in the loop are not in its settling
 figure.
+
+1.40 Mirror dummies kept by LVS (signoff extract, ota)
+------------------------------------------------------
+
+The two dummy units of the PMOS source block had drain and source on vdd
+but their gate on ib, like the other units. LVS does not drop such a device,
+so it found ten pfet_01v8_lvt against nine. The dummies now have every
+terminal on vdd, and are dropped as shorted devices.
+
+1.41 Snake resistors extracted short (signoff extract, ota)
+-----------------------------------------------------------
+
+Magic extracts a generator snake shorter than the sum of its segments. The
+sensing halves of four 63.75 um segments came out at 251.23 um (502.46 um a
+resistor against 510 um, beyond the 1% that LVS allows), and the zero
+resistor, drawn as two 1.5 um segments, at 0.71 um against 3 um. The
+segments are now 64.69 um (sensing) and 64.155 um (averaging), which
+extract to 255 um and 510 um a half, and the zero resistor is one straight
+3 um segment.
+
+1.42 Resistor implant lost in a second GDS (signoff extract, integrator1)
+-------------------------------------------------------------------------
+
+When the OTA and integrator 1 were written by one Magic session, the second
+GDS lacked the poly resistor implant (86/20), so its resistors extracted as
+res_generic_po and LVS failed. Each cell is now written by a Magic run of
+its own (`make layout`).
+
+1.43 First DRC of the drawn cells (drc)
+---------------------------------------
+
+Four rules failed on the first drawing, and each was fixed in the script:
+
+- mcon spacing (ct.2, mcon.2): an mcon was painted over the straight
+  resistor's own contacts. The script now adds contacts only on snakes.
+- met1 area (m1.6): the generator's lower gate pads of short devices were
+  islands of 0.07 um2. A met1 bar now joins them, as on the upper side.
+- met3 area (m3.6): the via2 and via3 stacks at the array's spines left
+  met3 islands of 0.16 um2. Each stack now has a 0.6 um met3 pad.
+- MIM to unrelated met3 (capm.11): the array's met3 stubs ended 1.2 um from
+  the plates of the row below. The met2 tracks now start 2 um above those
+  plates, and the lowest gap is 8 um.
+
+1.44 Settling judged on the schematic (integrator_step, ss_cold)
+----------------------------------------------------------------
+
+The transmission gate and the bias were listed as cells with no layout in
+the configuration of integrator 1, so that integrator 2 and the bias in the
+bench found their subcircuits. A listed cell with no layout makes a row that
+uses it count as met on the schematic only, and the settling row failed for
+that reason although every sample held. Neither is listed now: LVS takes
+the gate from integrator 1's own files and the bench includes both
+schematics.
