@@ -214,10 +214,12 @@ figure.
 1.40 Mirror dummies kept by LVS (signoff extract, ota)
 ------------------------------------------------------
 
-The two dummy units of the PMOS source block had drain and source on vdd
-but their gate on ib, like the other units. LVS does not drop such a device,
-so it found ten pfet_01v8_lvt against nine. The dummies now have every
-terminal on vdd, and are dropped as shorted devices.
+In the first drawing of the OTA, the two dummy units of the PMOS source
+block had drain and source on vdd but their gate on ib, like the other
+units. LVS does not drop such a device, so it found ten pfet_01v8_lvt
+against nine. The dummies were given every terminal on vdd, which LVS drops
+as shorted devices. The source block of the current OTA has 15 units and no
+dummies.
 
 1.41 Snake resistors extracted short (signoff extract, ota)
 -----------------------------------------------------------
@@ -226,9 +228,8 @@ Magic extracts a generator snake shorter than the sum of its segments. The
 sensing halves of four 63.75 um segments came out at 251.23 um (502.46 um a
 resistor against 510 um, beyond the 1% that LVS allows), and the zero
 resistor, drawn as two 1.5 um segments, at 0.71 um against 3 um. The
-segments are now 64.69 um (sensing) and 64.155 um (averaging), which
-extract to 255 um and 510 um a half, and the zero resistor is one straight
-3 um segment.
+sensing segments are now 64.69 um, which extract to 255 um a half, and the
+zero resistor is one straight 3 um segment.
 
 1.42 Resistor implant lost in a second GDS (signoff extract, integrator1)
 -------------------------------------------------------------------------
