@@ -13,10 +13,11 @@ source $here/ota.tcl
 # Capacitor array
 # ---------------------------------------------------------------------------
 
-# Twelve 0.75 pF units: Cs1 is two units and Ci1 four on each side. Rows are
-# listed from the bottom; c and i are the sampling and integrating units, p
-# and n the side, d a dummy. Every group has its centroid at the array's
-# centre, and a left-right mirror swaps the sides.
+# Twelve 0.76 pF units, so Cs1 is two units and Ci1 four on each side. Rows
+# are listed from the bottom, with c for a sampling unit, i for an
+# integrating unit, p and n for the side and d for a dummy. Every group has
+# its centroid at the array's centre, and a left-right mirror swaps the
+# sides.
 set unit_side  19.32
 set pitch_x    24.0
 set array_rows {
@@ -28,8 +29,8 @@ set array_rows {
 set top_net    {cp top_p ip sum_p in sum_n cn top_n}
 set bottom_net {cp bottom_p ip outp in outn cn bottom_n}
 
-# Gaps above each row: met2 tracks take the bottom plates of the row above,
-# met5 tracks the top plates of the row below.
+# Gap above each row. The met2 tracks in a gap take the bottom plates of
+# the row above it and the met5 tracks the top plates of the row below.
 set gap_above {8.0 15.0 15.0}
 set plate_half [expr {$unit_side / 2.0 + 0.2}]
 
@@ -150,8 +151,8 @@ foreach column {0 7} {
 }
 spine_reach vss $dummy_spine [lindex $row_y 0]
 
-# Bottom plates go down on met3 to met2 tracks, top plates up on met4 to
-# met5 tracks; both kinds run out to the spines past the dummies.
+# Bottom plates go down on met3 to met2 tracks and top plates up on met4 to
+# met5 tracks. Both run out to the spines past the dummies.
 proc array_track {net layer y xs} {
     global array_spine
     set spine_x $array_spine($net)
