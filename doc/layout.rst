@@ -173,3 +173,30 @@ schematic and fed by the bias on the schematic.
 
 The planted fault is tests/faults/array_unit_as_dummy.patch, which the run
 applies to layout/integrator1.tcl before `make layout`.
+
+Single runs with no mismatch (`signoff sim signoff/integrator1.toml
+integrator_step --corner CORNER --samples 0`) give the settling time at each
+corner of the configuration, and one run with --schematic gives it before
+extraction at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Extracted (ns)
+     - Schematic (ns)
+   * - tt
+     - 62.1
+     - not run
+   * - ss_cold
+     - 75.6
+     - 74.0
+   * - ss_hot
+     - 73.8
+     - not run
+   * - ff_cold
+     - 52.2
+     - not run
+
+One run of the bench on the extraction takes about 2.3 minutes of CPU time
+on one thread.
