@@ -42,9 +42,12 @@ time-modulator:
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT  := build/layout
 
-# The OTA is written by a run of its own (see layout/ota.tcl).
+# The OTA is written by a run of its own (see layout/ota.tcl). Magic goes on
+# after a script error, so old GDS files are removed first and their absence
+# fails the target.
 layout:
 	mkdir -p $(LAYOUT)
+	rm -f $(LAYOUT)/ota.gds $(LAYOUT)/integrator1.gds
 	LAYOUT_OUT=$(LAYOUT) $(MAGIC) layout/ota.tcl > $(LAYOUT)/ota.log 2>&1
 	LAYOUT_OUT=$(LAYOUT) $(MAGIC) layout/integrator1.tcl > $(LAYOUT)/integrator1.log 2>&1
 	test -s $(LAYOUT)/ota.gds -a -s $(LAYOUT)/integrator1.gds
