@@ -117,7 +117,8 @@ layout/ota.tcl.
 
 The 15 source units are placed as below, with a and b the two second-stage
 sources, t the tail and d the bias unit. Every group has its centroid on the
-bias unit.
+bias unit across the rows, and within 0.4 um of it up the block, because
+the middle row's upper channel holds one track more than the others.
 
 .. list-table::
    :header-rows: 1

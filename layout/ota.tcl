@@ -139,7 +139,7 @@ set y [row [list \
 
 # Current sources: 15 equal units in a common-centroid block. The two
 # second-stage sources (a, b) and the tail (t) have their centroids on the
-# bias unit (d).
+# bias unit (d), up to the extra biasmid track above the middle row.
 set sources {
     {a b t a b}
     {b t d t a}
