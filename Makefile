@@ -11,7 +11,7 @@ PYTHON  := $(VENV)/bin/python
 # Benches start their scripts as python3, so the environment's comes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all env test modulator bench signoff time-modulator check-step crossed clean
+.PHONY: all env test modulator bench signoff time-modulator check-step crossed layout layout-image clean
 
 all: test
 
@@ -62,6 +62,26 @@ check-step: env
 CROSSED := ss_cold_high,ff_hot_low,ss_cold_rc_low,ff_cold_rc_high,sf_cold_low,fs_hot_low
 crossed: env
 	signoff sim benches/crossed_corners.toml ota_loop tgate_ron integrator_step quantizer_threshold clock_phases power_down --corner $(CROSSED) --samples 0 --out build/sim/crossed
+
+# ---------------------------------------------------------------------------
+# Layout
+# ---------------------------------------------------------------------------
+
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT  := build/layout
+
+# The OTA is written by a run of its own (see layout/ota.tcl). Magic goes on
+# after a script error, so old GDS files are removed first and their absence
+# fails the target.
+layout:
+	mkdir -p $(LAYOUT)
+	rm -f $(LAYOUT)/ota.gds $(LAYOUT)/integrator1.gds
+	LAYOUT_OUT=$(LAYOUT) $(MAGIC) layout/ota.tcl > $(LAYOUT)/ota.log 2>&1
+	LAYOUT_OUT=$(LAYOUT) $(MAGIC) layout/integrator1.tcl > $(LAYOUT)/integrator1.log 2>&1
+	test -s $(LAYOUT)/ota.gds -a -s $(LAYOUT)/integrator1.gds
+
+layout-image: layout
+	$(PYTHON_EXE) layout/image.py $(LAYOUT)/integrator1.gds doc/integrator1_layout.png
 
 # ---------------------------------------------------------------------------
 # Sign-off

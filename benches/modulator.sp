@@ -5,7 +5,6 @@ Vensig modulator from a supply ramp
 
 .include header.spice
 .include cells.spice
-.include $ROOT/circuits/integrator1.spice
 .include $ROOT/circuits/integrator2.spice
 .include $ROOT/circuits/quantizer.spice
 .include $ROOT/circuits/modulator.spice

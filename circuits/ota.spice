@@ -94,23 +94,4 @@ xmediode cmfb   cmfb   vss    vss    sky130_fd_pr__nfet_01v8     w=4   l=2    ad
 xmedump  edump  edump  vss    vss    sky130_fd_pr__nfet_01v8     w=2   l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 3.2 uA
 xmesub   cmfb   edump  vss    vss    sky130_fd_pr__nfet_01v8     w=2   l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58   $ matches xmedump
 
-* ---------------------------------------------------------------------------
-* Estimated wire loads
-* ---------------------------------------------------------------------------
-
-* MIM bottom plates: about 1% of each capacitor, absent from the kit model
-cbcc1    outp   vss    8f
-cbcc2    outn   vss    8f
-cbcs1    outp   vss    2.5f
-cbcs2    outn   vss    2.5f
-* routing estimates
-cwfirstp firstp vss    10f
-cwfirstn firstn vss    10f
-cwoutp   outp   vss    20f
-cwoutn   outn   vss    20f
-cwsense  sense  vss    5f
-cwcmfb   cmfb   vss    5f
-cwtail   tail   vss    10f
-cwetail  etail  vss    5f
-
 .ends ota
