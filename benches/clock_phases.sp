@@ -74,7 +74,7 @@ cboardn  refn  0  100n
 cpinp    refp  0  5p
 cpinn    refn  0  5p
 
-xquantizer  vdd 0 v2p v2n refp refn strobe rst q_high q_low vcm  quantizer
+xquantizer  vdd 0 v2p v2n refp refn p1 p2 p2d p2d_b strobe rst q_high q_low vcm  quantizer
 xdecoder    vdd 0 q_high q_low p2d dacp dacp_b dacn dacn_b dacz dacz_b  dac_decoder
 cq_high  q_high  0  20f
 cq_low   q_low   0  20f

@@ -1,27 +1,68 @@
 * ---------------------------------------------------------------------------
-* comparator.spice    Dynamic latched comparator with threshold pair
+* comparator.spice    Switched-capacitor latched comparator
 * ---------------------------------------------------------------------------
 
-.subckt comparator vdd vss inp inn thp thn strobe rst q q_b
+.subckt comparator vdd vss inp inn thp thn vcm p1 p2 p2d p2d_b strobe rst q q_b
+
+* ---------------------------------------------------------------------------
+* Switched-capacitor front end
+* ---------------------------------------------------------------------------
+
+* In phase 2 the bottom plates sit on the taps and the gates on vcm. In
+* phase 1 the bottom plates track the inputs, so the gates carry
+* (inp - inn) - (thp - thn) about a common mode that stays within a few mV
+* of vcm whatever the input common mode. The gates are released on p2 before
+* the bottom plates leave the taps on p2d, so the released charge does not
+* depend on the input.
+
+* The bottom plates stop tracking when the strobe rises, and the tail fires
+* a few gate delays later, with the bottom plates held on their own
+* capacitors. The pair's channel charge at the firing is then drawn from
+* those capacitors and not from v2, so the other comparator, whose gates
+* are far apart and draw unequal charge, cannot move v2 under this one.
+
+* track and fire
+xstrobe_b_n strobe_b strobe  vss       vss  sky130_fd_pr__nfet_01v8      w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ minimum logic
+xstrobe_b_p strobe_b strobe  vdd       vdd  sky130_fd_pr__pfet_01v8      w=1  l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ minimum logic, 2x for hole mobility
+xtrack_b_na track_b  p1      track_mid vss  sky130_fd_pr__nfet_01v8      w=1  l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ two in series
+xtrack_b_nb track_mid strobe_b vss     vss  sky130_fd_pr__nfet_01v8      w=1  l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ two in series
+xtrack_b_pa track_b  p1      vdd       vdd  sky130_fd_pr__pfet_01v8      w=1  l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ single pull-up
+xtrack_b_pb track_b  strobe_b vdd      vdd  sky130_fd_pr__pfet_01v8      w=1  l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ single pull-up
+xtrack_n    track    track_b vss       vss  sky130_fd_pr__nfet_01v8      w=1  l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ drives two switch gates
+xtrack_p    track    track_b vdd       vdd  sky130_fd_pr__pfet_01v8      w=2  l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58   $ as the NMOS, 2x for hole mobility
+xdelay1_n   delay1   strobe_b vss      vss  sky130_fd_pr__nfet_01v8      w=0.5 l=0.5  ad=0.15 as=0.15 pd=1.58 ps=1.58  $ L = 0.5 um: fires after the track switches open
+xdelay1_p   delay1   strobe_b vdd      vdd  sky130_fd_pr__pfet_01v8      w=1  l=0.5  ad=0.29 as=0.29 pd=2.58  ps=2.58   $ as the NMOS
+xdelay2_n   delay2   delay1  vss       vss  sky130_fd_pr__nfet_01v8      w=0.5 l=0.5  ad=0.15 as=0.15 pd=1.58 ps=1.58  $ as xdelay1_n
+xdelay2_p   delay2   delay1  vdd       vdd  sky130_fd_pr__pfet_01v8      w=1  l=0.5  ad=0.29 as=0.29 pd=2.58  ps=2.58   $ as the NMOS
+xfire_n     fire     delay2  vss       vss  sky130_fd_pr__nfet_01v8      w=1  l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ drives the tail and four precharge gates
+xfire_p     fire     delay2  vdd       vdd  sky130_fd_pr__pfet_01v8      w=2  l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58   $ as the NMOS, 2x for hole mobility
+
+* bottom plates
+xsample_p   inp      bottom_p  track  track_b  vdd vss  tgate wn=1 wp=2 l=0.15   $ 1/2: under 1 ns against 150 fF, light on v2
+xsample_n   inn      bottom_n  track  track_b  vdd vss  tgate wn=1 wp=2 l=0.15   $ matches xsample_p
+xtap_p      thp      bottom_p  p2d    p2d_b    vdd vss  tgate wn=1 wp=2 l=0.15   $ 1/2: ladder taps settle in phase 2
+xtap_n      thn      bottom_n  p2d    p2d_b    vdd vss  tgate wn=1 wp=2 l=0.15   $ matches xtap_p
+xhold_p     bottom_p vss  sky130_fd_pr__cap_mim_m3_1  w=8.66 l=8.66   $ 150 fF: equal to the input capacitor, holds the gates' common mode at the firing
+xhold_n     bottom_n vss  sky130_fd_pr__cap_mim_m3_1  w=8.66 l=8.66   $ matches xhold_p
+
+* gate reset
+xreset_p    gate_p   p2        vcm       vss  sky130_fd_pr__nfet_01v8_lvt  w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ smallest LVT, least charge on the gate
+xreset_n    gate_n   p2        vcm       vss  sky130_fd_pr__nfet_01v8_lvt  w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ matches xreset_p
+
+* input capacitors
+xcin_p      gate_p   bottom_p  sky130_fd_pr__cap_mim_m3_1  w=8.66 l=8.66   $ 150 fF: three times the pair's gate, offset less than 25% larger
+xcin_n      gate_n   bottom_n  sky130_fd_pr__cap_mim_m3_1  w=8.66 l=8.66   $ matches xcin_p
 
 * ---------------------------------------------------------------------------
 * Regenerative stage
 * ---------------------------------------------------------------------------
 
-* The left branch carries inp and thn, the right branch inn and thp, so the
-* left side wins when (inp - inn) > (thp - thn). At the threshold both sides
-* see the same pair of gate voltages, which cancels the pairs' nonlinearity.
-
 * tail
-xtail       tail     strobe  vss       vss  sky130_fd_pr__nfet_01v8      w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 32 um: low tail drop, the pairs keep their overdrive
+xtail       tail     fire    vss       vss  sky130_fd_pr__nfet_01v8      w=4  l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ 4 um: well above the pair's current, little drop
 
 * input pair
-xin_p       left     inp     tail      vss  sky130_fd_pr__nfet_01v8_lvt  w=8  l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 4 um^2: offset sigma, LVT for 0.7 V gates at ss_cold
-xin_n       right    inn     tail      vss  sky130_fd_pr__nfet_01v8_lvt  w=8  l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58  $ matches xin_p
-
-* threshold pair
-xth_n       left     thn     tail      vss  sky130_fd_pr__nfet_01v8_lvt  w=8  l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58  $ equal to the input pair, threshold gain of one
-xth_p       right    thp     tail      vss  sky130_fd_pr__nfet_01v8_lvt  w=8  l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58  $ matches xth_n
+xin_p       left     gate_p  tail      vss  sky130_fd_pr__nfet_01v8_lvt  w=8  l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 8 um^2: offset sigma about 4 mV, LVT for 0.8 V gates at ss_cold
+xin_n       right    gate_n  tail      vss  sky130_fd_pr__nfet_01v8_lvt  w=8  l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58  $ matches xin_p
 
 * cross-coupled latch
 xlatch_nl   out_l    out_r   left      vss  sky130_fd_pr__nfet_01v8      w=2  l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58   $ 2 um: regeneration under 1 ns at ss
@@ -30,17 +71,17 @@ xlatch_pl   out_l    out_r   vdd       vdd  sky130_fd_pr__pfet_01v8      w=2  l=
 xlatch_pr   out_r    out_l   vdd       vdd  sky130_fd_pr__pfet_01v8      w=2  l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58   $ matches xlatch_pl
 
 * integrating capacitors
-* A slower fall of left and right lets the pairs integrate before the latch
-* fires. Without them the decision is taken within the strobe edge and
-* toggles at random near the threshold. Bottom plates on vss.
-xc_left     left     vss  sky130_fd_pr__cap_mim_m3_1  w=4.5 l=4.5   $ 40 fF: integration time about 1 ns
-xc_right    right    vss  sky130_fd_pr__cap_mim_m3_1  w=4.5 l=4.5   $ matches xc_left
+* A slow fall of left and right lets the pair build its difference before
+* the latch fires, and it keeps the decision a few ns long, so the
+* simulator's step control follows it wherever the strobe edge falls.
+xc_left     left     vss  sky130_fd_pr__cap_mim_m3_1  w=7.07 l=7.07   $ 100 fF: integration time about 1 ns
+xc_right    right    vss  sky130_fd_pr__cap_mim_m3_1  w=7.07 l=7.07   $ matches xc_left
 
 * precharge
-xpre_ol     out_l    strobe  vdd       vdd  sky130_fd_pr__pfet_01v8      w=1  l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ 1 um: precharges in a few ns
-xpre_or     out_r    strobe  vdd       vdd  sky130_fd_pr__pfet_01v8      w=1  l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ matches xpre_ol
-xpre_dl     left     strobe  vdd       vdd  sky130_fd_pr__pfet_01v8      w=1  l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ 1 um: clears the last decision's charge
-xpre_dr     right    strobe  vdd       vdd  sky130_fd_pr__pfet_01v8      w=1  l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ matches xpre_dl
+xpre_ol     out_l    fire    vdd       vdd  sky130_fd_pr__pfet_01v8      w=1  l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ 1 um: precharges in a few ns
+xpre_or     out_r    fire    vdd       vdd  sky130_fd_pr__pfet_01v8      w=1  l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ matches xpre_ol
+xpre_dl     left     fire    vdd       vdd  sky130_fd_pr__pfet_01v8      w=1  l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ 1 um: clears the last decision's charge
+xpre_dr     right    fire    vdd       vdd  sky130_fd_pr__pfet_01v8      w=1  l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ matches xpre_dl
 
 * ---------------------------------------------------------------------------
 * Set-reset latch
@@ -81,11 +122,18 @@ xqb_pq      q_b      q       qb_mid_p  vdd  sky130_fd_pr__pfet_01v8      w=2  l=
 * Estimated wire loads
 * ---------------------------------------------------------------------------
 
+cw_bottom_p bottom_p vss  2f   $ estimate, MIM bottom plate and route
+cw_bottom_n bottom_n vss  2f   $ estimate, MIM bottom plate and route
+cw_gate_p   gate_p   vss  2f   $ estimate, equal on both sides
+cw_gate_n   gate_n   vss  2f   $ estimate, equal on both sides
 cw_left     left     vss  2f   $ estimate, equal on both sides
 cw_right    right    vss  2f   $ estimate, equal on both sides
 cw_out_l    out_l    vss  2f   $ estimate, equal on both sides
 cw_out_r    out_r    vss  2f   $ estimate, equal on both sides
 cw_tail     tail     vss  3f   $ estimate
+cw_fire     fire     vss  2f   $ estimate
+cw_track    track    vss  1f   $ estimate
+cw_track_b  track_b  vss  1f   $ estimate
 cw_q        q        vss  2f   $ estimate
 cw_set      set      vss  1f   $ estimate
 cw_reset    reset    vss  1f   $ estimate

@@ -25,7 +25,7 @@ xint2   vdd vss v1p v1n inp inn refp refn v2p v2n vcm vcmi ib2 en
 +       p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dacp dacp_b dacn dacn_b dacz dacz_b rst rst_b
 +       integrator2
 
-xquant  vdd vss v2p v2n refp refn strobe rst q_high q_low vcm quantizer
+xquant  vdd vss v2p v2n refp refn p1 p2 p2d p2d_b strobe rst q_high q_low vcm quantizer
 
 xdac    vdd vss q_high q_low p2d dacp dacp_b dacn dacn_b dacz dacz_b dac_decoder
 

@@ -2,7 +2,7 @@
 * quantizer.spice    1.5-bit quantizer, ladder and two comparators
 * ---------------------------------------------------------------------------
 
-.subckt quantizer vdd vss v2p v2n refp refn strobe rst q_high q_low vcm
+.subckt quantizer vdd vss v2p v2n refp refn p1 p2 p2d p2d_b strobe rst q_high q_low vcm
 
 * ---------------------------------------------------------------------------
 * Reference ladder
@@ -21,14 +21,10 @@ xr7   ladder3   ladder4   vss  sky130_fd_pr__res_high_po  w=1  l=29.6   $ unit
 xr8   ladder4   refn      vss  sky130_fd_pr__res_high_po  w=1  l=29.6   $ unit
 
 * tap decoupling
-* The pairs draw channel charge from their gates when the strobe rises, more
-* from the higher gate, which shrinks both the v2 difference and the tap
-* difference. The threshold stays put only while both shrink alike, so the
-* tap capacitors are sized to the v2 node (OTA2's output, about 0.8 pF with
-* its Miller, integrating and sensing capacitors) and not made larger.
-* Bottom plates sit on vss, so the model's missing bottom-plate parasitic
-* is shorted and needs no estimate.
-xc_high  tap_high  vss  sky130_fd_pr__cap_mim_m3_1  w=17.3 l=17.3   $ 0.6 pF: kickback matched to the v2 node, 11 ns recovery
+* In phase 2 the four input capacitors move from v2 to the taps. The tap
+* capacitors are kept small, because the ladder restores a small capacitor
+* sooner: 0.6 pF recovers within about 0.2 mV before phase 2 ends.
+xc_high  tap_high  vss  sky130_fd_pr__cap_mim_m3_1  w=17.3 l=17.3   $ 0.6 pF: 17 ns recovery with the input capacitors
 xc_mid   vcm       vss  sky130_fd_pr__cap_mim_m3_1  w=22.4 l=22.4   $ 1 pF: quiet reference for both CMFB loops
 xc_low   tap_low   vss  sky130_fd_pr__cap_mim_m3_1  w=17.3 l=17.3   $ 0.6 pF: as xc_high
 
@@ -39,8 +35,8 @@ xc_low   tap_low   vss  sky130_fd_pr__cap_mim_m3_1  w=17.3 l=17.3   $ 0.6 pF: as
 * The low comparator takes v2 swapped and its q_b is q_low, so q_low is
 * high for v2 above -VREF/4 and a reset reads level 0.
 
-xhigh  vdd vss v2p v2n tap_high tap_low strobe rst q_high  high_b   comparator
-xlow   vdd vss v2n v2p tap_high tap_low strobe rst low_q   q_low    comparator
+xhigh  vdd vss v2p v2n tap_high tap_low vcm p1 p2 p2d p2d_b strobe rst q_high high_b  comparator
+xlow   vdd vss v2n v2p tap_high tap_low vcm p1 p2 p2d p2d_b strobe rst low_q  q_low   comparator
 
 * ---------------------------------------------------------------------------
 * Estimated wire loads

@@ -25,7 +25,7 @@ def measure(table):
     level = 0.5 * strobe.max()
 
     v2 = table["v(v2p)"] - table["v(v2n)"]
-    shift = 0.5 * (table["v(v2p)"] + table["v(v2n)"]) - table["v(vcm)"]
+    shift = table["v(vcm_ota)"] - table["v(vcm)"]
     quarter = np.mean(table["v(refp)"] - table["v(refn)"]) / 4
 
     inputs, high = threshold.decisions(time, strobe, level, v2, table["v(q_high)"], LEAD)
