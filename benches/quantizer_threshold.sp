@@ -136,15 +136,14 @@ cload_bit    clk_bit 0  20f
 * ---------------------------------------------------------------------------
 
 * v1 stands for OTA1's output: about 1 kOhm of closed-loop output impedance
-* and 0.2 pF of its own node. It reads v2 and the quantizer's outputs only
-* to plan the next step, and is sampled at the end of phase 1, when both
-* are still.
-* A search step moves v2 against the decision just taken. Any other step
-* takes v2 from its present value to the next nominal one.
-bdecided    decided      0  v = (v(high_search)*v(q_high) + (1 - v(high_search))*v(q_low))/{vdd}
-bv1         v1           0  v = v(searching)*2*v(move)*(1 - 2*v(decided)) + (1 - v(searching))*(2*(v(goal) - v(v2p) + v(v2n)) + 0.8*v(level))
-bv1p     v1p_source  0  v = {vdd/2} + v(v1)/2
-bv1n     v1n_source  0  v = {vdd/2} - v(v1)/2
+* and 0.2 pF of its own node. It is sampled at the end of phase 1, when v2
+* and the quantizer's outputs are still. A search step moves v2 against the
+* decision just taken, and any other step takes v2 from its present value
+* to the next nominal one.
+bdecided  decided     0  v = (v(high_search)*v(q_high) + (1 - v(high_search))*v(q_low))/{vdd}
+bv1       v1          0  v = v(searching)*2*v(move)*(1 - 2*v(decided)) + (1 - v(searching))*(2*(v(goal) - v(v2p) + v(v2n)) + 0.8*v(level))
+bv1p      v1p_source  0  v = {vdd/2} + v(v1)/2
+bv1n      v1n_source  0  v = {vdd/2} - v(v1)/2
 rv1p     v1p_source  v1p  1k
 rv1n     v1n_source  v1n  1k
 cv1p     v1p  0  0.2p
