@@ -10,7 +10,7 @@ from vensig import threshold
 
 COMMON_MODES = {"lo": -0.02, "md": 0.0, "hi": 0.02}
 CM_TOLERANCE = 5e-3
-STEP = 2e-3
+RESOLUTION = 4e-3
 WINDOW = 0.07
 MARGIN = 0.04
 LEAD = 2e-9
@@ -42,7 +42,7 @@ def measure(table):
             raise ValueError(f"no decision at common mode {mode}")
         for name, bits, nominal in (("q_high", high, quarter), ("q_low", low, -quarter)):
             near = mine & (np.abs(inputs - nominal) < WINDOW)
-            value, spread = threshold.find_threshold(inputs[near], bits[near], 2 * STEP)
+            value, spread = threshold.find_threshold(inputs[near], bits[near], RESOLUTION)
             results[mode, name] = (value, nominal, spread)
 
     errors = threshold.decision_errors(inputs, high, low, quarter, MARGIN)
