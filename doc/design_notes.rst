@@ -210,3 +210,80 @@ corners; a gap that tracks process less would need another delay element.
 The integrator_step bench still drives its switches from ideal phase
 sources, so the DAC gates' slower edges in the loop are not in its settling
 figure.
+
+1.40 Thresholds that followed v2's common mode (quantizer_threshold, ss_cold)
+-----------------------------------------------------------------------------
+
+The four-input latch compared v2 with the tap difference at v2's own common
+mode, so its thresholds moved by 0.43 mV/mV (tt) to 0.95 mV/mV (ss) of that
+common mode, and its four 4 um^2 devices gave an offset sigma of 7 to 8 mV.
+The locked threshold row read 53.1 mV at ss_cold (sample 28). Each
+comparator now has a switched-capacitor front end. In phase 2 its 150 fF
+input capacitors hold the tap difference with the gates on vcm, and in
+phase 1 their bottom plates track v2, so one 8/1 pair sees v2 less the tap
+difference about a common mode close to vcm. On the new bench, the
+thresholds at the three shifts of OTA2's CMFB reference lie within the
+search's 3 mV resolution of each other at ss_cold, and within 6 mV at tt,
+where the shifts move v2's common mode from +44 to +82 mV above vcm.
+
+1.41 Kickback of the other comparator through v2 (quantizer_threshold, tt)
+--------------------------------------------------------------------------
+
+With the bottom plates left on v2 through the decision, both thresholds sat
+about 25 mV outside +-VREF/4 (+225.7 mV, and below -223 mV). The comparator
+far from its threshold has gates about 0.36 V apart, so when its tail fires
+the higher gate draws more channel charge, and v2 fell by about 12 mV for
+longer than the other comparator's decision. The bottom plates now stop
+tracking when the strobe rises and are held on 150 fF capacitors of their
+own, and the tail and precharge devices take the strobe four gate delays
+later. The thresholds at tt are now +192 to +198 mV and -192 to -198 mV.
+
+1.42 Thresholds inside +-VREF/4 (quantizer_threshold, all corners)
+------------------------------------------------------------------
+
+With no mismatch, both thresholds sit 2 to 8 mV inside +-VREF/4 (7.9 mV at
+tt, 5.0 mV at ss_cold, 5.3 mV at ff_cold, 2.9 mV at ss_hot), the same for
+the high and the low comparator, and a little less at the higher common
+mode. The charge that the tracking switches release onto the held bottom
+plates depends on the level of each input, which fits this pattern, but
+the cause has not been confirmed by a simulation.
+
+1.43 Search moves lost to rounding (quantizer_threshold bench)
+--------------------------------------------------------------
+
+The bench's plan functions took floor(7/7) of a product of step functions,
+which came out just under 1, so the first move of every low search was
+1.4 mV instead of 24 mV. Each floor now takes a half count.
+
+1.44 Nested functions with conditionals (ngspice)
+-------------------------------------------------
+
+A .func whose body used the conditional operator and called another .func
+stopped ngspice with "no such function" when a B source used it. The
+bench's functions use u() in place of conditionals.
+
+1.45 Decisions near a threshold and the time step (quantizer_threshold, ff_cold)
+--------------------------------------------------------------------------------
+
+The bench at ff_cold with its own settings (default trtol, 5 ns maximum
+step) and the same deck with trtol=1 and a 1 ns step gave the same 40 of 44
+decisions, with v2 before each strobe within 0.3 mV between the two runs.
+The four that differed were the last decisions of four searches, with v2
+0.1 to 0.4 mV from the threshold, and the threshold error read 5.28 and
+5.18 mV. Every decision farther than 0.5 mV from a threshold, including
+the full-range ones after 0.45 V jumps, was the same in both runs, so the
+bench keeps the default trtol.
+
+1.46 A threshold bench that was not the loop (quantizer_threshold)
+------------------------------------------------------------------
+
+The bench drove v2 from a behavioural source behind 1 kOhm and 0.5 pF with
+its common mode tied to the ladder, so it saw neither the kickback on
+OTA2's output nor the common mode that OTA2's CMFB gives in the loop. v2
+now comes from integrator 2 on the clock generator's phases, with the
+quantizer's own decoder as its load, and the common mode is moved by
+shifting OTA2's CMFB reference alone. A stepped sweep in 2.5 mV steps on
+this bench took about 5 minutes of CPU, so each threshold is found by a
+search of five decisions instead. A run of 44 decisions took 178 to 213 s
+of CPU at tt, ss_cold and ss_hot and 414 s at ff_cold, with other
+simulations sharing the machine, against a plan of two minutes.
