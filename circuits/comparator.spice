@@ -10,8 +10,8 @@
 
 * In phase 2 the bottom plates sit on the taps and the gates on vcm. In
 * phase 1 the bottom plates track the inputs, so the gates carry
-* (inp - inn) - (thp - thn) about a common mode that stays within a few mV
-* of vcm whatever the input common mode. The gates are released on p2 before
+* (inp - inn) - (thp - thn) about vcm, moved only by part of the inputs'
+* common-mode offset from vcm. The gates are released on p2 before
 * the bottom plates leave the taps on p2d, so the released charge does not
 * depend on the input.
 
@@ -50,7 +50,7 @@ xreset_p    gate_p   p2        vcm       vss  sky130_fd_pr__nfet_01v8_lvt  w=0.5
 xreset_n    gate_n   p2        vcm       vss  sky130_fd_pr__nfet_01v8_lvt  w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ matches xreset_p
 
 * input capacitors
-xcin_p      gate_p   bottom_p  sky130_fd_pr__cap_mim_m3_1  w=8.66 l=8.66   $ 150 fF: three times the pair's gate, offset less than 25% larger
+xcin_p      gate_p   bottom_p  sky130_fd_pr__cap_mim_m3_1  w=8.66 l=8.66   $ 150 fF: three times the pair's gate, offset about a third larger at the input
 xcin_n      gate_n   bottom_n  sky130_fd_pr__cap_mim_m3_1  w=8.66 l=8.66   $ matches xcin_p
 
 * ---------------------------------------------------------------------------
