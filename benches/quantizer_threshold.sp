@@ -34,12 +34,15 @@ quantizer_threshold
 * three blocks, one at each shift of OTA2's CMFB reference (-20, 0 and
 * +20 mV), and each block searches +VREF/4 and then -VREF/4. A search starts
 * on the nominal threshold and moves v2 by 24 mV against the last decision,
-* halving the move each period, so its five decisions end within 3 mV of
-* the threshold. After the middle block, a full-range part alternates a ramp
+* shrinking the move to 0.65 of itself each period, so its six decisions
+* end within about 4 mV of a threshold up to 60 mV away. The moves shrink
+* by less than half because integrator 2 drifts by about 1 mV a period
+* with mismatch, and halving moves then lose the threshold. After the middle block, a full-range part alternates a ramp
 * from -0.7 V to +0.25 V with the same ramp 0.45 V higher, so each of its
 * decisions follows a jump of about 0.45 V.
-.param searches    = 5
+.param searches    = 6
 .param first_move  = 0.024
+.param shrink      = 0.65
 .param block       = {2*searches}
 .param full_count  = 6
 .param full_jump   = 0.45
@@ -64,7 +67,7 @@ quantizer_threshold
 
 * A search move follows every decision of a search but its last.
 .func searching(k) {in_block(k)*u(searches - 1.5 - search_place(k))}
-.func move(k) {first_move*exp(-0.693147*search_place(k))}
+.func move(k) {first_move*exp(ln(shrink)*search_place(k))}
 .func jump(k) {nominal(k + 1) - nominal(k)}
 .func level(k) {(1 - searching(k))*(u(-jump(k) - 0.3) - u(jump(k) - 0.3))}
 
@@ -208,7 +211,7 @@ cqdacz_b  qdacz_b  0  150f
 set wr_singlescale
 set wr_vecnames
 save strobe v2p v2n vcm vcm_ota refp refn q_high q_low
-tran 1n 8.9u 0 5n
+tran 1n 10.1u 0 5n
 wrdata decisions.txt v(strobe) v(v2p) v(v2n) v(vcm) v(vcm_ota) v(refp) v(refn) v(q_high) v(q_low)
 .endc
 

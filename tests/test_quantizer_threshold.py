@@ -13,13 +13,13 @@ PERIOD = 30e-9
 SHIFTS = (-0.02, 0.0, 0.02)
 
 
-def search(nominal, threshold_value, count=5, first_move=0.024):
-    """v2 values of a halving search about one threshold."""
+def search(nominal, threshold_value, count=6, first_move=0.024, shrink=0.65):
+    """v2 values of a shrinking search about one threshold."""
     values = [nominal]
     move = first_move
     for _ in range(count - 1):
         values.append(values[-1] - move if values[-1] > threshold_value else values[-1] + move)
-        move /= 2
+        move *= shrink
     return values
 
 
@@ -79,8 +79,8 @@ def test_thresholds_at_each_shift():
     low = {-0.02: -0.1911, 0.0: -0.2088, 0.02: -0.1996}
     results, errors = quantizer_threshold.measure(record(high, low))
     for shift, mode in zip(SHIFTS, quantizer_threshold.COMMON_MODES):
-        assert results[mode, "q_high"][0] == pytest.approx(high[shift], abs=2e-3)
-        assert results[mode, "q_low"][0] == pytest.approx(low[shift], abs=2e-3)
+        assert results[mode, "q_high"][0] == pytest.approx(high[shift], abs=3.5e-3)
+        assert results[mode, "q_low"][0] == pytest.approx(low[shift], abs=3.5e-3)
         assert results[mode, "q_high"][1] == pytest.approx(0.2)
         assert results[mode, "q_low"][1] == pytest.approx(-0.2)
     assert errors == 0
@@ -93,7 +93,7 @@ def test_worst_threshold_found_in_either_group():
         low[worst] = -0.2155
         results, _ = quantizer_threshold.measure(record(high, low))
         errors = [abs(value - nominal) for value, nominal, _ in results.values()]
-        assert max(errors) == pytest.approx(0.0155, abs=2e-3)
+        assert max(errors) == pytest.approx(0.0155, abs=3.5e-3)
 
 
 def test_wrong_full_range_decision_is_counted():
@@ -123,7 +123,7 @@ def test_missing_shift_raises():
 def test_threshold_outside_the_search_raises():
     high = {shift: 0.2 for shift in SHIFTS}
     low = {shift: -0.2 for shift in SHIFTS}
-    high[0.0] = 0.26
+    high[0.0] = 0.27
     with pytest.raises(ValueError):
         quantizer_threshold.measure(record(high, low))
 
