@@ -283,7 +283,18 @@ OTA2's output nor the common mode that OTA2's CMFB gives in the loop. v2
 now comes from integrator 2 on the clock generator's phases, with the
 quantizer's own decoder as its load, and the common mode is moved by
 shifting OTA2's CMFB reference alone. A stepped sweep in 2.5 mV steps on
-this bench took about 5 minutes of CPU, so each threshold is found by a
-search of five decisions instead. A run of 44 decisions took 178 to 213 s
-of CPU at tt, ss_cold and ss_hot and 414 s at ff_cold, with other
-simulations sharing the machine, against a plan of two minutes.
+this bench took about 5 minutes of CPU at tt, so each threshold is found
+by a search of six decisions instead. A run of 49 decisions took 192 s of
+CPU at tt and 221 s at ss_cold, with other simulations sharing the
+machine, against a plan of two minutes.
+
+1.47 Searches that lost the threshold (quantizer_threshold, ss_cold samples)
+----------------------------------------------------------------------------
+
+The first searches halved their move each period. With mismatch,
+integrator 2 drifted by about 1 mV a period, so the later moves no longer
+added up to the first one, and in the first three samples the search ended
+with no decision between 0.183 and 0.199 V. The moves now shrink to 0.65
+of themselves each period over six decisions, which keeps the last bracket
+within about 6 mV for drifts of up to 2 mV a period and gains of 0.85 to
+1.05.
