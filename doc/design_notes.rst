@@ -265,8 +265,8 @@ bench's functions use u() in place of conditionals.
 1.45 Decisions near a threshold and the time step (quantizer_threshold, ff_cold)
 --------------------------------------------------------------------------------
 
-The bench at ff_cold with its own settings (default trtol, 5 ns maximum
-step) and the same deck with trtol=1 and a 1 ns step gave the same 40 of 44
+The bench at ff_cold, with the five-decision searches of the time and its
+own settings (default trtol, 5 ns maximum step), and the same deck with trtol=1 and a 1 ns step gave the same 40 of 44
 decisions, with v2 before each strobe within 0.3 mV between the two runs.
 The four that differed were the last decisions of four searches, with v2
 0.1 to 0.4 mV from the threshold, and the threshold error read 5.28 and
@@ -295,6 +295,6 @@ The first searches halved their move each period. With mismatch,
 integrator 2 drifted by about 1 mV a period, so the later moves no longer
 added up to the first one, and in the first three samples the search ended
 with no decision between 0.183 and 0.199 V. The moves now shrink to 0.65
-of themselves each period over six decisions, which keeps the last bracket
-within about 6 mV for drifts of up to 2 mV a period and gains of 0.85 to
-1.05.
+of themselves each period over six decisions. In a model of the search
+with drifts of up to 2 mV a period and integrator gains of 0.85 to 1.05,
+every threshold within 60 mV ended in a bracket of at most 6.4 mV.
