@@ -296,5 +296,7 @@ integrator 2 drifted by about 1 mV a period, so the later moves no longer
 added up to the first one, and in the first three samples the search ended
 with no decision between 0.183 and 0.199 V. The moves now shrink to 0.65
 of themselves each period over six decisions. In a model of the search
-with drifts of up to 2 mV a period and integrator gains of 0.85 to 1.05,
-every threshold within 60 mV ended in a bracket of at most 6.4 mV.
+with 20000 random thresholds up to 45 mV away, drifts of up to 2 mV a
+period and integrator gains of 0.85 to 1.05, every search ended in a
+bracket of at most 6.4 mV, except 12 with thresholds beyond 43 mV, which
+it did not reach.
