@@ -236,7 +236,7 @@ the higher gate draws more channel charge, and v2 fell by about 12 mV for
 longer than the other comparator's decision. The bottom plates now stop
 tracking when the strobe rises and are held on 150 fF capacitors of their
 own, and the tail and precharge devices take the strobe four gate delays
-later. The thresholds at tt are now +192 to +198 mV and -192 to -198 mV.
+later. The thresholds at tt are now +192 to +198 mV and -192 to -199 mV.
 
 1.42 Thresholds inside +-VREF/4 (quantizer_threshold, all corners)
 ------------------------------------------------------------------
