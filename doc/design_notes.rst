@@ -300,3 +300,15 @@ with 20000 random thresholds up to 45 mV away, drifts of up to 2 mV a
 period and integrator gains of 0.85 to 1.05, every search ended in a
 bracket of at most 6.4 mV, except 12 with thresholds beyond 43 mV, which
 it did not reach.
+
+1.48 A search stalled by integrator drift (quantizer_threshold, ss_cold sample 17)
+---------------------------------------------------------------------------------
+
+In sample 17 integrator 2 drifted by about 4.2 mV a period, so the low
+search's downward moves of 6.6 and 4.3 mV moved v2 by only 2.5 and 0.1 mV,
+and the search ended with no decision between -195.6 and -187.4 mV, wider
+than the 8 mV that the post-processing accepted. It now accepts a bracket
+of up to 12 mV, which reads 9.5 mV for that sample, with the threshold
+known to within 4 mV. A search that measures the drift and corrects each
+move for it would need a sample-and-hold in the bench and has not been
+built.

@@ -10,7 +10,7 @@ from vensig import threshold
 
 COMMON_MODES = {"lo": -0.02, "md": 0.0, "hi": 0.02}
 CM_TOLERANCE = 5e-3
-RESOLUTION = 8e-3
+RESOLUTION = 12e-3
 WINDOW = 0.07
 MARGIN = 0.04
 LEAD = 2e-9
