@@ -224,7 +224,10 @@ phase 1 their bottom plates track v2, so one 8/1 pair sees v2 less the tap
 difference about a common mode close to vcm. On the new bench, the
 thresholds at the three shifts of OTA2's CMFB reference lie within the
 search's 3 mV resolution of each other at ss_cold, and within 6 mV at tt,
-where the shifts move v2's common mode from +44 to +82 mV above vcm.
+where the shifts move v2's common mode from +44 to +82 mV above vcm. Over
+30 mismatch samples at ss_cold the largest threshold error is 11.1 mV
+(sample 16), and the thresholds have a sigma of 3.9 mV (high) and 3.1 mV
+(low), which includes the search's own resolution.
 
 1.41 Kickback of the other comparator through v2 (quantizer_threshold, tt)
 --------------------------------------------------------------------------
