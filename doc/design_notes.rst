@@ -244,10 +244,9 @@ later. The thresholds at tt are now +192 to +198 mV and -192 to -199 mV.
 1.42 Thresholds inside +-VREF/4 (quantizer_threshold, all corners)
 ------------------------------------------------------------------
 
-With no mismatch, both thresholds sit 2 to 8 mV inside +-VREF/4 (7.9 mV at
-tt, 5.0 mV at ss_cold, 5.3 mV at ff_cold, 2.9 mV at ss_hot), the same for
-the high and the low comparator, and a little less at the higher common
-mode. The charge that the tracking switches release onto the held bottom
+With no mismatch, both thresholds sit 1 to 8 mV inside +-VREF/4, the same
+for the high and the low comparator. The largest errors are 7.3 mV at tt,
+3.2 mV at ss_cold, 6.2 mV at ff_cold and 3.9 mV at ss_hot. The charge that the tracking switches release onto the held bottom
 plates depends on the level of each input, which fits this pattern, but
 the cause has not been confirmed by a simulation.
 
@@ -288,8 +287,8 @@ quantizer's own decoder as its load, and the common mode is moved by
 shifting OTA2's CMFB reference alone. A stepped sweep in 2.5 mV steps on
 this bench took about 5 minutes of CPU at tt, so each threshold is found
 by a search of six decisions instead. A run of 49 decisions took 192 s of
-CPU at tt and 221 s at ss_cold, with other simulations sharing the
-machine, against a plan of two minutes.
+CPU at tt, 221 s at ss_cold, 439 s at ff_cold and 641 s at ss_hot, with
+other simulations sharing the machine, against a plan of two minutes.
 
 1.47 Searches that lost the threshold (quantizer_threshold, ss_cold samples)
 ----------------------------------------------------------------------------
