@@ -51,7 +51,7 @@ time-modulator: env
 	-VENSIG_PERIODS=20 signoff sim $(CONFIG) modulator --corner tt --at xin=$(XIN) --out build/sim/time_tt
 	-VENSIG_PERIODS=20 signoff sim $(CONFIG) modulator --corner ff_cold --at xin=$(XIN) --out build/sim/time_ff_cold
 
-# The bench's time-step settings against trtol=1 and a 1 ns step, 20 periods
+# The bench's time-step settings against trtol=1 and a 0.2 ns step, 20 periods
 STEP_RUN := build/sim/step_check_$(CORNER)
 check-step: env
 	-VENSIG_PERIODS=20 signoff sim $(CONFIG) modulator --corner $(CORNER) --at xin=$(XIN) --out $(STEP_RUN)/run

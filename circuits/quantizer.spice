@@ -29,14 +29,31 @@ xc_mid   vcm       vss  sky130_fd_pr__cap_mim_m3_1  w=22.4 l=22.4   $ 1 pF: quie
 xc_low   tap_low   vss  sky130_fd_pr__cap_mim_m3_1  w=17.3 l=17.3   $ 0.6 pF: as xc_high
 
 * ---------------------------------------------------------------------------
+* First decision after reset
+* ---------------------------------------------------------------------------
+
+* The release and the first strobe share one clk edge, and the front ends
+* have not yet sampled the taps in a phase 2, so that decision is taken on
+* floating gates and can stay undecided into phase 2. The latches are held
+* at level 0 until the first phase 2 after rst has fallen.
+xarm_na     armed    rst      vss      vss  sky130_fd_pr__nfet_01v8  w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ NOR latch, minimum logic
+xarm_nb     armed    hold     vss      vss  sky130_fd_pr__nfet_01v8  w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ NOR latch, minimum logic
+xarm_pa     arm_mid  rst      vdd      vdd  sky130_fd_pr__pfet_01v8  w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two in series
+xarm_pb     armed    hold     arm_mid  vdd  sky130_fd_pr__pfet_01v8  w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two in series
+xhold_na    hold     p2       vss      vss  sky130_fd_pr__nfet_01v8  w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ NOR latch, minimum logic
+xhold_nb    hold     armed    vss      vss  sky130_fd_pr__nfet_01v8  w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ NOR latch, minimum logic
+xhold_pa    hold_mid p2       vdd      vdd  sky130_fd_pr__pfet_01v8  w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two in series, drives both latches
+xhold_pb    hold     armed    hold_mid vdd  sky130_fd_pr__pfet_01v8  w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two in series, drives both latches
+
+* ---------------------------------------------------------------------------
 * Comparators
 * ---------------------------------------------------------------------------
 
 * The low comparator takes v2 swapped and its q_b is q_low, so q_low is
 * high for v2 above -VREF/4 and a reset reads level 0.
 
-xhigh  vdd vss v2p v2n tap_high tap_low vcm p1 p2 p2d p2d_b strobe rst q_high high_b  comparator
-xlow   vdd vss v2n v2p tap_high tap_low vcm p1 p2 p2d p2d_b strobe rst low_q  q_low   comparator
+xhigh  vdd vss v2p v2n tap_high tap_low vcm p1 p2 p2d p2d_b strobe hold q_high high_b  comparator
+xlow   vdd vss v2n v2p tap_high tap_low vcm p1 p2 p2d p2d_b strobe hold low_q  q_low   comparator
 
 * ---------------------------------------------------------------------------
 * Estimated wire loads
@@ -47,5 +64,6 @@ cw_tap_low   tap_low   vss  5f   $ estimate
 cw_vcm       vcm       vss  5f   $ estimate
 cw_high_b    high_b    vss  1f   $ estimate
 cw_low_q     low_q     vss  1f   $ estimate
+cw_hold      hold      vss  2f   $ estimate
 
 .ends quantizer

@@ -9,7 +9,9 @@ import numpy as np
 from vensig.wrdata import MeasureError
 
 COLUMNS = ("code", "edge_s", "v1_edge_v", "v2_edge_v", "v2_strobe_v", "v2_cm_strobe_v")
-VOLTAGES = ("v1_edge_v", "v2_edge_v", "v2_strobe_v")
+# v2 at the clk_bit edge is left out: integrator 2 starts to move on that
+# edge, so the value read there depends on where the time points fall.
+VOLTAGES = ("v1_edge_v", "v2_strobe_v")
 LIMIT_V = 0.1e-3
 
 

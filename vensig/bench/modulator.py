@@ -26,9 +26,10 @@ TRTOL = 7
 STROBE_LEAD = 1e-9
 
 # The reference run of the time-step check: the tightest truncation-error
-# bound and a 1 ns step
+# bound and a 0.2 ns step. A 1 ns step with trtol=1 was itself 0.29 mV off
+# the 0.2 ns run in v1 after seven periods at ff_cold.
 REFERENCE_TRTOL = 1
-REFERENCE_MAX_STEP = "1n"
+REFERENCE_MAX_STEP = "0.2n"
 
 SPICEINIT = """\
 set num_threads=1
