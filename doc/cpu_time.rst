@@ -1,66 +1,76 @@
 .. ---------------------------------------------------------------------------
-.. cpu_time.rst    CPU time of the whole-modulator transient
+.. cpu_time.rst    CPU time of the sign-off runs
 .. ---------------------------------------------------------------------------
 
 ================================
-Vensig modulator run: CPU time
+Vensig sign-off runs: CPU time
 ================================
 
-1. Timing runs
-==============
+1. Modulator run
+================
 
 The modulator bench simulates the whole modulator on transistors from a
 supply ramp: 1 us of ramp, en at 1.5 us, rst_n released 2 us later, then
-288 modulator periods, 60.1 us in all. Before the first full run, a run of
-20 periods (7.8 us) was timed on one thread at tt and at ff_cold with
-`make time-modulator`, which sets VENSIG_PERIODS=20 and prints the CPU
-seconds and the extrapolation by simulated time. The runs below used the
-first cut of every block, with KLU and only the nodes that the
-measurements read saved.
+288 modulator periods, 60.1 us in all. Integrator 1 and the OTA of
+integrator 2 are their extractions, every other block its schematic. The
+run uses KLU, the default truncation-error bound (trtol = 7) and a 5 ns
+maximum step, and saves only the nodes that the measurements read.
 
-The table gives the CPU time of each 20-period run and its extrapolation
-to 288 periods. The last two rows are the settings the bench uses.
+The first circuit ran with trtol = 1, because one accepted step could span
+the strobe edge and the regeneration of its four-input latch, and the latch
+then landed either way (design note 1.19). The quantizer now hands its
+latch the sampled difference from a switched-capacitor front end, and the
+first decision after a release is held at level 0 (notes 1.35 and 1.44), so
+the default bound serves again.
 
-=========  ============  ======  ==============  =================
-Corner     Maximum step  trtol   20 periods (s)  288 periods (min)
-=========  ============  ======  ==============  =================
-tt         1 ns          7       43.4            5.6
-ff_cold    1 ns          7       58.8            7.6
-tt         5 ns          7       26.2            3.4
-ff_cold    5 ns          7       49.5            6.4
-tt         5 ns          1       59.6            7.7
-ff_cold    5 ns          1       66.7            8.6
-=========  ============  ======  ==============  =================
+2. Time-step check
+==================
 
-An earlier pair of runs, with the comparator and clock generator as they
-stood while they were being designed, gave 73.0 s (9.4 min) at tt and
-93.3 s (12.0 min) at ff_cold with a 1 ns step, at the plan's bound of 12
-minutes. The cause of the difference from the later runs was not looked
-into. One whole 288-period run at tt with a 1 ns step
-took 402 s of CPU.
+`make check-step CORNER=...` runs 20 periods with the bench's settings and
+again with trtol = 1 and a 0.2 ns step, and compares the codes, v1 at each
+clk_bit edge and v2 1 ns before each strobe (vensig/step_check.py). The
+table gives the comparison for the circuit as it is now, from the runs in
+build/sim/step_check_tt and build/sim/step_check_ff_cold.
 
-2. Maximum step
-===============
+=========  ======================  ===============  ======================
+Corner     Codes that differ (21)  v1, largest      v2 before the strobe
+=========  ======================  ===============  ======================
+tt         0                       0.060 mV         0.275 mV
+ff_cold    0                       0.110 mV         0.734 mV
+=========  ======================  ===============  ======================
 
-The maximum time step is 5 ns. The simulator still shortens its steps at
-every clock edge and settling transient through its truncation-error
-control, so the step bound only acts while the circuit is quiet. Two
-20-period runs at tt (trtol 7) that differed only in the bound (1 ns and
-5 ns) gave the same 21 codes, clk_bit edges within 0.06 ns of each other, and v1 and v2 at
-every edge within 0.03 mV and 0.3 mV.
+The codes agree, and v1 agrees within 0.1 mV at tt. v2 integrates v1, so
+its difference grows through the run to 0.28 mV at tt and 0.73 mV at
+ff_cold after 20 periods, which misses the 0.1 mV that the check asks for;
+this stands in signoff/pending. A reference at trtol = 1 with a 1 ns step
+was no better than the bench's own settings: over seven periods at ff_cold
+it was 0.29 mV off the 0.2 ns run in v1, where the bench's settings were
+0.05 mV off (design note 1.45).
 
-The 5 ns bound first exposed a reset synchronizer that sat on a tipping
-point at ff_cold (design note 1.18). The synchronizer was fixed; the bound
-was kept.
+3. Timing runs
+==============
 
-3. Whole sign-off run
-=====================
+Each figure below is the CPU time of one ngspice run on one thread, on a
+machine that other simulations shared, so runs are compared only with runs
+made beside them. The first pair of rows was run side by side on the first
+circuit, for six periods at tt; the others are 20-period runs
+(`make time-modulator`, VENSIG_PERIODS=20) with the extrapolation to 288
+periods that the bench prints.
 
-In the sign-off run of the first circuit (`signoff run signoff/vensig.toml`,
-17.6 minutes on 8 cores), the six modulator runs of 288 periods took 638 to
-750 s of CPU each (750 s at ff_cold), while the other benches ran beside
-them. That is up to 12.5 minutes a run, somewhat more than the 20-period
-runs extrapolate to and a little over the plan's 12 minutes at ff_cold. The
-whole run stayed within the 30 minutes that CI aims at. In the later run
-that `.ci/run` made after the phase-line loads were corrected (design note
-1.21), the six modulator runs took 546 to 681 s of CPU each.
+=====================================  =========  =====  ===========  ===========
+Circuit and settings                   Corner     Runs   CPU (s)      288 periods
+=====================================  =========  =====  ===========  ===========
+first circuit, trtol 1, 5 ns           tt         6 p    64.7
+first circuit, trtol 7, 5 ns           tt         6 p    32.2
+first circuit, trtol 1, 5 ns           tt         20 p   154.8        20.0 min
+first circuit, trtol 7, 5 ns           tt         20 p   60.1         7.8 min
+first circuit, trtol 7, 5 ns           ff_cold    20 p   116.4        15.0 min
+present circuit, trtol 7, 5 ns         tt         20 p   71.5         9.2 min
+present circuit, trtol 7, 5 ns         ff_cold    20 p   130.4        16.8 min
+present circuit, trtol 1, 0.2 ns       tt         20 p   372.1        48.0 min
+=====================================  =========  =====  ===========  ===========
+
+The default bound halves the CPU time of the same circuit. The machine was
+about 2.5 times slower under this load than in the runs of the first
+circuit recorded earlier (59.6 s at tt for 20 periods with trtol = 1), so
+the absolute figures above hold for a loaded machine of this kind.

@@ -179,8 +179,9 @@ strobe edge and the latch's whole decision; both sides of the four-input
 latch can pull down hard, so the solution could land in either state. On
 the threshold bench with the real clock generator and a 1 ns step, 9 of 42
 decisions away from the thresholds were wrong (+0.5 V read as level 0);
-with trtol=1 or a 0.2 ns step, none. The modulator bench now runs with
-trtol=1 (CPU time note, section 2).
+with trtol=1 or a 0.2 ns step, none. The modulator bench ran with trtol=1
+until the quantizer's front end took the decision off the regenerating
+latch (notes 1.40 and 1.44); it now runs at the default trtol.
 
 1.20 Output common mode of the integrators in the loop (modulator)
 ------------------------------------------------------------------
@@ -190,8 +191,10 @@ tt and -4 to 34 mV at ff_cold, beyond the +-20 mV at which the threshold
 row is taken. The summing nodes have no DC path while the loop runs, so
 their common mode is set by charge, and the OTA passes an input common-mode
 shift to its outputs through the tail's output conductance (note 1.3). The
-thresholds move by about 0.55 to 0.95 mV per mV of v2 common mode. This is
-open: neither the cause nor a fix has been simulated yet.
+thresholds moved by about 0.55 to 0.95 mV per mV of v2 common mode. The
+cause was the OTA's own output common-mode error, mended at the CMFB (notes
+1.22 to 1.29), and the quantizer's front end no longer passes v2's common
+mode to its thresholds (note 1.35).
 
 1.21 Phase-line loads three to six times the estimate (clock_phases)
 --------------------------------------------------------------------
@@ -211,7 +214,7 @@ The integrator_step bench still drives its switches from ideal phase
 sources, so the DAC gates' slower edges in the loop are not in its settling
 figure.
 
-1.40 Mirror ratio of unequal widths (ota_loop, tt)
+1.22 Mirror ratio of unequal widths (ota_loop, tt)
 --------------------------------------------------
 
 The first version of the new OTA fed 8/2 loads from a 3.2/2 CMFB diode.
@@ -222,7 +225,7 @@ more than two 4/2 devices at the same bias (nf = 2 does not help), because
 the kit bins its models by width. Every load is now two separate devices of
 the diode's size.
 
-1.41 Positive common-mode loop through the cascoded tail (ota_loop, ss_cold)
+1.23 Positive common-mode loop through the cascoded tail (ota_loop, ss_cold)
 ----------------------------------------------------------------------------
 
 With a cascoded tail and the local common-mode loads (xmlocal, xrfcm,
@@ -243,7 +246,7 @@ kept small. The loop gain at 100 Hz is now positive in every network (569
 to 864 at ss_cold). Judged against the reset network, whose summing nodes
 are held, the inner loop is now at most about 0.35.
 
-1.42 Tail headroom with a cascode (ota_loop, ss_cold and ff_cold)
+1.24 Tail headroom with a cascode (ota_loop, ss_cold and ff_cold)
 -----------------------------------------------------------------
 
 The 48/1.5 input pair needs 0.79 V of Vsg at ss_cold, which left the tail
@@ -254,7 +257,7 @@ gate. The resistor is high at ss_cold and low at ff_cold, which squeezes the
 cascode at ss_cold and the source device at ff_cold; 30 kOhm leaves 99 mV
 and 93 mV. tail_margin_mv is now the smaller margin of the two tail devices.
 
-1.43 Error amplifier starved at ss_cold (ota_loop, ss_cold)
+1.25 Error amplifier starved at ss_cold (ota_loop, ss_cold)
 -----------------------------------------------------------
 
 The first error pair (10/0.5 at 10 uA) needed 0.71 V of Vsg at vcm and left
@@ -262,8 +265,8 @@ its tail 13 mV below Vdsat. The pair is now 80/0.5 at 3.2 uA a side, in weak
 inversion, and needs 0.55 V, which leaves the tail 161 mV above Vdsat at
 ss_cold (156 mV in the worst of 30 mismatch samples).
 
-1.44 Error tail ratio in the balance (ota_loop, every corner)
-------------------------------------------------------------
+1.26 Error tail ratio in the balance (ota_loop, every corner)
+-------------------------------------------------------------
 
 With the reference side of the error pair dumped into its own diode, the
 pair was balanced only while the error tail gave exactly twice the diode
@@ -277,7 +280,7 @@ pair's difference current and the error tail no longer enters the balance.
 The error is now 0.9 to 2.4 mV over the corners and at most 6.95 mV in 30
 samples at ss_cold.
 
-1.45 Settling with a full-range CMFB (integrator_step, ss_cold)
+1.27 Settling with a full-range CMFB (integrator_step, ss_cold)
 ---------------------------------------------------------------
 
 With an error amplifier able to swing the loads from zero to twice their
@@ -290,7 +293,7 @@ recovered. The error tail (6.4 uA against the 9 uA diode) now limits the
 loads to +-70%, and the second-stage sources are 400/4, the bias length,
 which gives 51 uA at ss_cold instead of 46 uA. Settling is 73.8 ns.
 
-1.46 Sense-capacitor fault now caught (ota_loop)
+1.28 Sense-capacitor fault now caught (ota_loop)
 ------------------------------------------------
 
 Without the capacitors across the sensing resistors the new OTA's
@@ -299,7 +302,7 @@ planted fault (tests/faults/cmfb_without_sense_cap.patch, brought to the new
 netlist) now fails phase_margin_cm. The first OTA's loop crossed over at
 5 MHz, well below the sense pole, and missed it.
 
-1.47 Integrator common mode in the running loop (modulator, tt, ss_hot and ff_cold)
+1.29 Integrator common mode in the running loop (modulator, tt, ss_hot and ff_cold)
 -----------------------------------------------------------------------------------
 
 In 20-period modulator runs (VENSIG_PERIODS=20, xin = 0.25), the common
@@ -311,7 +314,7 @@ switching itself; its cause was not looked into. These runs took 201 s
 (tt), 154 s (ss_hot) and 166 s (ff_cold) of CPU, against 157 s (tt) and
 154 s (ff_cold) for the first OTA on the same, shared machine.
 
-1.40 Mirror dummies kept by LVS (signoff extract, ota)
+1.30 Mirror dummies kept by LVS (signoff extract, ota)
 ------------------------------------------------------
 
 In the first drawing of the OTA, the two dummy units of the PMOS source
@@ -321,7 +324,7 @@ against nine. The dummies were given every terminal on vdd, which LVS drops
 as shorted devices. The source block of the current OTA has 15 units and no
 dummies.
 
-1.41 Snake resistors extracted short (signoff extract, ota)
+1.31 Snake resistors extracted short (signoff extract, ota)
 -----------------------------------------------------------
 
 Magic extracts a generator snake shorter than the sum of its segments. The
@@ -331,7 +334,7 @@ resistor, drawn as two 1.5 um segments, at 0.71 um against 3 um. The
 sensing segments are now 64.69 um, which extract to 255 um a half, and the
 zero resistor is one straight 3 um segment.
 
-1.42 Resistor implant lost in a second GDS (signoff extract, integrator1)
+1.32 Resistor implant lost in a second GDS (signoff extract, integrator1)
 -------------------------------------------------------------------------
 
 When the OTA and integrator 1 were written by one Magic session, the second
@@ -339,7 +342,7 @@ GDS lacked the poly resistor implant (86/20), so its resistors extracted as
 res_generic_po and LVS failed. Each cell is now written by a Magic run of
 its own (`make layout`).
 
-1.43 First DRC of the drawn cells (drc)
+1.33 First DRC of the drawn cells (drc)
 ---------------------------------------
 
 Four rules failed on the first drawing, and each was fixed in the script:
@@ -354,7 +357,7 @@ Four rules failed on the first drawing, and each was fixed in the script:
   the plates of the row below. The met2 tracks now start 2 um above those
   plates, and the lowest gap is 8 um.
 
-1.44 Settling judged on the schematic (integrator_step, ss_cold)
+1.34 Settling judged on the schematic (integrator_step, ss_cold)
 ----------------------------------------------------------------
 
 The transmission gate and the bias were listed as cells with no layout in
@@ -365,7 +368,7 @@ that reason although every sample held. Neither is listed now: LVS takes
 the gate from integrator 1's own files and the bench includes both
 schematics.
 
-1.40 Thresholds that followed v2's common mode (quantizer_threshold, ss_cold)
+1.35 Thresholds that followed v2's common mode (quantizer_threshold, ss_cold)
 -----------------------------------------------------------------------------
 
 The four-input latch compared v2 with the tap difference at v2's own common
@@ -383,7 +386,7 @@ where the shifts move v2's common mode from +44 to +82 mV above vcm. Over
 (sample 16), and the thresholds have a sigma of 3.9 mV (high) and 3.1 mV
 (low), which includes the search's own resolution.
 
-1.41 Kickback of the other comparator through v2 (quantizer_threshold, tt)
+1.36 Kickback of the other comparator through v2 (quantizer_threshold, tt)
 --------------------------------------------------------------------------
 
 With the bottom plates left on v2 through the decision, both thresholds sat
@@ -395,7 +398,7 @@ tracking when the strobe rises and are held on 150 fF capacitors of their
 own, and the tail and precharge devices take the strobe four gate delays
 later. The thresholds at tt are now +192 to +198 mV and -192 to -199 mV.
 
-1.42 Thresholds inside +-VREF/4 (quantizer_threshold, all corners)
+1.37 Thresholds inside +-VREF/4 (quantizer_threshold, all corners)
 ------------------------------------------------------------------
 
 With no mismatch, both thresholds sit 1 to 8 mV inside +-VREF/4, the same
@@ -404,21 +407,21 @@ for the high and the low comparator. The largest errors are 7.3 mV at tt,
 plates depends on the level of each input, which fits this pattern, but
 the cause has not been confirmed by a simulation.
 
-1.43 Search moves lost to rounding (quantizer_threshold bench)
+1.38 Search moves lost to rounding (quantizer_threshold bench)
 --------------------------------------------------------------
 
 The bench's plan functions took floor(7/7) of a product of step functions,
 which came out just under 1, so the first move of every low search was
 1.4 mV instead of 24 mV. Each floor now takes a half count.
 
-1.44 Nested functions with conditionals (ngspice)
+1.39 Nested functions with conditionals (ngspice)
 -------------------------------------------------
 
 A .func whose body used the conditional operator and called another .func
 stopped ngspice with "no such function" when a B source used it. The
 bench's functions use u() in place of conditionals.
 
-1.45 Decisions near a threshold and the time step (quantizer_threshold, ff_cold)
+1.40 Decisions near a threshold and the time step (quantizer_threshold, ff_cold)
 --------------------------------------------------------------------------------
 
 The bench at ff_cold, with the five-decision searches of the time and its
@@ -430,7 +433,7 @@ The four that differed were the last decisions of four searches, with v2
 the full-range ones after 0.45 V jumps, was the same in both runs, so the
 bench keeps the default trtol.
 
-1.46 A threshold bench that was not the loop (quantizer_threshold)
+1.41 A threshold bench that was not the loop (quantizer_threshold)
 ------------------------------------------------------------------
 
 The bench drove v2 from a behavioural source behind 1 kOhm and 0.5 pF with
@@ -444,7 +447,7 @@ by a search of six decisions instead. A run of 49 decisions took 192 s of
 CPU at tt, 221 s at ss_cold, 439 s at ff_cold and 641 s at ss_hot, with
 other simulations sharing the machine, against a plan of two minutes.
 
-1.47 Searches that lost the threshold (quantizer_threshold, ss_cold samples)
+1.42 Searches that lost the threshold (quantizer_threshold, ss_cold samples)
 ----------------------------------------------------------------------------
 
 The first searches halved their move each period. With mismatch,
@@ -457,8 +460,8 @@ period and integrator gains of 0.85 to 1.05, every search ended in a
 bracket of at most 6.4 mV, except 12 with thresholds beyond 43 mV, which
 it did not reach.
 
-1.48 A search stalled by integrator drift (quantizer_threshold, ss_cold sample 17)
----------------------------------------------------------------------------------
+1.43 A search stalled by integrator drift (quantizer_threshold, ss_cold sample 17)
+----------------------------------------------------------------------------------
 
 In sample 17 integrator 2 drifted by about 4.2 mV a period, so the low
 search's downward moves of 6.6 and 4.3 mV moved v2 by only 2.5 and 0.1 mV,
@@ -468,3 +471,37 @@ of up to 12 mV, which reads 9.5 mV for that sample, with the threshold
 known to within 4 mV. A search that measures the drift and corrects each
 move for it would need a sample-and-hold in the bench and has not been
 built.
+
+1.44 First decision after reset left undecided (modulator, ff_cold)
+-------------------------------------------------------------------
+
+With the switched-capacitor front end, a 20-period modulator run at ff_cold
+stopped on q_high at 1.03 V at the first clk_bit edge, and a 12-period run
+at tt on the same bits at 1.42 V. The release and the first strobe share one
+clk edge, and the front ends had not sampled the taps in a phase 2 since
+the supply came up, so that decision was taken on floating gates and the
+latches flipped as the strobe fell, on the clk_bit edge itself. Which way
+they went depended on the time step. A NOR latch in the quantizer, cleared
+by rst and set by the first phase 2, now holds both set-reset latches at
+level 0 until then, so the first code after a release is level 0 and the
+first decision is taken in the first whole phase 1.
+
+1.45 Time-step reference less exact than the run (modulator, ff_cold)
+---------------------------------------------------------------------
+
+Against a run at trtol=1 with a 0.2 ns step over seven periods at ff_cold,
+the bench's own settings (default trtol, 5 ns) left v1 within 0.05 mV, while
+trtol=1 with a 1 ns step was 0.29 mV off, and the difference grew by about
+0.12 mV with each period at level +1. The time-step check therefore takes
+its reference at 0.2 ns.
+
+1.46 Largest in-loop step slews and overshoots (integrator_large, every corner)
+-------------------------------------------------------------------------------
+
+On the clock generator's phases, with the drawn integrator 1, the 0.78 V
+step (input at +0.95 FS against level -1) first moves v1 0.39 V the wrong
+way through Cs1, then slews at about 21 V/us, overshoots by 0.25 V and
+settles to 0.1% in 115.6 ns at ss_cold, 113.2 ns at ss_hot, 97.8 ns at tt
+and 86.1 ns at ff_cold, against 85 ns. The first OTA, whose CMFB could move
+its loads over their whole range, gave 72 to 85 ns on the schematic. The
+locked 0.4 V step settles in 52 to 77 ns. No fix has been simulated yet.

@@ -217,7 +217,7 @@ The findings are listed in the order of the review, serious ones first.
        diode, an error amplifier whose difference current sets that diode's
        current about a fixed 9 uA, and a small diode and cross-coupled pair
        on each first-stage node that lower only its common-mode impedance
-       (design notes 1.40 onwards).
+       (design notes 1.22 to 1.29).
      - ota_loop.cm_error_mv at most 10 mV at every corner and in 30 samples
        at ss_cold (rows cm_error and cm_error_mismatch);
        modulator.v2_cm_error_mv at most 20 mV at every corner (row
@@ -241,7 +241,7 @@ The findings are listed in the order of the review, serious ones first.
        from v2 and hands a single-pair latch a fixed common mode.
      - quantizer_threshold.threshold_error_mv in 30 samples at ss_cold
        (row thresholds) and at every corner without mismatch (row
-       thresholds_corners).
+       threshold_corners).
    * - R4
      - The threshold bench drove v2 from a behavioural source with its
        common mode tied to the ladder, so it saw neither the kickback onto
