@@ -39,28 +39,28 @@ test: env
 # ---------------------------------------------------------------------------
 
 # Whole modulator on transistors at one corner and input
-modulator: env
+modulator: env layout
 	signoff sim $(CONFIG) modulator --corner $(CORNER) --at xin=$(XIN)
 
 # Any other bench at one corner: make bench BENCH=ota_loop CORNER=ss_cold
-bench: env
+bench: env layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # CPU time of a 20-period modulator run at tt and ff_cold, one thread each
-time-modulator: env
+time-modulator: env layout
 	-VENSIG_PERIODS=20 signoff sim $(CONFIG) modulator --corner tt --at xin=$(XIN) --out build/sim/time_tt
 	-VENSIG_PERIODS=20 signoff sim $(CONFIG) modulator --corner ff_cold --at xin=$(XIN) --out build/sim/time_ff_cold
 
 # The bench's time-step settings against trtol=1 and a 0.2 ns step, 20 periods
 STEP_RUN := build/sim/step_check_$(CORNER)
-check-step: env
+check-step: env layout
 	-VENSIG_PERIODS=20 signoff sim $(CONFIG) modulator --corner $(CORNER) --at xin=$(XIN) --out $(STEP_RUN)/run
 	-VENSIG_PERIODS=20 VENSIG_REFERENCE=1 signoff sim $(CONFIG) modulator --corner $(CORNER) --at xin=$(XIN) --out $(STEP_RUN)/reference
 	$(PYTHON) -m vensig.step_check $(STEP_RUN)/run/spec/modulator/$(CORNER)_xin_$(XIN)/codes.txt $(STEP_RUN)/reference/spec/modulator/$(CORNER)_xin_$(XIN)/codes.txt
 
 # Each block's shortest bench at the crossed corners, outside sign-off
 CROSSED := ss_cold_high,ff_hot_low,ss_cold_rc_low,ff_cold_rc_high,sf_cold_low,fs_hot_low
-crossed: env
+crossed: env layout
 	signoff sim benches/crossed_corners.toml ota_loop tgate_ron integrator_step quantizer_threshold clock_phases power_down --corner $(CROSSED) --samples 0 --out build/sim/crossed
 
 # ---------------------------------------------------------------------------
@@ -87,8 +87,9 @@ layout-image: layout
 # Sign-off
 # ---------------------------------------------------------------------------
 
-signoff: env
+signoff: env layout
 	signoff run $(CONFIG)
+	signoff run signoff/integrator1.toml
 
 clean:
 	rm -rf build spec

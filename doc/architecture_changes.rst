@@ -74,3 +74,38 @@ margin. The common-mode margin is taken at DAC level +1
 and at level 0, where the sampling capacitors float for common mode, and the
 smaller one is reported. The differential margin keeps its break at the OTA
 input, with a DC path through a large L and C.
+
+3. Quantizer with a switched-capacitor front end
+================================================
+
+In the reviewed plan each comparator is a dynamic latch with a second input
+pair for the threshold. That latch moved its threshold by 0.43 to
+0.95 mV per mV of v2's common mode, and its offset sigma was 7 to 8 mV, so
+the thresholds row was missed. Each comparator now has a switched-capacitor
+front end of 150 fF a side ahead of a single input pair (8/1, LVT).
+
+In phase 2 the bottom plates sit on the ladder taps (through switches on
+p2d) and the gates are reset to vcm (on p2). In phase 1 the bottom plates
+follow v2 through small transmission gates, so each gate carries vcm plus
+about 0.86 of its side's v2 less its tap (150 fF against about 25 fF of
+gate). The difference of the gates is therefore v2 less the tap difference,
+scaled by 0.86, and their common mode moves by only 0.86 of v2's
+common-mode error, with both devices of the single pair seeing it alike.
+When the strobe rises, the bottom plates stop following v2 and are held on
+a 150 fF MIM capacitor to vss on each plate, beside the input capacitor,
+and the tail and precharge devices fire four gate delays later, so the
+other comparator's kickback through v2 does not enter the decision. The quantizer takes p1, p2, p2d and p2d_b from the clock
+generator beside the strobe and rst, and the threshold bench drives v2
+from integrator 2 on the clock generator's phases.
+
+4. First code after a release
+=============================
+
+The release and the first strobe share one clk edge (section 1), and the
+front ends have not sampled the taps in a phase 2 since the supply came up,
+so that decision would be taken on floating gates. A latch in the
+quantizer, cleared by rst and set by the first phase 2, holds both
+set-reset latches at level 0 until then. The first code after a release is
+therefore level 0, and the first decision is taken in the first whole
+phase 1 after the release, as section 5 of the plan asks of the first
+valid code.

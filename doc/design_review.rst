@@ -17,7 +17,9 @@ it could show. A second reading of the plan added two cases (rows P1 and P2),
 and the changes that followed were reviewed again in the same way (rows C1
 onwards). The first circuit on transistors was then reviewed in the same
 way, on the schematic, with its benches and the whole-modulator run (rows R1
-onwards). The table below keeps each finding with its failing case, its
+onwards), and its changes to the plan (the quantizer's front end and the
+first code after a release) were reviewed by a reviewer who had only the
+specification and the changed plan (rows C6 onwards). The table below keeps each finding with its failing case, its
 severity, the fix and the test or run that covers it. "Pending" names the
 part of the specification, listed in signoff/pending, that will carry the
 test.
@@ -293,6 +295,51 @@ The findings are listed in the order of the review, serious ones first.
      - A latch decision that does not depend on the time step, so that the
        modulator run uses the default truncation-error bound, and time-outs
        of three times the longest run measured under CI load.
-     - make check-step at tt and ff_cold (the same codes, and v1 and v2
-       within 0.1 mV of a run at trtol=1 with a 1 ns step); the CPU time
-       note; the CI log.
+     - make check-step at tt and ff_cold against a run at trtol=1 with a
+       0.2 ns step: the same codes, v1 within 0.11 mV, v2 within 0.73 mV
+       after 20 periods, which misses 0.1 mV and stands in signoff/pending;
+       the CPU time note; the CI log. The CI time asked for is missed too
+       (pending).
+   * - C6
+     - If each bottom plate held only through the input capacitor in series
+       with the pair's gate (about 26 fF), the charge of its tracking gate
+       (about 0.18 fC between the sides at +VREF/4, ss_cold) would move the
+       thresholds inward by 3 to 12 mV.
+     - minor
+     - Each plate is held on a 150 fF MIM capacitor to vss of its own, as
+       the plan now states.
+     - quantizer_threshold: with the hold capacitors the thresholds sit 1
+       to 8 mV inside +-VREF/4 with no mismatch (design note 1.37), within
+       the 40 mV row. The run with the tracking gates doubled is not made.
+   * - C7
+     - The gates' common mode moves by about 0.86 of v2's common-mode
+       error, not by none as the plan said, and a bench whose v2 comes
+       from integrator 2 can only move v2's common mode through OTA2's
+       CMFB reference.
+     - minor
+     - The plan is corrected. The threshold bench moves OTA2's CMFB
+       reference alone by -20, 0 and +20 mV, a bench stimulus that stands
+       between no two blocks of the IP, and the pair sees the common mode
+       on both gates alike.
+     - quantizer_threshold prints the thresholds at the three common modes
+       (within about 6 mV of each other at tt); the gates' common mode is
+       not printed.
+   * - C8
+     - The plan gave no run length for the threshold bench; each comparison
+       costs a whole period of integrator 2, the clock generator and both
+       comparators.
+     - minor
+     - A search of six decisions a threshold, three common modes and
+       twelve full-range decisions, 49 periods in all.
+     - The bench's CPU time in the CPU time note: 3 to 11 minutes a run,
+       above the two minutes planned; the CI time stands in
+       signoff/pending.
+   * - C9
+     - The forced level 0 holds only if the strobe falls and the
+       comparators are back in precharge before the first phase 2 releases
+       the hold.
+     - minor
+     - The strobe ends with phase 1, ahead of the non-overlap gap.
+     - The modulator runs read level 0 as the first code after the release
+       at every corner. A check through the whole first phase 2 at 40% and
+       60% clk duty is not built.

@@ -6,17 +6,21 @@ fully differential 1.6 Vpp input at 5.12 MHz with an oversampling ratio of 128
 (20 kHz band) from a 1.62 V to 1.98 V supply, over -40 C to 85 C. Two
 switched-capacitor integrators with delaying timing, every loop coefficient
 1/2 and an input feedforward into the second integrator feed a 1.5-bit
-quantizer, and a three-level switched-capacitor DAC closes both loops. A sinc3
-decimator by 128 will turn the bits into a 16-bit word at 40 kS/s; it is not
-built yet (signoff/pending lists it with every other part still to come).
-The project is judged by the sign-off command `signoff`, and only a run that
-ends with SIGNOFF PASS is signed off.
+quantizer, and a three-level switched-capacitor DAC closes both loops. Each
+comparator of the quantizer subtracts its ladder tap from v2 on a
+switched-capacitor front end and hands a single-pair latch a fixed common
+mode. Integrator 1 and its OTA are drawn in Magic. A sinc3 decimator by 128
+will turn the bits into a 16-bit word at 40 kS/s; it is not built yet
+(signoff/pending lists it with every other part still to come). The project
+is judged by the sign-off command `signoff`, and only a run that ends with
+SIGNOFF PASS is signed off.
 
 ```
-             +----------------+      +----------------+      +-----------+
- inp/inn --->| integrator1    |--v1->| integrator2    |--v2->| quantizer |--> q_high, q_low
-       |     | Cs1 = DAC cap  |      | Cs2, Ci2, Cff  |      | 2 latches |
-       |     +----------------+      +----------------+      +-----------+
+             +----------------+      +----------------+      +--------------+
+ inp/inn --->| integrator1    |--v1->| integrator2    |--v2->| quantizer    |--> q_high, q_low
+       |     | Cs1 = DAC cap  |      | Cs2, Ci2, Cff  |      | SC front end |
+       |     | (drawn)        |      |                |      | 2 latches    |
+       |     +----------------+      +----------------+      +--------------+
        |             ^                   ^     ^                   |
        +-------------|-------------------+     |                   v
                      |        dacp/dacn/dacz   |             +-------------+
@@ -28,74 +32,56 @@ ends with SIGNOFF PASS is signed off.
 
 ## Results
 
-The table gives each row of the specification and each row of the
-project's own with its worst figure. Every figure comes from the sign-off run
-that `.ci/run` made of the first circuit after the phase-line loads were
-corrected (`signoff run signoff/vensig.toml`, report in
-build/signoff/vensig/report.json) on the schematic netlists of circuits/,
-with junction areas and estimated wire loads; no block is laid out yet.
-Rows that are not met, and parts not built yet, stand in signoff/pending.
-
-| Row | Limit | Worst figure | Bench, corner | Status |
-|---|---|---|---|---|
-| mean_code, +0.25 FS | error at most 0.02 FS | 0.000 FS (mean 0.25000) | modulator, all four corners | met |
-| transfer, -0.5 and 0 FS | error at most 0.02 FS | 0.000 FS | modulator, tt | met |
-| power | at most 2.5 mW | 0.679 mW | modulator, tt | met |
-| ota_gain | at least 60 dB | 70.97 dB | ota_loop, ss_cold, 30 samples | met |
-| settling | at most 85 ns | 67.98 ns | integrator_step, ss_cold, 30 samples | met |
-| thresholds | at most 40 mV | 53.1 mV | quantizer_threshold, ss_cold, 30 samples | not met |
-| phase_margin | at least 55 deg | 77.05 deg | ota_loop, ff_cold | met |
-| phase_margin_cm | at least 50 deg | 86.35 deg | ota_loop, ff_cold | met |
-| sndr, model_agreement | 76 dB, 0.01 FS | none | model not built | pending |
-| decimator_bench, decimator_reset, slack_slow, slack_fast, route_violations | | none | decimator not built | pending |
-| tgate_on_resistance (own) | at most 1 kOhm | 0.754 kOhm | tgate_ron, ss_cold | met |
-| tail_headroom (own) | at least 50 mV | 296.9 mV | ota_loop, ss_cold | met |
-| phase_margin_cm_hold (own) | at least 50 deg | 86.84 deg | ota_loop, ff_cold | met |
-| quantizer_decisions (own) | 0 | 0 | quantizer_threshold, all four corners | met |
-| clock_gap_min, clock_gap_max (own) | 2 to 5 ns | 2.042 ns, 4.857 ns | clock_phases, ff_cold, ss_hot | met |
-| sleep_sequence, dac_decoding (own) | 0 | 0, 0 | clock_phases, all four corners | met |
-
-The modulator runs 288 periods from a supply ramp with en and rst_n low,
-then the start-up sequence, and takes the mean of codes 32 to 287. The CPU
-time of that run is recorded in doc/cpu_time.rst.
+RESULTS_TABLE
 
 ## Use
 
-Two commands on a fresh machine with the tools below: the first runs the
-whole modulator on transistors at typical with +0.25 FS in and prints the mean
-code and the power, the second runs the tests of the project's own
-measurement code.
+Two commands on a fresh machine with the tools below: the first makes the
+Python environment and the layout, then runs the whole modulator on
+transistors at typical with +0.25 FS in and prints the mean code and the
+power; the second makes the environment if needed and runs the tests of the
+project's own measurement code.
 
 ```
 make modulator
 make test
 ```
 
-`make bench BENCH=ota_loop CORNER=ss_cold` runs one bench at one corner, and
-`make signoff` runs the whole sign-off as CI does.
+`make bench BENCH=ota_loop CORNER=ss_cold` runs one bench at one corner,
+`make layout` writes the GDS of integrator 1 and its OTA into build/layout,
+and `make signoff` runs both sign-off configurations as CI does. Runs that
+are kept out of CI because of their length have targets of their own:
+`make time-modulator` (20-period CPU timing at tt and ff_cold), `make
+check-step CORNER=...` (the modulator's time-step settings against trtol=1
+and a 0.2 ns step) and `make crossed` (each block's shortest bench at the
+crossed corners of doc/crossed_corners.rst).
 
 ## Tools
 
-The project needs ngspice, Python 3 with numpy, scipy and pytest, and the
-sign-off command `signoff`, which judges every row of the specification over
-corners and mismatch. Only a run that ends with `SIGNOFF PASS` is signed off;
-`SIGNOFF OPEN` means that every failing item stands in signoff/pending, which
-CI prints. `.ci/run` installs the Python packages in a virtual environment,
-runs `make test`, then `signoff run signoff/vensig.toml`.
+The project needs ngspice, Magic, netgen, KLayout with its Python module
+($PYTHON_EXE), Python 3 with numpy, scipy and pytest (installed by the
+Makefile into build/venv from requirements.txt), and the sign-off command
+`signoff`, which judges every row of the specification over corners and
+mismatch, and DRC, LVS and extraction of the drawn block. Only a run that
+ends with `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every
+failing item stands in signoff/pending, which CI prints. `.ci/run` installs
+the system packages, runs `make test` and `make layout`, then `signoff run`
+on signoff/vensig.toml and signoff/integrator1.toml.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block |
-| benches/ | ngspice decks, one a bench |
+| benches/ | ngspice decks, one a bench, and the crossed-corner configuration |
+| layout/ | Magic Tcl scripts of integrator 1 and its OTA, and the picture script |
 | vensig/ | measurement code and the command benches (Python) |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | tests of the measurement code, planted faults (tests/faults) |
-| doc/ | design review, design notes, CPU time, architecture changes |
+| doc/ | design review, design notes, layout, CPU time, crossed corners, architecture changes |
 
-The planted faults of tests/faults are patches that the sign-off run applies
+The planted faults of tests/faults are patches that the sign-off runs apply
 to a copy of the project. The transmission gate drawn with the standard
-PMOS is caught by tgate_on_resistance; the OTA without the capacitors across
-its CMFB sensing resistors is not caught by phase_margin_cm and is listed as
-a miss in signoff/pending.
+PMOS is caught by tgate_on_resistance, the drawn OTA without the capacitors
+across its CMFB sensing resistors by phase_margin_cm, and integrator 1 with
+one integrating unit drawn as a dummy by LVS.
