@@ -120,7 +120,7 @@ cw_sum_n      sumn       vss  5f
 * ---------------------------------------------------------------------------
 
 * The strobe is low through phase 2, so the comparators precharge.
-xquant   vdd vss outp outn refp refn strobe rst q_high q_low vcm quantizer
+xquant   vdd vss outp outn refp refn p1 p2 p2d p2d_b strobe rst q_high q_low vcm quantizer
 cw_v2p   outp   vss    10f
 cw_v2n   outn   vss    10f
 cw_vcm   vcm    vss    20f
@@ -162,6 +162,20 @@ rclosen  sumn   inp    1e12
 vcmsense xdut.sensegate xdut.sense 0 ac 0
 icmsense 0      xdut.sensegate 0 ac 0
 
+* ---------------------------------------------------------------------------
+* Operating-point replicas
+* ---------------------------------------------------------------------------
+
+* The OTA is simulated from its extraction, whose devices carry none of the
+* schematic's names, so each device whose operating point is read is copied
+* here: a kit device of the schematic's size whose terminals are held at
+* the voltages of the original's nodes. Its current flows in the copies,
+* never in the OTA. In a mismatch sample the copy draws its own mismatch.
+brin_d   rin_d    0  v=v(xdut.firstp)
+brin_g   rin_g    0  v=v(inp)
+brin_s   rin_s    0  v=v(xdut.tail)
+xrin     rin_d rin_g rin_s rin_s  sky130_fd_pr__pfet_01v8_lvt w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -174,7 +188,7 @@ option numdgt=9
 op
 let vdd_now = v(vddota)
 let outcm = (v(outp) + v(outn)) / 2
-let cgate = @m.xdut.xmin1.msky130_fd_pr__pfet_01v8_lvt[cgg]
+let cgate = @m.xrin.msky130_fd_pr__pfet_01v8_lvt[cgg]
 let opsane = (outcm gt 0.3) & (outcm lt vdd_now - 0.3) & (abs(v(outp) - v(outn)) lt 0.05)
 echo outcm $&outcm vcm $&v(vcm) gate capacitance $&cgate
 if opsane
@@ -206,7 +220,7 @@ wrdata dm_loop.txt vin_re vin_im vsum_re vsum_im
 * to xdut.sensegate, so that vcmsense sits between the sensing node and the
 * error amplifier.
 set noglob
-echo s/^xmerr1 *cmfb *sense /xmerr1 cmfb sensegate / > split.sed
+echo /fet/s/ sense / sensegate / > split.sed
 echo w cells_cm.spice >> split.sed
 echo s/^.include cells.spice/.include cells_cm.spice/ > reload.sed
 echo /^.control/Q >> reload.sed

@@ -108,6 +108,29 @@ rclosen  sumn   inn    1e12
 vcmsense xdut.sensegate xdut.sense 0 ac 0
 icmsense 0      xdut.sensegate 0 ac 0
 
+* ---------------------------------------------------------------------------
+* Operating-point replicas
+* ---------------------------------------------------------------------------
+
+* The OTA is simulated from its extraction, whose devices carry none of the
+* schematic's names, so each device whose operating point is read is copied
+* here: a kit device of the schematic's size whose terminals are held at
+* the voltages of the original's nodes. Its current flows in the copies,
+* never in the OTA. In a mismatch sample the copy draws its own mismatch.
+brin_d   rin_d    0  v=v(xdut.firstp)
+brin_g   rin_g    0  v=v(inp)
+brin_s   rin_s    0  v=v(xdut.tail)
+xrin     rin_d rin_g rin_s rin_s  sky130_fd_pr__pfet_01v8_lvt w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+brvdd    rvdd     0  v=v(vddota)
+brgate   rgate    0  v=v(xdut.sourcegate)
+brtail_d rtail_d  0  v=v(xdut.tailmid)
+xrtail   rtail_d rgate rvdd rvdd  sky130_fd_pr__pfet_01v8_lvt w=320 l=4 ad=92.8 as=92.8 pd=640.6 ps=640.6
+brcasc_d rcasc_d  0  v=v(xdut.tail)
+brcasc_g rcasc_g  0  v=v(ota1)
+xrcasc   rcasc_d rcasc_g rtail_d rvdd  sky130_fd_pr__pfet_01v8_lvt w=320 l=4 ad=92.8 as=92.8 pd=640.6 ps=640.6
+bretail  retail_d 0  v=v(xdut.etail)
+xretail  retail_d rgate rvdd rvdd  sky130_fd_pr__pfet_01v8_lvt w=114 l=8 ad=33.06 as=33.06 pd=228.58 ps=228.58
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -120,20 +143,20 @@ option numdgt=9
 op
 let vdd_now = v(vddota)
 let outcm = (v(outp) + v(outn)) / 2
-let tailvds = abs(@m.xdut.xmtail.msky130_fd_pr__pfet_01v8_lvt[vds])
-let tailvdsat = abs(@m.xdut.xmtail.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let cascvds = abs(@m.xdut.xmtailc.msky130_fd_pr__pfet_01v8_lvt[vds])
-let cascvdsat = abs(@m.xdut.xmtailc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let tailvds = abs(@m.xrtail.msky130_fd_pr__pfet_01v8_lvt[vds])
+let tailvdsat = abs(@m.xrtail.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let cascvds = abs(@m.xrcasc.msky130_fd_pr__pfet_01v8_lvt[vds])
+let cascvdsat = abs(@m.xrcasc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 * the smaller of the tail's two devices
 let source_margin = tailvds - tailvdsat
 let casc_margin = cascvds - cascvdsat
 let tail_margin = 1000 * ((source_margin lt casc_margin) * source_margin + (source_margin ge casc_margin) * casc_margin)
-let etailvds = abs(@m.xdut.xmetail.msky130_fd_pr__pfet_01v8_lvt[vds])
-let etailvdsat = abs(@m.xdut.xmetail.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let etailvds = abs(@m.xretail.msky130_fd_pr__pfet_01v8_lvt[vds])
+let etailvdsat = abs(@m.xretail.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let cmfb_tail_margin = 1000 * (etailvds - etailvdsat)
 let cm_error = 1000 * abs(outcm - v(vcm))
 let supply = -1e6 * i(vsupota)
-let cgate = @m.xdut.xmin1.msky130_fd_pr__pfet_01v8_lvt[cgg]
+let cgate = @m.xrin.msky130_fd_pr__pfet_01v8_lvt[cgg]
 let opsane = (outcm gt 0.3) & (outcm lt vdd_now - 0.3) & (abs(v(outp) - v(outn)) lt 0.05)
 echo outcm $&outcm gate capacitance $&cgate
 echo tail margins: source $&source_margin cascode $&casc_margin
@@ -191,7 +214,7 @@ alter rswtopn = 300
 * sits in series between the sensing node and the error amplifier. The sed
 * scripts are written by echo because ngspice's shell drops quotes.
 set noglob
-echo s/^xmerr1 *cmfb *sense /xmerr1 cmfb sensegate / > split.sed
+echo /fet/s/ sense / sensegate / > split.sed
 echo w cells_cm.spice >> split.sed
 echo s/^.include cells.spice/.include cells_cm.spice/ > reload.sed
 echo /^.control/Q >> reload.sed
