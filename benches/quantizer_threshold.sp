@@ -205,8 +205,6 @@ cqdacz_b  qdacz_b  0  150f
 * Run
 * ---------------------------------------------------------------------------
 
-.option klu
-
 * The run length is first_fall + (decisions + 0.5) periods, typed out
 * because control lines take no parameters.
 .control

@@ -32,7 +32,33 @@ SIGNOFF PASS is signed off.
 
 ## Results
 
-RESULTS_TABLE
+The table gives each row of the specification and each row of the
+project's own with its worst figure and the view it was judged on. Every
+figure comes from one run of `.ci/run` on a clean clone of the commit before
+this table was written (`signoff run signoff/vensig.toml` and `signoff run
+signoff/integrator1.toml`, reports in build/signoff/NAME/report.json).
+Integrator 1 (with its own OTA) and the OTA of integrator 2 are simulated
+from their Magic extractions (capacitance only), every other block from its
+schematic with junction areas and estimated wire loads. Rows that are not
+met, and parts not built yet, stand in signoff/pending.
+
+VENSIG_ROWS
+
+The drawn block passes its own configuration, signoff/integrator1.toml,
+with the figures below.
+
+| Check or row | Limit | Figure | Status |
+|---|---|---|---|
+| DRC (KLayout deck and Magic) | no violation | none in integrator1 and ota | met |
+| LVS | match | integrator1 64 devices and 28 ports, ota 36 devices and 9 ports | met |
+| Extraction (capacitance) | | integrator1 4179 fF, ota 2966 fF of wiring | done |
+| settling, extracted, 30 samples at ss_cold | at most 85 ns | 82.88 ns (sample 4; 30 values from 76.08 to 82.88) | met |
+| Planted fault array_unit_as_dummy | caught | caught by LVS | met |
+
+The modulator runs 288 periods from a supply ramp with en and rst_n low,
+then the start-up sequence, and takes the mean of codes 32 to 287. The CPU
+time of that run and of the whole sign-off is recorded in doc/cpu_time.rst.
+
 
 ## Use
 
