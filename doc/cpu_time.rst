@@ -74,3 +74,41 @@ The default bound halves the CPU time of the same circuit. The machine was
 about 2.5 times slower under this load than in the runs of the first
 circuit recorded earlier (59.6 s at tt for 20 periods with trtol = 1), so
 the absolute figures above hold for a loaded machine of this kind.
+
+4. Sign-off runs and time-outs
+==============================
+
+In a sign-off run that was stopped before its end (the CI script on a
+clean clone, both configurations side by side on 8 cores), five of the six
+modulator runs took 1370 to 1471 s of CPU each with integrator 1 and the
+OTA extracted, and the ff_cold run had used 32 minutes when the run was
+stopped. The threshold bench, then on KLU, took more than 22 minutes a run
+(design note 1.47); on the default solver its first 1.5 us took 35 s, so a
+whole run takes about 4 minutes. A settling run on the extraction takes
+about 1 minute.
+
+Each bench's time-out is at least three times its longest run measured
+under that load, since a machine of the same kind ran the same modulator
+run 2.5 times slower.
+
+====================  ================================  ========
+Bench                 Longest run measured              Time-out
+====================  ================================  ========
+modulator             more than 32 min (ff_cold)        100 min
+quantizer_threshold   10.7 min (ss_hot, without KLU)    40 min
+every other bench     under 5 min                       30 min
+====================  ================================  ========
+
+5. Whole CI run
+===============
+
+The run of `.ci/run` on a clean clone of commit ba80c5f, started at 06:51
+UTC with both configurations side by side, gave SIGNOFF PASS for
+signoff/integrator1.toml in about 20 minutes. Its run of
+signoff/vensig.toml had not finished 54 minutes after the start, when this
+note was written: the ff_cold modulator run had then used 50 minutes of
+CPU (the five others 23 to 25 minutes each), the 30 threshold samples
+about 5 minutes each, and the benches at the four corners were still
+running. The whole CI run therefore takes about an hour on this machine,
+more than twice the 25 minutes asked of it, which stands in
+signoff/pending.

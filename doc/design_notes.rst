@@ -505,3 +505,24 @@ settles to 0.1% in 115.6 ns at ss_cold, 113.2 ns at ss_hot, 97.8 ns at tt
 and 86.1 ns at ff_cold, against 85 ns. The first OTA, whose CMFB could move
 its loads over their whole range, gave 72 to 85 ns on the schematic. The
 locked 0.4 V step settles in 52 to 77 ns. No fix has been simulated yet.
+
+1.47 KLU several times slower on the threshold bench (quantizer_threshold, ss_cold)
+-----------------------------------------------------------------------------------
+
+With `.option klu` the threshold bench took more than 20 minutes of CPU a
+run at ss_cold in the sign-off run, against about 4 minutes planned. The
+first 1.5 us of one such run took 35 s on ngspice's own sparse solver and
+had not finished after 110 s with KLU, with the OTA extracted or not (23 s
+on the OTA's schematic without KLU). The bench runs on the default solver;
+the modulator and integrator benches keep KLU, on which they were timed.
+
+1.48 Operating points of an extracted cell (ota_loop, every corner)
+-------------------------------------------------------------------
+
+Once the OTA was simulated from its extraction, ota_loop stopped on
+@m.xdut.xmtail...: the extracted devices carry none of the schematic's
+names, and the split of the sensing net searched for xmerr1. The bench now
+reads the tail, cascode, error-tail and input operating points from
+replicas (kit devices of the schematic's size whose terminals copy the
+original nodes), and the split moves the gate of every transistor on
+`sense` to the injection node, by pattern, in either netlist.
