@@ -526,3 +526,12 @@ reads the tail, cascode, error-tail and input operating points from
 replicas (kit devices of the schematic's size whose terminals copy the
 original nodes), and the split moves the gate of every transistor on
 `sense` to the injection node, by pattern, in either netlist.
+
+1.49 Sense-capacitor fault on the drawn OTA (ota_loop, tt and ff_cold)
+----------------------------------------------------------------------
+
+With the planted fault moved into layout/ota.tcl, the drawn OTA without its
+sensing capacitors gives no operating point at tt and ff_cold (the
+transient operating point fails on a too-small time step), so
+phase_margin_cm is not measured instead of failing, which is no catch. The
+fault is listed as a miss in signoff/pending.

@@ -87,7 +87,9 @@ met, and parts not built yet, stand in signoff/pending.
 
 The planted faults tgate_standard_pmos (tgate_on_resistance) and
 cmfb_without_sense_cap (phase_margin_cm, on the drawn OTA) are run at the
-end of that run.
+end of that run. Without its sensing capacitors the drawn OTA's operating
+point does not converge, so the second is listed in signoff/pending as a
+miss.
 
 The drawn block passes its own configuration, signoff/integrator1.toml,
 with the figures below.
@@ -153,6 +155,8 @@ on signoff/vensig.toml and signoff/integrator1.toml.
 
 The planted faults of tests/faults are patches that the sign-off runs apply
 to a copy of the project. The transmission gate drawn with the standard
-PMOS is caught by tgate_on_resistance, the drawn OTA without the capacitors
-across its CMFB sensing resistors by phase_margin_cm, and integrator 1 with
-one integrating unit drawn as a dummy by LVS.
+PMOS is caught by tgate_on_resistance and integrator 1 with one
+integrating unit drawn as a dummy by LVS. The drawn OTA without the
+capacitors across its CMFB sensing resistors stops the operating point of
+ota_loop instead of failing phase_margin_cm, which counts as no catch, so
+it stands in signoff/pending as a listed miss.
