@@ -48,13 +48,13 @@ met, and parts not built yet, stand in signoff/pending.
 | Row | Limit | Worst figure (run) | Bench, view | Status |
 |---|---|---|---|---|
 | sndr | at least 76 dB | none | sndr, not built | pending |
-| mean_code | at most 0.02 FS | 0 FS (tt_xin_0.25, 3 runs) | modulator, extracted integrator 1 and OTA | met |
+| mean_code | at most 0.02 FS | 0 FS (tt_xin_0.25, 4 runs) | modulator, extracted integrator 1 and OTA | met |
 | transfer | at most 0.02 FS | 0 FS (tt_xin_0.0, 2 runs) | modulator, extracted integrator 1 and OTA | met |
 | model_agreement | at most 0.01 FS | none | modulator, extracted integrator 1 and OTA | pending |
 | power | at most 2.5 mW | 0.6709 mW (tt_xin_0.25, 1 runs) | modulator, extracted integrator 1 and OTA | met |
 | ota_gain | at least 60 dB | 71.4 dB (ss_cold_sample_6, 30 runs) | ota_loop, extracted OTA | met |
 | settling | at most 85 ns | 82.88 ns (ss_cold_sample_4, 30 runs) | integrator_step, extracted integrator 1 | met |
-| thresholds | at most 40 mV | 14.15 mV (ss_cold_sample_14, 29 runs) | quantizer_threshold, schematic quantizer, extracted OTA | met |
+| thresholds | at most 40 mV | 14.15 mV (ss_cold_sample_14, 29 runs), sample 22 not measured | quantizer_threshold, schematic quantizer, extracted OTA | pending |
 | phase_margin | at least 55 deg | 73.43 deg (ff_cold, 4 runs) | ota_loop, extracted OTA | met |
 | phase_margin_cm | at least 50 deg | 57.29 deg (ff_cold, 4 runs) | ota_loop, extracted OTA | met |
 | sndr_typical | at least 82 dB | none | sndr, not built | pending |
@@ -68,7 +68,7 @@ met, and parts not built yet, stand in signoff/pending.
 | tail_headroom (own) | at least 50 mV | 92.81 mV (ff_cold, 4 runs) | ota_loop, extracted OTA | met |
 | phase_margin_cm_hold (own) | at least 50 deg | 57.56 deg (ff_cold, 4 runs) | ota_loop, extracted OTA | met |
 | settling_largest (own) | at most 85 ns | 115.6 ns (ss_cold, 4 runs) | integrator_large, extracted integrator 1 | not met, pending |
-| v2_common_mode (own) | at most 20 mV | 2.612 mV (tt_xin_0.25, 3 runs) | modulator, extracted integrator 1 and OTA | met |
+| v2_common_mode (own) | at most 20 mV | 3.453 mV (ff_cold_xin_0.25, 4 runs) | modulator, extracted integrator 1 and OTA | met |
 | supply_power_down (own) | printed | 0.9479 uA (ff_cold, 4 runs) | power_down, extracted integrator 1 and OTA | printed |
 | reference_power_down (own) | printed | 11.93 uA (ff_cold, 4 runs) | power_down, extracted integrator 1 and OTA | printed |
 | cm_error (own) | at most 10 mV | 3.486 mV (ff_cold, 4 runs) | ota_loop, extracted OTA | met |
@@ -78,12 +78,12 @@ met, and parts not built yet, stand in signoff/pending.
 | phase_margin_hold (own) | at least 55 deg | 76.03 deg (ff_cold, 4 runs) | ota_loop, extracted OTA | met |
 | phase_margin_ota2 (own) | at least 55 deg | 88.54 deg (ff_cold, 4 runs) | ota2_loop, extracted OTA | met |
 | phase_margin_cm_ota2 (own) | at least 50 deg | 64.83 deg (ff_cold, 4 runs) | ota2_loop, extracted OTA | met |
-| quantizer_decisions (own) | at most 0 | not finished when this table was written | quantizer_threshold, schematic quantizer, extracted OTA | see the CI log |
-| threshold_corners (own) | at most 40 mV | not finished when this table was written | quantizer_threshold, schematic quantizer, extracted OTA | see the CI log |
-| clock_gap_min (own) | at least 2 ns | not finished when this table was written | clock_phases, schematic | see the CI log |
-| clock_gap_max (own) | at most 5 ns | not finished when this table was written | clock_phases, schematic | see the CI log |
-| sleep_sequence (own) | at most 0 | not finished when this table was written | clock_phases, schematic | see the CI log |
-| dac_decoding (own) | at most 0 | not finished when this table was written | clock_phases, schematic | see the CI log |
+| quantizer_decisions (own) | at most 0 | 0  (tt, 4 runs) | quantizer_threshold, schematic quantizer, extracted OTA | met |
+| threshold_corners (own) | at most 40 mV | 8.231 mV (ff_cold, 4 runs) | quantizer_threshold, schematic quantizer, extracted OTA | met |
+| clock_gap_min (own) | at least 2 ns | 2.032 ns (ff_cold, 4 runs) | clock_phases, schematic | met |
+| clock_gap_max (own) | at most 5 ns | 4.858 ns (ss_hot, 4 runs) | clock_phases, schematic | met |
+| sleep_sequence (own) | at most 0 | 0  (tt, 4 runs) | clock_phases, schematic | met |
+| dac_decoding (own) | at most 0 | 0  (tt, 4 runs) | clock_phases, schematic | met |
 
 The planted faults tgate_standard_pmos (tgate_on_resistance) and
 cmfb_without_sense_cap (phase_margin_cm, on the drawn OTA) are run at the
