@@ -104,11 +104,10 @@ every other bench     under 5 min                       30 min
 
 The run of `.ci/run` on a clean clone of commit ba80c5f, started at 06:51
 UTC with both configurations side by side, gave SIGNOFF PASS for
-signoff/integrator1.toml in about 20 minutes. Its run of
-signoff/vensig.toml had not finished 54 minutes after the start, when this
-note was written: the ff_cold modulator run had then used 50 minutes of
-CPU (the five others 23 to 25 minutes each), the 30 threshold samples
-about 5 minutes each, and the benches at the four corners were still
-running. The whole CI run therefore takes about an hour on this machine,
-more than twice the 25 minutes asked of it, which stands in
-signoff/pending.
+signoff/integrator1.toml in about 20 minutes and ended its run of
+signoff/vensig.toml about 61 minutes after the start (SIGNOFF FAIL on two
+items since listed in signoff/pending). The ff_cold modulator run used
+about 55 minutes of CPU and the five others 23 to 25 minutes each, and the
+30 threshold samples about 5 minutes each. The whole CI run therefore takes
+about an hour on this machine, more than twice the 25 minutes asked of it,
+which stands in signoff/pending.

@@ -36,10 +36,11 @@ The table gives each row of the specification and each row of the
 project's own with its worst figure and the view it was judged on. Every
 figure comes from one run of `.ci/run` on a clean clone of commit ba80c5f
 (`signoff run signoff/vensig.toml` and `signoff run
-signoff/integrator1.toml`), read from the logs of its runs while the run of
-signoff/vensig.toml was still going: the rows marked "see the CI log" and
-the ff_cold modulator run (mean_code at ff_cold) had not finished when the
-table was written, so their figures are those of the next CI log.
+signoff/integrator1.toml`), read from the logs of its runs. That run of
+signoff/vensig.toml ended SIGNOFF FAIL on two items that now stand in
+signoff/pending: the threshold search left sample 22 unmeasured, and the
+sense-capacitor fault stopped the operating point instead of failing
+phase_margin_cm.
 Integrator 1 (with its own OTA) and the OTA of integrator 2 are simulated
 from their Magic extractions (capacitance only), every other block from its
 schematic with junction areas and estimated wire loads. Rows that are not
