@@ -535,3 +535,29 @@ sensing capacitors gives no operating point at tt and ff_cold (the
 transient operating point fails on a too-small time step), so
 phase_margin_cm is not measured instead of failing, which is no catch. The
 fault is listed as a miss in signoff/pending.
+
+1.50 The extracted OTA doubled the modulator's CPU time (modulator, tt and ff_cold)
+-----------------------------------------------------------------------------------
+
+A 20-period modulator run took 171.1 s of CPU at tt and 335.2 s at ff_cold
+with both OTAs from the extraction, against 87.1 s and 169.6 s with their
+schematics, run side by side. The time points and Newton iterations were
+the same, but each finger of the drawn OTA is a transistor of its own, so
+the extracted OTA held 148 transistors to the schematic's 27, and device
+evaluation is four fifths of the run. The units of layout/ota.tcl are now
+drawn in two fingers (four to six before), which leaves 79 transistors, and
+the same runs took 121.5 s and 235.2 s. DRC, LVS and the extraction pass
+with the new units.
+
+1.51 Device bypass drifted the integrators (modulator, tt)
+----------------------------------------------------------
+
+`.option bypass=1` reuses a transistor's last evaluation while its terminal
+voltages move less than the Newton tolerances. It took 45% off the run at
+tt and ff_cold, and the short benches at ss_cold gave the same figures
+within 0.1%. In the 20-period time-step check, however, v1 drifted from the
+reference by 0.04 mV and v2 by 0.4 mV each period (0.79 mV and 8.0 mV after
+20 periods, the codes still alike), because the OTAs' input devices at the
+virtual ground move by less than the tolerance and their charge is not
+brought up to date. With bypass and reltol = 5e-4 the drift was gone but
+the run was no faster than without bypass. No bench uses bypass.

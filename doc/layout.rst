@@ -31,12 +31,12 @@ reports.
      - Area (um2)
    * - integrator1
      - 231.3
-     - 463.7
-     - 107 251
+     - 577.7
+     - 133 620
    * - ota
-     - 139.7
-     - 299.5
-     - 41 830
+     - 133.2
+     - 413.4
+     - 55 080
 
 Every device row has a channel of met3 tracks above and below it. Drains
 and gates are brought up to the upper channel and sources, bulks and the
@@ -85,7 +85,12 @@ tracks start 2 um above the plates below them, because a MIM must keep
 
 The matched devices of the OTA are built from equal units, placed as the
 table gives. The unit sizes stand in one table at the top of
-layout/ota.tcl.
+layout/ota.tcl. Each finger is a transistor of its own in the extraction,
+and both integrators' OTAs are simulated from it in every loop bench, so
+the units have as few fingers as a row height of about 40 um allows. With
+two fingers in place of four the extracted OTA holds 79 transistors instead
+of 148, and a 20-period modulator run at tt took 121.5 s of CPU instead of
+171.1 s (Vensig sign-off runs: CPU time, section 3).
 
 .. list-table::
    :header-rows: 1
@@ -94,16 +99,16 @@ layout/ota.tcl.
      - Unit
      - Placement
    * - Input pair
-     - 32/1 in four fingers, two units a side
+     - 32/1 in two fingers, two units a side
      - ABBA, in a well of its own tied to the tail
    * - CMFB error pair
-     - 40/0.5 in four fingers, two units a side
+     - 40/0.5 in two fingers, two units a side
      - ABBA, in a well of its own tied to etail
    * - PMOS sources on sourcegate (bias, tail, second-stage sources)
-     - 80/4 in four fingers, 15 units
+     - 80/4 in two fingers, 15 units
      - common centroid in three rows of five
    * - Cascodes on ib (bias, tail)
-     - 80/4 in four fingers, 5 units
+     - 80/4 in two fingers, 5 units
      - the tail's four units about the bias cascode
    * - First-stage loads and CMFB diode
      - 4/2, 5 units

@@ -12,17 +12,17 @@ source [file join [file dirname [info script]] wiring.tcl]
 # Matched groups are built from equal units, so a schematic size change is
 # one edit here and, where the unit count changes, one in the floorplan.
 array set unit {
-    source      {pfet_01v8_lvt  20    4     4}
-    cascode     {pfet_01v8_lvt  20    4     4}
-    fixed       {pfet_01v8_lvt  14.5  4     5}
-    error_tail  {pfet_01v8_lvt  19    8     6}
+    source      {pfet_01v8_lvt  40    4     2}
+    cascode     {pfet_01v8_lvt  40    4     2}
+    fixed       {pfet_01v8_lvt  36.25 4     2}
+    error_tail  {pfet_01v8_lvt  38    8     3}
     power_down  {pfet_01v8      2     0.15  1}
-    input       {pfet_01v8_lvt  8     1     4}
-    error       {pfet_01v8_lvt  10    0.5   4}
+    input       {pfet_01v8_lvt  16    1     2}
+    error       {pfet_01v8_lvt  20    0.5   2}
     load        {nfet_01v8      4     2     1}
     common      {nfet_01v8      2     8     1}
     reference   {nfet_01v8      2     4     1}
-    driver      {nfet_01v8      5     1     4}
+    driver      {nfet_01v8      10    1     2}
 }
 
 # Resistors: segment length and segments. Magic takes about 1.3 um off a
