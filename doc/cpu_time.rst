@@ -27,25 +27,30 @@ the default bound serves again.
 ==================
 
 `make check-step CORNER=...` runs 20 periods with the bench's settings and
-again with trtol = 1 and a 0.2 ns step, and compares the codes, v1 at each
-clk_bit edge and v2 1 ns before each strobe (vensig/step_check.py). The
-table gives the comparison for the circuit as it is now, from the runs in
-build/sim/step_check_tt and build/sim/step_check_ff_cold.
+again with trtol = 1 and a 0.2 ns step, and compares the codes and v1 and v2
+1 ns before each strobe (vensig/step_check.py). Both integrators are still
+there; at the clk_bit edge phase 2 has begun and both move, so values read
+at the edge depend on where the time points fall (at ff_cold v1 read there
+differed by 0.36 mV at two edges and by under 0.1 mV at the rest). The table
+gives the comparison for the circuit with the OTA in two fingers, from the
+runs in build/sim/step_check_tt and, at ff_cold, the bench's run in
+build/exp/run_ff_cold_fingers against build/sim/step_check_ff_cold/reference.
 
-=========  ======================  ===============  ======================
-Corner     Codes that differ (21)  v1, largest      v2 before the strobe
-=========  ======================  ===============  ======================
-tt         0                       0.060 mV         0.275 mV
-ff_cold    0                       0.110 mV         0.734 mV
-=========  ======================  ===============  ======================
+=========  ======================  ======================  ======================
+Corner     Codes that differ (21)  v1 before the strobe    v2 before the strobe
+=========  ======================  ======================  ======================
+tt         0                       0.103 mV                0.410 mV
+ff_cold    0                       0.101 mV                0.380 mV
+=========  ======================  ======================  ======================
 
-The codes agree, and v1 agrees within 0.1 mV at tt. v2 integrates v1, so
-its difference grows through the run to 0.28 mV at tt and 0.73 mV at
-ff_cold after 20 periods, which misses the 0.1 mV that the check asks for;
-this stands in signoff/pending. A reference at trtol = 1 with a 1 ns step
-was no better than the bench's own settings: over seven periods at ff_cold
-it was 0.29 mV off the 0.2 ns run in v1, where the bench's settings were
-0.05 mV off (design note 1.45).
+The codes agree. Both differences grow steadily through the run, v1 by
+about 0.005 mV and v2 by about 0.02 mV a period, so the 0.1 mV that the
+check asks for is missed after 20 periods; this stands in signoff/pending.
+With the OTA in four fingers the same check gave 0.06 mV and 0.28 mV at tt
+and 0.11 mV and 0.73 mV at ff_cold, v1 then read at the edge. A reference at
+trtol = 1 with a 1 ns step was no better than the bench's own settings:
+over seven periods at ff_cold it was 0.29 mV off the 0.2 ns run in v1, where
+the bench's settings were 0.05 mV off (design note 1.45).
 
 3. Timing runs
 ==============
@@ -57,23 +62,53 @@ circuit, for six periods at tt; the others are 20-period runs
 (`make time-modulator`, VENSIG_PERIODS=20) with the extrapolation to 288
 periods that the bench prints.
 
-=====================================  =========  =====  ===========  ===========
-Circuit and settings                   Corner     Runs   CPU (s)      288 periods
-=====================================  =========  =====  ===========  ===========
-first circuit, trtol 1, 5 ns           tt         6 p    64.7
-first circuit, trtol 7, 5 ns           tt         6 p    32.2
-first circuit, trtol 1, 5 ns           tt         20 p   154.8        20.0 min
-first circuit, trtol 7, 5 ns           tt         20 p   60.1         7.8 min
-first circuit, trtol 7, 5 ns           ff_cold    20 p   116.4        15.0 min
-present circuit, trtol 7, 5 ns         tt         20 p   71.5         9.2 min
-present circuit, trtol 7, 5 ns         ff_cold    20 p   130.4        16.8 min
-present circuit, trtol 1, 0.2 ns       tt         20 p   372.1        48.0 min
-=====================================  =========  =====  ===========  ===========
+=========================================  =========  =====  ===========  ===========
+Circuit and settings                       Corner     Runs   CPU (s)      288 periods
+=========================================  =========  =====  ===========  ===========
+first circuit, trtol 1, 5 ns               tt         6 p    64.7
+first circuit, trtol 7, 5 ns               tt         6 p    32.2
+first circuit, trtol 1, 5 ns               tt         20 p   154.8        20.0 min
+first circuit, trtol 7, 5 ns               tt         20 p   60.1         7.8 min
+first circuit, trtol 7, 5 ns               ff_cold    20 p   116.4        15.0 min
+drawn OTA, trtol 7, 5 ns                   tt         20 p   71.5         9.2 min
+drawn OTA, trtol 7, 5 ns                   ff_cold    20 p   130.4        16.8 min
+drawn OTA, trtol 1, 0.2 ns                 tt         20 p   372.1        48.0 min
+=========================================  =========  =====  ===========  ===========
 
 The default bound halves the CPU time of the same circuit. The machine was
 about 2.5 times slower under this load than in the runs of the first
 circuit recorded earlier (59.6 s at tt for 20 periods with trtol = 1), so
 the absolute figures above hold for a loaded machine of this kind.
+
+A second set was run side by side on the present circuit, four runs at a
+time on an otherwise idle machine: both OTAs from their schematics, both
+from the extraction with the OTA in four fingers, and, a little later and
+beside other work, with the OTA in two fingers (design note 1.50).
+
+=========================================  =========  =====  ===========  ===========
+Circuit and settings                       Corner     Runs   CPU (s)      288 periods
+=========================================  =========  =====  ===========  ===========
+OTAs from the schematic                    tt         20 p   87.1         11.2 min
+OTAs from the schematic                    ff_cold    20 p   169.6        21.9 min
+OTAs extracted, four fingers               tt         20 p   171.1        22.1 min
+OTAs extracted, four fingers               ff_cold    20 p   335.2        43.3 min
+OTAs extracted, two fingers                tt         20 p   121.5        15.7 min
+OTAs extracted, two fingers                ff_cold    20 p   235.2        30.3 min
+=========================================  =========  =====  ===========  ===========
+
+Three more settings were timed on six-period runs with the OTAs from their
+schematics (ngspice's own analysis time, start-up included) and none is
+used. Gear integration took 65.5 s at tt and 93.4 s at ff_cold against 56.7
+s and 85.3 s, with twice the rejected time points. reltol = 2e-3 took 38.1 s
+and 69.0 s but doubles the tolerance to which the integrators' charge is
+kept. Device bypass took 31.0 s and 45.3 s, but the integrators drifted
+from the reference by up to 8 mV in 20 periods (design note 1.51).
+
+At ff_cold each period takes about twice the time points and Newton
+iterations of tt (7 iterations a time point against 5). The extra points
+fall 3 to 6 ns after each rising clk edge, where the clock generator's
+delay chains and non-overlap gates switch with faster edges. Nothing rings
+there.
 
 4. Sign-off runs and time-outs
 ==============================

@@ -11,7 +11,7 @@ from vensig.wrdata import MeasureError
 COUNT = 21
 
 
-def write_codes(path, codes=None, v1_shift=0.0, v2_shift=0.0):
+def write_codes(path, codes=None, v1_shift=0.0, v2_shift=0.0, edge_shift=0.0):
     rng = np.random.default_rng(7)
     codes = rng.integers(-1, 2, COUNT) if codes is None else np.asarray(codes)
     edges = np.arange(COUNT) * 195.3125e-9
@@ -19,7 +19,7 @@ def write_codes(path, codes=None, v1_shift=0.0, v2_shift=0.0):
     v2 = rng.uniform(-0.4, 0.4, COUNT) + v2_shift
     with open(path, "w") as handle:
         handle.write("# " + "  ".join(step_check.COLUMNS) + "\n")
-        for row in zip(codes, edges, v1, v2, v2, np.zeros(COUNT)):
+        for row in zip(codes, edges, v1 + edge_shift, v2 + edge_shift, v1, v2, np.zeros(COUNT)):
             handle.write(f"{row[0]:+d} {row[1]:.9e} " + " ".join(f"{v:+.7f}" for v in row[2:]) + "\n")
     return path
 
@@ -52,7 +52,13 @@ def test_largest_difference_in_millivolts(tmp_path, capsys):
     first = write_codes(tmp_path / "a.txt")
     second = write_codes(tmp_path / "b.txt", v1_shift=0.5e-3)
     step_check.main([str(first), str(second)])
-    assert "v1_edge_difference_mv = 0.5000" in capsys.readouterr().out
+    assert "v1_strobe_difference_mv = 0.5000" in capsys.readouterr().out
+
+
+def test_values_at_the_edge_are_not_compared(tmp_path):
+    first = write_codes(tmp_path / "a.txt")
+    second = write_codes(tmp_path / "b.txt", edge_shift=5e-3)
+    assert step_check.main([str(first), str(second)]) == 0
 
 
 def test_unequal_lengths_fail(tmp_path):

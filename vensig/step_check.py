@@ -8,10 +8,12 @@ import numpy as np
 
 from vensig.wrdata import MeasureError
 
-COLUMNS = ("code", "edge_s", "v1_edge_v", "v2_edge_v", "v2_strobe_v", "v2_cm_strobe_v")
-# v2 at the clk_bit edge is left out: integrator 2 starts to move on that
-# edge, so the value read there depends on where the time points fall.
-VOLTAGES = ("v1_edge_v", "v2_strobe_v")
+COLUMNS = ("code", "edge_s", "v1_edge_v", "v2_edge_v", "v1_strobe_v", "v2_strobe_v",
+           "v2_cm_strobe_v")
+# Values at the clk_bit edge are left out: phase 2 starts there and both
+# integrators start to move, so what is read depends on where the time
+# points fall. Before the strobe both are still.
+VOLTAGES = ("v1_strobe_v", "v2_strobe_v")
 LIMIT_V = 0.1e-3
 
 

@@ -102,15 +102,16 @@ def records(run_dir, vdd):
 
     v1 = columns["v(xdut.v1p)"] - columns["v(xdut.v1n)"]
     v2 = columns["v(xdut.v2p)"] - columns["v(xdut.v2n)"]
-    v2p, v2n, vcm, v2_strobe = before_strobe(
+    v2p, v2n, vcm, v1_strobe, v2_strobe = before_strobe(
         t, columns["v(xdut.strobe)"], edges,
-        [columns["v(xdut.v2p)"], columns["v(xdut.v2n)"], columns["v(xdut.vcm)"], v2],
+        [columns["v(xdut.v2p)"], columns["v(xdut.v2n)"], columns["v(xdut.vcm)"], v1, v2],
         vdd / 2, STROBE_LEAD)
     table = {
         "code": codes,
         "edge_s": edges,
         "v1_edge_v": np.interp(edges, t, v1),
         "v2_edge_v": np.interp(edges, t, v2),
+        "v1_strobe_v": v1_strobe,
         "v2_strobe_v": v2_strobe,
         "v2_cm_strobe_v": 0.5 * (v2p + v2n) - vcm,
     }
