@@ -120,7 +120,8 @@ icmsense 0      xdut.sensegate 0 ac 0
 brin_d   rin_d    0  v=v(xdut.firstp)
 brin_g   rin_g    0  v=v(inp)
 brin_s   rin_s    0  v=v(xdut.tail)
-xrin     rin_d rin_g rin_s rin_s  sky130_fd_pr__pfet_01v8_lvt w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+brin_b   rin_b    0  v=v(xdut.tailmid)
+xrin     rin_d rin_g rin_s rin_b  sky130_fd_pr__pfet_01v8_lvt w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
 brvdd    rvdd     0  v=v(vddota)
 brgate   rgate    0  v=v(xdut.sourcegate)
 brtail_d rtail_d  0  v=v(xdut.tailmid)

@@ -24,8 +24,12 @@ xmoff    ib     en     vdd    vdd    sky130_fd_pr__pfet_01v8     w=2   l=0.15 ad
 * 40 uA cascoded tail
 xmtail   tailmid sourcegate vdd  vdd    sky130_fd_pr__pfet_01v8_lvt w=320 l=4    ad=92.8  as=92.8  pd=640.6 ps=640.6  $ 4 units
 xmtailc  tail   ib     tailmid vdd    sky130_fd_pr__pfet_01v8_lvt w=320 l=4    ad=92.8  as=92.8  pd=640.6 ps=640.6  $ 4 cascode units
-xmin1    firstp inp    tail   tail   sky130_fd_pr__pfet_01v8_lvt w=64  l=1    ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 64 um^2: flicker noise, 60 mV less Vsg than 48/1.5
-xmin2    firstn inn    tail   tail   sky130_fd_pr__pfet_01v8_lvt w=64  l=1    ad=18.56 as=18.56 pd=128.58 ps=128.58 $ matches xmin1
+* The pair's well sits on tailmid, not on its sources. The body effect
+* lifts the tail by the cascode's Vds, which is large only where the pair
+* itself has little (fast PMOS, 85 C, 1.62 V), and keeps the pair saturated
+* above the drivers' gate voltage there.
+xmin1    firstp inp    tail   tailmid sky130_fd_pr__pfet_01v8_lvt w=64  l=1    ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 64 um^2: flicker noise, 60 mV less Vsg than 48/1.5
+xmin2    firstn inn    tail   tailmid sky130_fd_pr__pfet_01v8_lvt w=64  l=1    ad=18.56 as=18.56 pd=128.58 ps=128.58 $ matches xmin1
 * The CMFB diode sets the current of every load. Each is two separate
 * diode-sized devices, because one device of twice the width carries about
 * 8% more.
@@ -39,22 +43,26 @@ xmload2b firstn cmfb   vss    vss    sky130_fd_pr__nfet_01v8     w=4   l=2    ad
 * impedance. Without them the tail's output conductance, fed by the input
 * common mode that follows the outputs through Ci, closes a positive loop of
 * gain 2.2 at ss_cold even with the cascode. Their current is set by the
-* drivers' gate voltage and not by the bias, so it is kept under 1 uA.
-xmcmd1   firstp firstp vss    vss    sky130_fd_pr__nfet_01v8     w=2   l=8    ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 0.9 uA
-xmcmx1   firstp firstn vss    vss    sky130_fd_pr__nfet_01v8     w=2   l=8    ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 0.9 uA
-xmcmd2   firstn firstn vss    vss    sky130_fd_pr__nfet_01v8     w=2   l=8    ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 0.9 uA
-xmcmx2   firstn firstp vss    vss    sky130_fd_pr__nfet_01v8     w=2   l=8    ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 0.9 uA
+* drivers' gate voltage and not by the bias, so it is kept under 1 uA. They
+* are LVT like the drivers, and their width centres the output common mode.
+xmcmd1   firstp firstp vss    vss    sky130_fd_pr__nfet_01v8_lvt w=3.5 l=8    ad=1.015 as=1.015 pd=7.58  ps=7.58   $ 0.9 uA
+xmcmx1   firstp firstn vss    vss    sky130_fd_pr__nfet_01v8_lvt w=3.5 l=8    ad=1.015 as=1.015 pd=7.58  ps=7.58   $ 0.9 uA
+xmcmd2   firstn firstn vss    vss    sky130_fd_pr__nfet_01v8_lvt w=3.5 l=8    ad=1.015 as=1.015 pd=7.58  ps=7.58   $ 0.9 uA
+xmcmx2   firstn firstp vss    vss    sky130_fd_pr__nfet_01v8_lvt w=3.5 l=8    ad=1.015 as=1.015 pd=7.58  ps=7.58   $ 0.9 uA
 
 * ---------------------------------------------------------------------------
 * Second stage
 * ---------------------------------------------------------------------------
 
-* 50 uA sources: 5 units
-xmsrc1   outp   sourcegate vdd vdd    sky130_fd_pr__pfet_01v8_lvt w=400 l=4    ad=116   as=116   pd=800.6 ps=800.6
-xmsrc2   outn   sourcegate vdd vdd    sky130_fd_pr__pfet_01v8_lvt w=400 l=4    ad=116   as=116   pd=800.6 ps=800.6
-* gm2 for the non-dominant pole
-xmdrv1   outp   firstp vss    vss    sky130_fd_pr__nfet_01v8     w=20  l=1    ad=5.8   as=5.8   pd=40.58 ps=40.58
-xmdrv2   outn   firstn vss    vss    sky130_fd_pr__nfet_01v8     w=20  l=1    ad=5.8   as=5.8   pd=40.58 ps=40.58
+* 75 uA sources: 7.5 units. A rising output slews at the source current
+* over Cc plus the load, so this sets the largest step's slew.
+xmsrc1   outp   sourcegate vdd vdd    sky130_fd_pr__pfet_01v8_lvt w=600 l=4    ad=174   as=174   pd=1200.6 ps=1200.6
+xmsrc2   outn   sourcegate vdd vdd    sky130_fd_pr__pfet_01v8_lvt w=600 l=4    ad=174   as=174   pd=1200.6 ps=1200.6
+* The drivers' Vgs sets the first-stage nodes, which must stay a Vdsat
+* below the input pair's sources. LVT devices at low current density hold
+* it near 0.56 V at fs, 85 C, 1.62 V.
+xmdrv1   outp   firstp vss    vss    sky130_fd_pr__nfet_01v8_lvt w=60  l=1    ad=17.4  as=17.4  pd=120.58 ps=120.58 $ 60/1: Vgs at 78 uA, gm2
+xmdrv2   outn   firstn vss    vss    sky130_fd_pr__nfet_01v8_lvt w=60  l=1    ad=17.4  as=17.4  pd=120.58 ps=120.58 $ 60/1: Vgs at 78 uA, gm2
 
 * ---------------------------------------------------------------------------
 * Miller compensation
