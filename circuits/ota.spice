@@ -93,8 +93,8 @@ xcs2     sense  outn          sky130_fd_pr__cap_mim_m3_1  w=11.2 l=11.2
 * therefore does not depend on the error tail, and the loads can move by no
 * more than 70%, so the CMFB does not hold back a slewing output stage.
 xmetail  etail  sourcegate vdd  vdd    sky130_fd_pr__pfet_01v8_lvt w=114 l=8    ad=33.06 as=33.06 pd=228.58 ps=228.58  $ 6.4 uA: load range +-70%
-xmerr1   cmfb   sense  etail  etail  sky130_fd_pr__pfet_01v8_lvt w=80  l=0.5  ad=23.2  as=23.2  pd=160.58 ps=160.58  $ 40 um^2: headroom at ss_cold, offset
-xmerr2   edump  vcm    etail  etail  sky130_fd_pr__pfet_01v8_lvt w=80  l=0.5  ad=23.2  as=23.2  pd=160.58 ps=160.58  $ matches xmerr1
+xmerr1   cmfb   sense  etail  etail  sky130_fd_pr__pfet_01v8_lvt w=160 l=1    ad=46.4  as=46.4  pd=320.58 ps=320.58  $ 160 um^2: offset, W/L kept for headroom
+xmerr2   edump  vcm    etail  etail  sky130_fd_pr__pfet_01v8_lvt w=160 l=1    ad=46.4  as=46.4  pd=320.58 ps=320.58  $ matches xmerr1
 xmfix    fixmid sourcegate vdd  vdd    sky130_fd_pr__pfet_01v8_lvt w=72.5 l=4   ad=21.03 as=21.03 pd=145.58 ps=145.58  $ 9 uA: diode current at balance
 xmfixc   cmfb   ib     fixmid vdd    sky130_fd_pr__pfet_01v8_lvt w=72.5 l=4   ad=21.03 as=21.03 pd=145.58 ps=145.58  $ cascode
 xmediode cmfb   cmfb   vss    vss    sky130_fd_pr__nfet_01v8     w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 9 uA
