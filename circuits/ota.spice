@@ -87,7 +87,7 @@ xcs1     sense  outp          sky130_fd_pr__cap_mim_m3_1  w=11.2 l=11.2
 xcs2     sense  outn          sky130_fd_pr__cap_mim_m3_1  w=11.2 l=11.2
 
 * Error amplifier. The pair runs in weak inversion, so its source sits only
-* about 0.55 V above vcm at ss_cold and leaves its tail 0.16 V above Vdsat.
+* about 0.6 V above vcm at ss_cold and leaves its tail 0.12 V above Vdsat.
 * xmesub takes the reference side's current back out of the diode, which
 * then carries a fixed 9 uA plus the pair's difference current. The balance
 * therefore does not depend on the error tail, and the loads can move by no

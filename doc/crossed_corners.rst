@@ -54,11 +54,28 @@ integrator_step        none
 3. Failures
 ===========
 
-The OTA loses its gain at the hot, low-supply crossings: 33.1 dB with fast
+The OTA lost its gain at the hot, low-supply crossings: 33.1 dB with fast
 PMOS and slow NMOS (fs_hot_low) and 44.8 dB with both fast (ff_hot_low),
-against 64 to 72 dB at the locked corners. The locked ota_gain row (60 dB)
-is taken at ss_cold only, so no row fails, but an integrator leak of that
-size would cost the loop its noise shaping. The cause has not been
-simulated yet; a device pushed into triode at 1.62 V and 85 C is the first
-suspect. It stands in signoff/pending as crossed_ota_gain. Every other
-figure that ran held its row.
+against 64 to 72 dB at the locked corners. The input pair was in triode,
+because the first-stage nodes sat at the drivers' Vgs, above the pair's
+sources less a Vdsat (design note 1.51). With LVT drivers and the pair's
+well on the tail cascode's source, the OTA schematic gives the figures
+below (`signoff sim` of ota_loop at the six crossed corners, no mismatch).
+The drawn OTA still has the earlier devices, so these figures are not yet
+those of the extraction. Every other figure that ran held its row.
+
+===================  ===========  ===========  =========  =========
+Corner               DC gain      Tail margin  CMFB tail  PM hold
+===================  ===========  ===========  =========  =========
+ss_cold_high         71.7 dB      158 mV       298 mV     63.8 deg
+ff_hot_low           68.4 dB      60 mV        468 mV     86.3 deg
+ss_cold_rc_low       70.9 dB      88 mV        114 mV     84.7 deg
+ff_cold_rc_high      71.6 dB      165 mV       453 mV     58.5 deg
+sf_cold_low          71.0 dB      43 mV        68 mV      75.8 deg
+fs_hot_low           64.6 dB      83 mV        517 mV     92.1 deg
+===================  ===========  ===========  =========  =========
+
+The well connection costs tail headroom where the cascode is squeezed. At
+sf_cold_low the tail keeps 43 mV above Vdsat, under the 50 mV that the
+locked corners are held to, although the gain there is 71.0 dB. It stands
+in signoff/pending as crossed_tail_margin.

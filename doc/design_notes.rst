@@ -535,3 +535,60 @@ sensing capacitors gives no operating point at tt and ff_cold (the
 transient operating point fails on a too-small time step), so
 phase_margin_cm is not measured instead of failing, which is no catch. The
 fault is listed as a miss in signoff/pending.
+
+1.50 Falling output held back by the CMFB (integrator_large, ss_hot)
+---------------------------------------------------------------------
+
+On the schematic the largest step settled in 89.5 ns (tt), 105.8 ns
+(ss_cold), 106.0 ns (ss_hot) and 76.9 ns (ff_cold). At ss_hot the rising
+output slewed at about 18 V/us, which is all that the 50 uA source gives
+when it charges Cc and the load together, while the driver pulled the other
+output down at once. The output common mode fell 180 mV below vcm, the
+error amplifier ran to its +70% limit, and the loads on the falling side
+took about 30 of the 40 uA of the tail, so that output slewed at only
+8 V/us. The step ended 0.16 V past its final value.
+
+Two changes were simulated and not kept. A Miller capacitor of 0.7 pF gave
+81.2, 83.5, 94.4 and 58.3 ns (tt, ss_cold, ss_hot, ff_cold) but took
+phase_margin_cm to 46.5 deg at ff_cold. Half the error tail on top of it
+gave 71.2, 71.0, 82.3 and 60.9 ns but 11.6 mV of common-mode error in 30
+mismatch samples at ss_cold. The second-stage sources are now 600/4
+(75 uA), so the rising side is the faster one and the CMFB lowers the
+loads during the slew instead of raising them. With the changes of note
+1.51 the step settles in 57.8, 70.2, 69.6 and 48.7 ns, the locked 0.4 V
+step in 43.7, 43.3, 56.1 and 30.7 ns, and each OTA draws 217 to 224 uA
+instead of 166 to 171 uA.
+
+1.51 Input pair in triode at a fast PMOS, 85 C and 1.62 V (ota_loop, fs_hot_low)
+---------------------------------------------------------------------------------
+
+The OTA's DC gain was 34.2 dB at fs_hot_low and 45.8 dB at ff_hot_low on
+the schematic. At fs_hot_low the LVT PMOS threshold is 0.20 V, so the tail
+sat only 0.38 V above vcmi (0.79 V), while the first-stage nodes sat at the
+drivers' Vgs of 0.72 V. The input pair had 67 mV across it against a Vdsat
+of 194 mV, and its output conductance exceeded its gm. The drivers are now
+LVT devices of 60/1 at 78 uA, which hold the first-stage nodes near 0.56 V
+(with the earlier 50 uA sources, LVT drivers of 20/1 gave 44.0 dB and
+40/1 gave 52.0 dB, and 90/1 at 78 uA gave 56.0 dB). The common-mode loads
+follow the drivers to LVT, at 3.5/8 so that each still carries 0.9 uA and
+the output common mode stays within 2 mV of vcm. The input pair's well now
+sits on tailmid. Its body effect raises the pair's threshold by the
+cascode's Vds, which is large only where the pair itself has little room,
+and at fs_hot_low it puts the tail at 0.83 V and 0.27 V across the pair.
+The gain is now 64.6 dB at fs_hot_low and 68.4 dB at ff_hot_low. The cost
+is tail headroom at the cold corners, where the cascode gives up the same
+voltage: tail_margin_mv falls from 102 to 62 mV at ss_cold and to 43 mV at
+sf_cold_low, a crossed corner.
+
+1.52 Error pair offset in the output common mode (ota_loop, ss_cold samples)
+----------------------------------------------------------------------------
+
+After the changes of notes 1.50 and 1.51, 30 mismatch samples at ss_cold
+read up to 11.96 mV of output common-mode error (sample 6). The spread
+(sigma 3.9 mV) was that of the earlier OTA, but the LVT devices change the
+mismatch draws, so each sample is a new one. In sample 6 the two 80/0.5
+error-pair devices differed by 6.4 mV in threshold. The pair is now 160/1,
+four times the area at the same W/L, which gives sigma 3.4 mV and at most
+8.35 mV, and leaves the error tail 116 mV above Vdsat at ss_cold (162 mV
+before). Reference mirrors of 4/8 in place of 2/4 took sigma to 3.3 mV but
+cost 8 degrees of phase_margin_cm and were not kept.
