@@ -83,7 +83,7 @@ the absolute figures above hold for a loaded machine of this kind.
 A second set was run side by side on the present circuit, four runs at a
 time on an otherwise idle machine: both OTAs from their schematics, both
 from the extraction with the OTA in four fingers, and, a little later and
-beside other work, with the OTA in two fingers (design note 1.50).
+beside other work, with the OTA in two fingers (design note 1.53).
 
 =========================================  =========  =====  ===========  ===========
 Circuit and settings                       Corner     Runs   CPU (s)      288 periods
@@ -102,7 +102,7 @@ used. Gear integration took 65.5 s at tt and 93.4 s at ff_cold against 56.7
 s and 85.3 s, with twice the rejected time points. reltol = 2e-3 took 38.1 s
 and 69.0 s but doubles the tolerance to which the integrators' charge is
 kept. Device bypass took 31.0 s and 45.3 s, but the integrators drifted
-from the reference by up to 8 mV in 20 periods (design note 1.51).
+from the reference by up to 8 mV in 20 periods (design note 1.54).
 
 At ff_cold each period takes about twice the time points and Newton
 iterations of tt (7 iterations a time point against 5). The extra points
