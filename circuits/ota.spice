@@ -54,10 +54,10 @@ xmcmx2   firstn firstp vss    vss    sky130_fd_pr__nfet_01v8_lvt w=3.5 l=8    ad
 * Second stage
 * ---------------------------------------------------------------------------
 
-* 75 uA sources: 7.5 units. A rising output slews at the source current
+* 80 uA sources: 8 units. A rising output slews at the source current
 * over Cc plus the load, so this sets the largest step's slew.
-xmsrc1   outp   sourcegate vdd vdd    sky130_fd_pr__pfet_01v8_lvt w=600 l=4    ad=174   as=174   pd=1200.6 ps=1200.6
-xmsrc2   outn   sourcegate vdd vdd    sky130_fd_pr__pfet_01v8_lvt w=600 l=4    ad=174   as=174   pd=1200.6 ps=1200.6
+xmsrc1   outp   sourcegate vdd vdd    sky130_fd_pr__pfet_01v8_lvt w=640 l=4    ad=185.6 as=185.6 pd=1280.6 ps=1280.6
+xmsrc2   outn   sourcegate vdd vdd    sky130_fd_pr__pfet_01v8_lvt w=640 l=4    ad=185.6 as=185.6 pd=1280.6 ps=1280.6
 * The drivers' Vgs sets the first-stage nodes, which must stay a Vdsat
 * below the input pair's sources. LVT devices at low current density hold
 * it near 0.56 V at fs, 85 C, 1.62 V.

@@ -31,12 +31,12 @@ reports.
      - Area (um2)
    * - integrator1
      - 231.3
-     - 577.7
-     - 133 620
+     - 618.6
+     - 143 080
    * - ota
      - 133.2
-     - 413.4
-     - 55 080
+     - 454.3
+     - 60 529
 
 Every device row has a channel of met3 tracks above and below it. Drains
 and gates are brought up to the upper channel and sources, bulks and the
@@ -88,8 +88,8 @@ table gives. The unit sizes stand in one table at the top of
 layout/ota.tcl. Each finger is a transistor of its own in the extraction,
 and both integrators' OTAs are simulated from it in every loop bench, so
 the units have as few fingers as a row height of about 40 um allows. With
-two fingers in place of four the extracted OTA holds 79 transistors instead
-of 148, and a 20-period modulator run at tt took 121.5 s of CPU instead of
+two fingers in place of four the extracted OTA held 79 transistors instead
+of 148 (91 with the present sizes), and a 20-period modulator run at tt took 121.5 s of CPU instead of
 171.1 s (Vensig sign-off runs: CPU time, section 3).
 
 .. list-table::
@@ -100,13 +100,13 @@ of 148, and a 20-period modulator run at tt took 121.5 s of CPU instead of
      - Placement
    * - Input pair
      - 32/1 in two fingers, two units a side
-     - ABBA, in a well of its own tied to the tail
+     - ABBA, in a well of its own tied to tailmid
    * - CMFB error pair
-     - 40/0.5 in two fingers, two units a side
+     - 80/1 in two fingers, two units a side
      - ABBA, in a well of its own tied to etail
    * - PMOS sources on sourcegate (bias, tail, second-stage sources)
-     - 80/4 in two fingers, 15 units
-     - common centroid in three rows of five
+     - 80/4 in two fingers, 21 units
+     - common centroid in three rows of seven
    * - Cascodes on ib (bias, tail)
      - 80/4 in two fingers, 5 units
      - the tail's four units about the bias cascode
@@ -114,16 +114,18 @@ of 148, and a 20-period modulator run at tt took 121.5 s of CPU instead of
      - 4/2, 5 units
      - ABBA about the diode
    * - Common-mode loads
-     - 2/8, 4 units
+     - 3.5/8 LVT, 4 units
      - mirror image, diodes outside
    * - CMFB sensing resistors
      - two halves of 255 um a resistor
      - ABBA about the cascode resistor
 
-The 15 source units are placed as below, with a and b the two second-stage
-sources, t the tail and d the bias unit. Every group has its centroid on the
-bias unit across the rows, and within 0.4 um of it up the block, because
-the middle row's upper channel holds one track more than the others.
+The 21 source units are placed as below, with a and b the two second-stage
+sources, t the tail and d the bias unit. The top row is the bottom row
+turned end for end and the middle row reads the same both ways, so every
+group has its centroid on the bias unit across the rows, and within 0.4 um
+of it up the block, because the middle row's upper channel holds one track
+more than the others.
 
 .. list-table::
    :header-rows: 1
@@ -131,11 +133,11 @@ the middle row's upper channel holds one track more than the others.
    * - Row
      - Units, left to right
    * - 3
-     - a b t a b
+     - b a b t a b a
    * - 2
-     - b t d t a
+     - b t a d a t b
    * - 1
-     - a b t a b
+     - a b a t b a b
 
 The resistors are drawn with the generator. Magic extracts a snake shorter
 than the sum of its segments, so the sensing resistor's segments are drawn

@@ -18,11 +18,11 @@ array set unit {
     error_tail  {pfet_01v8_lvt  38    8     3}
     power_down  {pfet_01v8      2     0.15  1}
     input       {pfet_01v8_lvt  16    1     2}
-    error       {pfet_01v8_lvt  20    0.5   2}
+    error       {pfet_01v8_lvt  40    1     2}
     load        {nfet_01v8      4     2     1}
-    common      {nfet_01v8      2     8     1}
+    common      {nfet_01v8_lvt  3.5   8     1}
     reference   {nfet_01v8      2     4     1}
-    driver      {nfet_01v8      10    1     2}
+    driver      {nfet_01v8_lvt  30    1     2}
 }
 
 # Resistors: segment length and segments. Magic takes about 1.3 um off a
@@ -112,12 +112,13 @@ set y [row [list \
     [unit reference medump   edump   edump   vss  vss] \
     [unit reference mesub    cmfb    edump   vss  vss]] $x_start $y]
 
-# Input pair and error pair, each ABBA in a well of its own
+# Input pair and error pair, each ABBA in a well of its own, the input
+# pair's on tailmid
 set y [row [list \
-    [unit input min1a   firstp  inp    tail   tail] \
-    [unit input min2a   firstn  inn    tail   tail] \
-    [unit input min2b   firstn  inn    tail   tail] \
-    [unit input min1b   firstp  inp    tail   tail] \
+    [unit input min1a   firstp  inp    tail   tailmid] \
+    [unit input min2a   firstn  inn    tail   tailmid] \
+    [unit input min2b   firstn  inn    tail   tailmid] \
+    [unit input min1b   firstp  inp    tail   tailmid] \
     [unit error merr1a  cmfb    sense  etail  etail] \
     [unit error merr2a  edump   vcm    etail  etail] \
     [unit error merr2b  edump   vcm    etail  etail] \
@@ -137,13 +138,14 @@ set y [row [list \
     [unit cascode mtailc_3  tail        ib  tailmid  vdd] \
     [unit cascode mtailc_4  tail        ib  tailmid  vdd]] $x_start $y]
 
-# Current sources: 15 equal units in a common-centroid block. The two
-# second-stage sources (a, b) and the tail (t) have their centroids on the
-# bias unit (d), up to the extra biasmid track above the middle row.
+# Current sources: 21 equal units in a common-centroid block, each row the
+# one opposite turned end for end. The two second-stage sources (a, b) and
+# the tail (t) have their centroids on the bias unit (d), up to the extra
+# biasmid track above the middle row.
 set sources {
-    {a b t a b}
-    {b t d t a}
-    {a b t a b}
+    {b a b t a b a}
+    {b t a d a t b}
+    {a b a t b a b}
 }
 set drains {a outp b outn t tailmid d biasmid}
 set index 0
