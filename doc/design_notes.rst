@@ -557,7 +557,10 @@ mismatch samples at ss_cold. The second-stage sources are now 600/4
 loads during the slew instead of raising them. With the changes of note
 1.51 the step settles in 57.8, 70.2, 69.6 and 48.7 ns, the locked 0.4 V
 step in 43.7, 43.3, 56.1 and 30.7 ns, and each OTA draws 217 to 224 uA
-instead of 166 to 171 uA.
+instead of 166 to 171 uA. The drawn sources are 640/4 (80 uA), eight whole
+units of 80/4 a side. On the extraction the largest step then settles in
+61.5, 70.4, 70.6 and 52.6 ns and the 0.4 V step in 48.3, 53.7, 62.5 and
+36.8 ns (tt, ss_cold, ss_hot, ff_cold; build/exp/ota_ext_corners).
 
 1.51 Input pair in triode at a fast PMOS, 85 C and 1.62 V (ota_loop, fs_hot_low)
 ---------------------------------------------------------------------------------
