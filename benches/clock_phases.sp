@@ -92,10 +92,12 @@ cdacz_b  dacz_b  0  150f
 * Decoder truth table on the real p2d
 * ---------------------------------------------------------------------------
 
-* Codes (q_high, q_low): (0, 0) to 0.9 us, (0, 1) to 1.2 us, (1, 0) to
-* 1.5 us, (1, 1) to 1.8 us, then (0, 0).
-vcode_high  code_high  0  pwl(0 0 1.2u 0 1.201u {vdd} 1.8u {vdd} 1.801u 0)
-vcode_low   code_low   0  pwl(0 0 0.9u 0 0.901u {vdd} 1.2u {vdd} 1.201u 0 1.5u 0 1.501u {vdd} 1.8u {vdd} 1.801u 0)
+* Codes (q_high, q_low): (0, 0) to 0.865 us, (0, 1) to 1.06 us, (1, 0) to
+* 1.255 us, (1, 1) to 1.84 us, then (0, 0). Each change comes a quarter clk
+* period before a phase 2, after the strobe, as the quantizer's latches do,
+* so that every DAC line switches on phase timing inside the gap check.
+vcode_high  code_high  0  pwl(0 0 1.06u 0 1.061u {vdd} 1.84u {vdd} 1.841u 0)
+vcode_low   code_low   0  pwl(0 0 0.865u 0 0.866u {vdd} 1.06u {vdd} 1.061u 0 1.255u 0 1.256u {vdd} 1.84u {vdd} 1.841u 0)
 xtable   vdd 0 code_high code_low p2d tp tp_b tn tn_b tz tz_b  dac_decoder
 ctp      tp    0  45f
 ctp_b    tp_b  0  280f
@@ -109,7 +111,8 @@ ctz_b    tz_b  0  150f
 * ---------------------------------------------------------------------------
 
 .control
-save p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b strobe clk_bit q_high q_low vdd_clock i(vclock) tp tp_b tn tn_b tz tz_b
+save p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b strobe clk_bit q_high q_low vdd_clock i(vclock)
++    dacp dacp_b dacn dacn_b dacz dacz_b tp tp_b tn tn_b tz tz_b
 tran 0.2n 7u
 
 let half = v(vdd_clock)[0] / 2
@@ -117,6 +120,14 @@ let period = 195.3125e-9
 let failed = 0
 
 * ---- gaps over six normal periods --------------------------------------
+* The DAC lines of both decoders belong to the p2 family: they switch the
+* sampling capacitors' bottom plates to the references, which p1d switches to
+* the inputs. A DAC line counts in the periods where its code selects it, and
+* each of the three levels must be seen at least once.
+set dac_lines = ( dacp dacn dacz tp tn tz )
+set dac_complements = ( dacp_b dacn_b dacz_b tp_b tn_b tz_b )
+let dac_active = vector(6) * 0
+let dac_seen = vector(6) * 0
 let gap_min = 1
 let gap_max = 0
 let k = 0
@@ -170,6 +181,39 @@ while k < 6
   if t_h < t_start
     let t_start = t_h
   end
+
+  * DAC lines selected in this phase 2
+  let t_to = window + period / 2
+  let d = 1
+  while d <= 6
+    let slot = d - 1
+    set line = $dac_lines[$&d]
+    set complement = $dac_complements[$&d]
+    let high = 0
+    let low = 2 * half
+    meas tran high max v($line) from=$&window to=$&t_to > /dev/null
+    meas tran low min v($complement) from=$&window to=$&t_to > /dev/null
+    let dac_active[slot] = 0
+    if high > half or low < half
+      let t_on = -1
+      let t_on_b = -1
+      meas tran t_on when v($line)=$&half rise=1 from=$&window to=$&t_to > /dev/null
+      meas tran t_on_b when v($complement)=$&half fall=1 from=$&window to=$&t_to > /dev/null
+      if t_on < 0 or t_on_b < 0
+        let failed = failed + 1
+      end
+      let dac_active[slot] = 1
+      let dac_seen[slot] = 1
+      if t_on < t_start
+        let t_start = t_on
+      end
+      if t_on_b < t_start
+        let t_start = t_on_b
+      end
+    end
+    let d = d + 1
+  end
+
   let gap = t_start - t_end
   if gap < gap_min
     let gap_min = gap
@@ -202,6 +246,29 @@ while k < 6
   if t_c > t_end
     let t_end = t_c
   end
+  let t_to = window + period / 2
+  let d = 1
+  while d <= 6
+    let slot = d - 1
+    if dac_active[slot] > 0
+      set line = $dac_lines[$&d]
+      set complement = $dac_complements[$&d]
+      let t_off = -1
+      let t_off_b = -1
+      meas tran t_off when v($line)=$&half fall=1 from=$&window to=$&t_to > /dev/null
+      meas tran t_off_b when v($complement)=$&half rise=1 from=$&window to=$&t_to > /dev/null
+      if t_off < 0 or t_off_b < 0
+        let failed = failed + 1
+      end
+      if t_off > t_end
+        let t_end = t_off
+      end
+      if t_off_b > t_end
+        let t_end = t_off_b
+      end
+    end
+    let d = d + 1
+  end
   let t_e = -1
   let t_f = -1
   let t_g = -1
@@ -232,6 +299,9 @@ while k < 6
     let gap_max = gap
   end
   let k = k + 1
+end
+if dac_seen[0] + dac_seen[3] eq 0 or dac_seen[1] + dac_seen[4] eq 0 or dac_seen[2] + dac_seen[5] eq 0
+  let failed = failed + 1
 end
 
 * ---- supply current over six whole periods ------------------------------
@@ -348,9 +418,9 @@ end
 let decode = 0
 let code_from = vector(4)
 let code_from[0] = 0.5e-6
-let code_from[1] = 0.9e-6
-let code_from[2] = 1.2e-6
-let code_from[3] = 1.5e-6
+let code_from[1] = 0.865e-6
+let code_from[2] = 1.06e-6
+let code_from[3] = 1.255e-6
 let expect_p = vector(4)
 let expect_n = vector(4)
 let expect_z = vector(4)
@@ -368,7 +438,7 @@ let expect_z[2] = 1
 let expect_z[3] = 0
 let c = 0
 while c < 4
-  let t_from = code_from[c] + 60e-9
+  let t_from = code_from[c] + 10e-9
   let t_rise = -1
   meas tran t_rise when v(p2d)=$&half rise=1 from=$&t_from > /dev/null
   if t_rise < 0
@@ -376,7 +446,7 @@ while c < 4
     break
   end
   let inside = t_rise + 30e-9
-  let outside = t_rise - 30e-9
+  let outside = t_rise - 50e-9
   let value = vector(6)
   let idle = vector(6)
   let i = 0

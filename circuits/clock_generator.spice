@@ -152,9 +152,14 @@ xstrobe_drv_p strobe    strobe_b  vdd       vdd  sky130_fd_pr__pfet_01v8  w=6   
 * Non-overlapping phases
 * ---------------------------------------------------------------------------
 
-* Each phase waits until the other family's p_d line has fallen and an RC
+* Each phase waits until the other family's p1d_b or p2d_b has risen and an RC
 * delay (res_high_po and MIM) has passed. The RC sets most of the gap, so
 * the gap follows process less than a gate chain would.
+
+* The RC discharges from vdd when the family ends, and a low-threshold
+* inverter reads it. Read this way the gap spreads by about 1.8 between
+* ff_cold and ss_hot, where a charging RC read by a standard inverter spread
+* it by 2.4 and left no room for the DAC lines' later end.
 
 * phase 1 request
 xreq1_na    req1_b    div       req1_mid  vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum logic
@@ -192,13 +197,15 @@ xpred1_p    pred1     delay1_4  vdd       vdd  sky130_fd_pr__pfet_01v8  w=4    l
 xdrvdb1_n   p1d_b     pred1     vss       vss  sky130_fd_pr__nfet_01v8  w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 330 fF: the sampling gates' PMOS of both integrators
 xdrvdb1_p   p1d_b     pred1     vdd       vdd  sky130_fd_pr__pfet_01v8  w=12   l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ as the NMOS, 2x for hole mobility
 
-* gap delay after p1d
-xgap1_a_n   gap1_a    p1d       vss       vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the RC
-xgap1_a_p   gap1_a    p1d       vdd       vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as the NMOS, 2x for hole mobility
-xgap1_r     gap1_a    gap1_rc   vss  sky130_fd_pr__res_high_po  w=1    l=53.5   $ 17.8 kOhm: centres the gap between ff_cold and ss_hot with the real phase loads
+* gap delay after p1d_b
+xgap1_a_n   gap1_a    p1d_b     vss       vss  sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the RC
+xgap1_a_p   gap1_a    p1d_b     vdd       vdd  sky130_fd_pr__pfet_01v8      w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as the NMOS, 2x for hole mobility
+xgap1_r     gap1_a    gap1_rc   vss  sky130_fd_pr__res_high_po  w=1    l=51     $ 17.0 kOhm: centres the gap between ff_cold and ss_hot with the real phase loads
 xgap1_c     gap1_rc   vss   sky130_fd_pr__cap_mim_m3_1  w=10   l=10     $ 0.2 pF, bottom plate on vss
-xgap1_b_n   fb1       gap1_rc   vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum logic
-xgap1_b_p   fb1       gap1_rc   vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as the NMOS, 2x for hole mobility
+xgap1_d_n   gap1_d    gap1_rc   vss       vss  sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ low threshold: the gap spreads less over the corners
+xgap1_d_p   gap1_d    gap1_rc   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ low threshold, shortest pfet_01v8_lvt
+xgap1_b_n   fb1       gap1_d    vss       vss  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum logic
+xgap1_b_p   fb1       gap1_d    vdd       vdd  sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as the NMOS, 2x for hole mobility
 
 * phase 2 request
 xreq2_na    req2_b    div_b     req2_mid  vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum logic
@@ -236,13 +243,15 @@ xpred2_p    pred2     delay2_4  vdd       vdd  sky130_fd_pr__pfet_01v8  w=2    l
 xdrvdb2_n   p2d_b     pred2     vss       vss  sky130_fd_pr__nfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 100 fF of switch gates in 0.3 ns
 xdrvdb2_p   p2d_b     pred2     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as the NMOS, 2x for hole mobility
 
-* gap delay after p2d
-xgap2_a_n   gap2_a    p2d       vss       vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the RC
-xgap2_a_p   gap2_a    p2d       vdd       vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as the NMOS, 2x for hole mobility
-xgap2_r     gap2_a    gap2_rc   vss  sky130_fd_pr__res_high_po  w=1    l=53.5   $ 17.8 kOhm: centres the gap between ff_cold and ss_hot with the real phase loads
+* gap delay after p2d_b
+xgap2_a_n   gap2_a    p2d_b     vss       vss  sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the RC
+xgap2_a_p   gap2_a    p2d_b     vdd       vdd  sky130_fd_pr__pfet_01v8      w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as the NMOS, 2x for hole mobility
+xgap2_r     gap2_a    gap2_rc   vss  sky130_fd_pr__res_high_po  w=1    l=58     $ 19.3 kOhm: also covers the DAC lines, which end 0.3 to 0.6 ns after p2d
 xgap2_c     gap2_rc   vss   sky130_fd_pr__cap_mim_m3_1  w=10   l=10     $ 0.2 pF, bottom plate on vss
-xgap2_b_n   fb2       gap2_rc   vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum logic
-xgap2_b_p   fb2       gap2_rc   vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as the NMOS, 2x for hole mobility
+xgap2_d_n   gap2_d    gap2_rc   vss       vss  sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ low threshold: the gap spreads less over the corners
+xgap2_d_p   gap2_d    gap2_rc   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ low threshold, shortest pfet_01v8_lvt
+xgap2_b_n   fb2       gap2_d    vss       vss  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum logic
+xgap2_b_p   fb2       gap2_d    vdd       vdd  sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as the NMOS, 2x for hole mobility
 
 
 * ---------------------------------------------------------------------------
