@@ -561,3 +561,40 @@ reference by 0.04 mV and v2 by 0.4 mV each period (0.79 mV and 8.0 mV after
 virtual ground move by less than the tolerance and their charge is not
 brought up to date. With bypass and reltol = 5e-4 the drift was gone but
 the run was no faster than without bypass. No bench uses bypass.
+
+1.52 DAC lines past the gap (clock_phases, ff_cold)
+---------------------------------------------------
+
+The DAC lines switch the sampling capacitors' bottom plates to the
+references in phase 2, and p1d switches the same plates to the inputs, so
+they belong to the phase-2 family of the gap check. The bench now counts
+them, on both decoders, in the periods where their code selects them. The
+truth-table decoder's codes change a quarter clk period before a phase 2,
+as the quantizer's latches do, so that each of the three levels is in the
+check; they used to change inside phase 2. With the DAC lines counted, the
+gap was 1.754 ns at ff_cold (build/sim/gap_dac_before).
+
+The decoder gates p2d through a three-input NAND and two inverters, so the
+complement lines end 0.3 ns (ff_cold) to 0.6 ns (ss_hot) after p2d in the
+waveforms of build/sim/gap_probe, while phase 1 was timed from p2d alone. A
+longer resistor could not make up for it: the charging RC read by a standard
+inverter spread by 2.4 between ff_cold and ss_hot, and the gap already kept
+only 40 ps at ff_cold and 140 ps at ss_hot (note 1.21).
+
+Each gap delay now starts from p1d_b or p2d_b, the last line of its
+family, discharges its RC from vdd, and is read by an inverter of
+nfet_01v8_lvt and pfet_01v8_lvt. Read this way the gap spreads by about 1.8
+between those corners. The resistors are 17.0 kOhm after phase 1 and
+19.3 kOhm after phase 2, where the DAC lines end later. The table gives the
+gap and the clock supply from the run build/sim/gap_dac, and the supply
+before the change from build/sim/gap_base. The clock generator's supply
+rises by about 1.5 uA.
+
+=========  =============  ============  ==============
+Corner     Gap            Clock supply  Supply before
+=========  =============  ============  ==============
+tt         3.49-3.55 ns   15.9 uA       14.7 uA
+ss_cold    4.12-4.24 ns   13.4 uA       not run
+ss_hot     4.40-4.52 ns   14.4 uA       not run
+ff_cold    2.51-2.72 ns   17.7 uA       16.0 uA
+=========  =============  ============  ==============

@@ -271,12 +271,13 @@ The findings are listed in the order of the review, serious ones first.
      - minor
      - v2 is read 1 ns before the strobe rises; integrator_step takes its
        phases from the clock generator and its levels from the DAC decoder;
-       a power-down bench; row 4 corrected. The DAC lines are not yet in
-       the gap check (signoff/pending).
+       a power-down bench; row 4 corrected; the DAC lines in the gap check,
+       whose delays now read a discharging RC (design note 1.52).
      - codes.txt columns v2_strobe_v and v2_cm_strobe_v; row
        settling_largest (0.78 V to 0.1% in 85 ns at every corner, not met);
        power_down.idd_off_ua and iref_off_ua at every
-       corner, printed with no limit. The ladder keeps drawing about 10 uA
+       corner, printed with no limit; rows clock_gap_min and clock_gap_max
+       with the DAC lines. The ladder keeps drawing about 10 uA
        from the reference in power-down, by choice, because a switch in the
        ladder would sit in series with the thresholds.
    * - R7
