@@ -622,7 +622,7 @@ virtual ground move by less than the tolerance and their charge is not
 brought up to date. With bypass and reltol = 5e-4 the drift was gone but
 the run was no faster than without bypass. No bench uses bypass.
 
-1.52 DAC lines past the gap (clock_phases, ff_cold)
+1.55 DAC lines past the gap (clock_phases, ff_cold)
 ---------------------------------------------------
 
 The DAC lines switch the sampling capacitors' bottom plates to the

@@ -272,9 +272,10 @@ The findings are listed in the order of the review, serious ones first.
      - v2 is read 1 ns before the strobe rises; integrator_step takes its
        phases from the clock generator and its levels from the DAC decoder;
        a power-down bench; row 4 corrected; the DAC lines in the gap check,
-       whose delays now read a discharging RC (design note 1.52).
+       whose delays now read a discharging RC (design note 1.55).
      - codes.txt columns v2_strobe_v and v2_cm_strobe_v; row
-       settling_largest (0.78 V to 0.1% in 85 ns at every corner, not met);
+       settling_largest (0.78 V to 0.1% in 85 ns at every corner, met on the
+       drawn OTA after the changes of design notes 1.50 to 1.52);
        power_down.idd_off_ua and iref_off_ua at every
        corner, printed with no limit; rows clock_gap_min and clock_gap_max
        with the DAC lines. The ladder keeps drawing about 10 uA
