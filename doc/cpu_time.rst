@@ -96,6 +96,12 @@ OTAs extracted, two fingers                tt         20 p   121.5        15.7 m
 OTAs extracted, two fingers                ff_cold    20 p   235.2        30.3 min
 =========================================  =========  =====  ===========  ===========
 
+The OTA was then resized for the largest step (design notes 1.50 to 1.52,
+91 transistors drawn) and the clock generator's gap delays changed (note
+1.55). The same pair of runs on that circuit, side by side beside other
+simulations, took 140.2 s at tt and 267.2 s at ff_cold (34.5 minutes
+extrapolated to 288 periods).
+
 Three more settings were timed on six-period runs with the OTAs from their
 schematics (ngspice's own analysis time, start-up included) and none is
 used. Gear integration took 65.5 s at tt and 93.4 s at ff_cold against 56.7
