@@ -534,7 +534,12 @@ With the planted fault moved into layout/ota.tcl, the drawn OTA without its
 sensing capacitors gives no operating point at tt and ff_cold (the
 transient operating point fails on a too-small time step), so
 phase_margin_cm is not measured instead of failing, which is no catch. The
-fault is listed as a miss in signoff/pending.
+fault is listed as a miss in signoff/pending. A later run of the fault on
+a copy with the resized OTA showed the cause: without the capacitors the
+layout no longer matches its schematic, so the extraction keeps Magic's own
+names for the inner nets, and the bench's operating-point probes of
+xdut.tailmid and the other inner nets meet nodes with no connection
+(singular matrix at xdut.tailmid at every corner).
 
 1.50 Falling output held back by the CMFB (integrator_large, ss_hot)
 ---------------------------------------------------------------------
