@@ -30,12 +30,80 @@ fs_hot_low           fs       1.62 V  85 C   typical
 2. Results
 ==========
 
+The figures below come from `signoff sim` runs of
+benches/crossed_corners.toml with no mismatch samples, one bench at one
+corner in each run folder under build/sim. They were run on the circuit
+with the gap delays of design note 1.55 and the OTA of design note 1.51,
+with integrator 1 and the OTA simulated from their extractions and every
+other block from its schematic.
+
+2.1 Clock phases
+----------------
+
+The gap check counts the DAC lines in the phase-2 family. The gap rows ask
+for 2 to 5 ns, and the sleep and decoder rows for no error. The table gives
+each corner's figures.
+
+===============  =======  =======  ============  ======  ======  ========================================
+Corner           Gap min  Gap max  Clock supply  Sleep   Decode  Run
+                                                 errors  errors
+===============  =======  =======  ============  ======  ======  ========================================
+ss_cold_high     4.22 ns  4.40 ns  17.5 uA       0       0       crossed_clock_phases_ss_cold_high
+ff_hot_low       2.76 ns  2.91 ns  16.0 uA       0       0       crossed_clock_phases_ff_hot_low
+ss_cold_rc_low   2.48 ns  2.79 ns  12.3 uA       0       0       crossed_clock_phases_ss_cold_rc_low
+ff_cold_rc_high  4.29 ns  4.68 ns  20.4 uA       0       0       crossed_clock_phases_ff_cold_rc_high
+sf_cold_low      3.69 ns  3.81 ns  13.0 uA       0       0       crossed_clock_phases_sf_cold_low
+fs_hot_low       3.17 ns  3.29 ns  16.0 uA       0       0       crossed_clock_phases_fs_hot_low
+===============  =======  =======  ============  ======  ======  ========================================
+
+2.2 Integrator 1 step
+---------------------
+
+The integrator_step bench steps integrator 1 by 0.4 V at DAC levels +1 and
+-1 on the clock generator's phases. The settling row asks for 0.1% in 85 ns
+and is judged at ss_cold. The table gives the slower of the two steps and
+the larger step at each corner.
+
+===============  ========  =======  ===========================================
+Corner           Settling  Step     Run
+===============  ========  =======  ===========================================
+ss_cold_high     52.6 ns   0.400 V  crossed_integrator_step_ss_cold_high
+ff_hot_low       41.3 ns   0.398 V  crossed_integrator_step_ff_hot_low
+ss_cold_rc_low   36.8 ns   0.398 V  crossed_integrator_step_ss_cold_rc_low
+ff_cold_rc_high  56.0 ns   0.401 V  crossed_integrator_step_ff_cold_rc_high
+sf_cold_low      44.7 ns   0.399 V  crossed_integrator_step_sf_cold_low
+fs_hot_low       56.8 ns   0.399 V  crossed_integrator_step_fs_hot_low
+===============  ========  =======  ===========================================
+
+2.3 Quantizer thresholds
+------------------------
+
+The quantizer_threshold bench is the one of commit ba80c5f. Its rows ask
+for each threshold within 40 mV of +-VREF/4 and for no wrong decision away
+from the thresholds. The table gives the worst threshold error over three
+common modes of v2, both thresholds at the middle one, and the wrong
+decisions, at each corner.
+
+===============  ===============  ========  =========  ===============  ============================================
+Corner           Threshold error  High      Low        Wrong decisions  Run
+===============  ===============  ========  =========  ===============  ============================================
+ss_cold_high     5.67 mV          195.9 mV  -200.8 mV  0                crossed_quantizer_threshold_ss_cold_high
+ff_hot_low       6.05 mV          193.9 mV  -194.8 mV  0                crossed_quantizer_threshold_ff_hot_low
+ss_cold_rc_low   5.06 mV          198.0 mV  -194.9 mV  0                crossed_quantizer_threshold_ss_cold_rc_low
+ff_cold_rc_high  6.73 mV          193.2 mV  -193.6 mV  0                crossed_quantizer_threshold_ff_cold_rc_high
+sf_cold_low      2.51 mV          199.0 mV  -199.8 mV  0                crossed_quantizer_threshold_sf_cold_low
+fs_hot_low       6.28 mV          194.5 mV  -195.2 mV  0                crossed_quantizer_threshold_fs_hot_low
+===============  ===============  ========  =========  ===============  ============================================
+
+2.4 Earlier run
+---------------
+
 The figures below come from one `make crossed` run (build/sim/crossed) on
-the circuit with the drawn integrator 1 and OTA. That run was stopped
-before it finished, to leave the machine to the sign-off run, so the table
-says for each bench which corners ran. The OTA bench of that run still read
-its operating points from device names that the extraction does not keep,
-so only its DC gain and common-mode error are valid there.
+the circuit before the OTA of design note 1.51 and the gap delays of design
+note 1.55. That run was stopped before it finished, to leave the machine to
+the sign-off run. Its OTA bench still read the operating points from device
+names that the extraction does not keep, so only its DC gain and
+common-mode error are valid there.
 
 =====================  =================  =============================================
 Bench                  Corners run        Worst figure (corner)
@@ -45,10 +113,6 @@ power_down             all six            2.76 uA from vdd (ff_hot_low), 12.2 uA
                                           refp (ss_cold_rc_low)
 ota_loop               all six            dc_gain 33.1 dB (fs_hot_low) and 44.8 dB
                                           (ff_hot_low); cm_error 9.34 mV (fs_hot_low)
-clock_phases           ss_cold_high,      gap 2.71 to 3.74 ns, no sleep or decoder error
-                       ff_hot_low
-quantizer_threshold    ss_cold_high       4.42 mV, no wrong decision
-integrator_step        none
 =====================  =================  =============================================
 
 3. Failures
@@ -79,3 +143,9 @@ The well connection costs tail headroom where the cascode is squeezed. At
 sf_cold_low the tail keeps 43 mV above Vdsat, under the 50 mV that the
 locked corners are held to, although the gain there is 71.0 dB. It stands
 in signoff/pending as crossed_tail_margin.
+
+On the OTA of design note 1.51, integrator 1 settles in 56.8 ns or less and
+the quantizer's thresholds lie within 6.8 mV of +-VREF/4 at all six
+crossings, and the gap stays between 2.48 and 4.68 ns with no sleep or
+decoder error. No figure of the runs in sections 2.1 to 2.3 misses its row's
+limit.
