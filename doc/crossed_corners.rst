@@ -123,26 +123,27 @@ PMOS and slow NMOS (fs_hot_low) and 44.8 dB with both fast (ff_hot_low),
 against 64 to 72 dB at the locked corners. The input pair was in triode,
 because the first-stage nodes sat at the drivers' Vgs, above the pair's
 sources less a Vdsat (design note 1.51). With LVT drivers and the pair's
-well on the tail cascode's source, the OTA schematic gives the figures
-below (`signoff sim` of ota_loop at the six crossed corners, no mismatch).
-The drawn OTA still has the earlier devices, so these figures are not yet
-those of the extraction. Every other figure that ran held its row.
+well on the tail cascode's source, the drawn OTA gives the figures below
+(ota_loop and integrator_large on the extraction at the six crossed
+corners, no mismatch, build/sim/crossed_ota_drawn).
 
-===================  ===========  ===========  =========  =========
-Corner               DC gain      Tail margin  CMFB tail  PM hold
-===================  ===========  ===========  =========  =========
-ss_cold_high         71.7 dB      158 mV       298 mV     63.8 deg
-ff_hot_low           68.4 dB      60 mV        468 mV     86.3 deg
-ss_cold_rc_low       70.9 dB      88 mV        114 mV     84.7 deg
-ff_cold_rc_high      71.6 dB      165 mV       453 mV     58.5 deg
-sf_cold_low          71.0 dB      43 mV        68 mV      75.8 deg
-fs_hot_low           64.6 dB      83 mV        517 mV     92.1 deg
-===================  ===========  ===========  =========  =========
+===================  ===========  ===========  =========  =========  ===========
+Corner               DC gain      Tail margin  CMFB tail  PM hold    Large step
+===================  ===========  ===========  =========  =========  ===========
+ss_cold_high         71.7 dB      158 mV       297 mV     59.8 deg   65.7 ns
+ff_hot_low           68.3 dB      60 mV        467 mV     82.9 deg   57.2 ns
+ss_cold_rc_low       71.0 dB      88 mV        113 mV     79.6 deg   54.2 ns
+ff_cold_rc_high      71.6 dB      165 mV       452 mV     54.9 deg   67.1 ns
+sf_cold_low          71.0 dB      42 mV        67 mV      70.2 deg   62.4 ns
+fs_hot_low           64.3 dB      83 mV        516 mV     88.0 deg   57.3 ns
+===================  ===========  ===========  =========  =========  ===========
 
-The well connection costs tail headroom where the cascode is squeezed. At
-sf_cold_low the tail keeps 43 mV above Vdsat, under the 50 mV that the
-locked corners are held to, although the gain there is 71.0 dB. It stands
-in signoff/pending as crossed_tail_margin.
+Two figures miss the project rows that hold them at the locked corners.
+The tail keeps 42 mV above Vdsat at sf_cold_low against the 50 mV of
+tail_headroom, because the cascode gives up the voltage that the pair's
+well takes at the cold corners (61 mV at ss_cold). OTA1's phase margin in
+hold is 54.9 deg at ff_cold_rc_high against 55 deg, with the high MIM
+capacitance and the fast devices together. Both stand in signoff/pending.
 
 On the OTA of design note 1.51, integrator 1 settles in 56.8 ns or less and
 the quantizer's thresholds lie within 6.8 mV of +-VREF/4 at all six
