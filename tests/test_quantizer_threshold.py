@@ -11,35 +11,65 @@ VDD = 1.8
 VCM = 0.9
 PERIOD = 30e-9
 SHIFTS = (-0.02, 0.0, 0.02)
+FULL_RANGE = (-0.7, -0.25, -0.51, -0.06, -0.32, 0.13, -0.13, 0.32, 0.06, 0.51, 0.25, 0.7)
 
 
-def search(nominal, threshold_value, count=6, first_move=0.024, shrink=0.65):
-    """v2 values of a shrinking search about one threshold."""
-    values = [nominal]
-    move = first_move
-    for _ in range(count - 1):
-        values.append(values[-1] - move if values[-1] > threshold_value else values[-1] + move)
-        move *= shrink
-    return values
+def search(state, centre, reach, count, threshold_value, drift, gain):
+    """v2 at each decision of one search, as the bench runs it.
+
+    Integrator 2 takes v2 a gain of the way to each aim and then drifts.
+    The search aims at the middle of its bracket less the drift measured
+    on its last move. state holds v2, the aim and the drift, and is updated.
+    Returns the values and the final bracket.
+    """
+    floor, ceiling = centre - reach, centre + reach
+    values = []
+    for place in range(count):
+        v2 = state["v2"] + gain * (state["aim"] - state["v2"]) + drift
+        if place > 0:
+            state["drift"] = v2 - state["aim"]
+        state["v2"] = v2
+        values.append(v2)
+        if v2 > threshold_value:
+            ceiling = min(ceiling, v2)
+        else:
+            floor = max(floor, v2)
+        state["aim"] = 0.5 * (floor + ceiling) - state["drift"]
+    return values, (floor, ceiling)
 
 
-def record(high, low, full_range=(-0.7, -0.25, -0.51, 0.0, 0.3, 0.7)):
-    """Bench waveforms for searches at each shift and a full-range part.
+def sequence(high, low, drift=0.0, gain=1.0):
+    """v2 and the shift at each decision of the bench.
 
     high and low map each shift to the thresholds the quantizer decides at.
+    The first block searches about the nominal thresholds, and each later
+    block about the bracket that the same threshold's last search left.
     """
-    inputs, shifts = [], []
-    for shift in SHIFTS:
-        for values in (search(0.2, high[shift]), search(-0.2, low[shift])):
+    state = {"v2": 0.0, "aim": 0.2, "drift": 0.0}
+    inputs, shifts = [0.0], [SHIFTS[0]]
+    brackets = {"high": (0.2, 0.2), "low": (-0.2, -0.2)}
+    for block, shift in enumerate(SHIFTS):
+        reach, count = (0.048, 5) if block == 0 else (0.016, 4)
+        for name, thresholds in (("high", high), ("low", low)):
+            centre = 0.5 * sum(brackets[name])
+            state["aim"] = centre - state["drift"]
+            values, brackets[name] = search(state, centre, reach, count, thresholds[shift], drift, gain)
             inputs += values
-            shifts += [shift] * len(values)
-    inputs += list(full_range)
-    shifts += [0.0] * len(full_range)
+            shifts += [shift] * count
+        if shift == 0.0:
+            for value in FULL_RANGE:
+                state["aim"] = value - state["drift"]
+                state["v2"] += gain * (state["aim"] - state["v2"]) + drift
+                inputs.append(state["v2"])
+                shifts.append(shift)
+    return np.array(inputs), np.array(shifts)
 
-    inputs = np.array(inputs)
-    shifts = np.array(shifts)
-    high_at = np.array([high[s] for s in shifts])
-    low_at = np.array([low[s] for s in shifts])
+
+def record(high, low, drift=0.0, gain=1.0):
+    """Bench waveforms of the decision sequence."""
+    inputs, shifts = sequence(high, low, drift, gain)
+    high_at = np.array([high.get(s, 0.2) for s in shifts])
+    low_at = np.array([low.get(s, -0.2) for s in shifts])
     high_bits = (inputs > high_at).astype(int)
     low_bits = (inputs > low_at).astype(int)
 
@@ -70,36 +100,57 @@ def record(high, low, full_range=(-0.7, -0.25, -0.51, 0.0, 0.3, 0.7)):
     }
 
 
+def flat(value):
+    return {shift: value for shift in SHIFTS}
+
+
 # ---------------------------------------------------------------------------
 # Known thresholds
 # ---------------------------------------------------------------------------
 
 def test_thresholds_at_each_shift():
     high = {-0.02: 0.2071, 0.0: 0.1952, 0.02: 0.2013}
-    low = {-0.02: -0.1911, 0.0: -0.2088, 0.02: -0.1996}
+    low = {-0.02: -0.1911, 0.0: -0.2008, 0.02: -0.1966}
     results, errors = quantizer_threshold.measure(record(high, low))
     for shift, mode in zip(SHIFTS, quantizer_threshold.COMMON_MODES):
-        assert results[mode, "q_high"][0] == pytest.approx(high[shift], abs=3.5e-3)
-        assert results[mode, "q_low"][0] == pytest.approx(low[shift], abs=3.5e-3)
+        assert results[mode, "q_high"][0] == pytest.approx(high[shift], abs=1.6e-3)
+        assert results[mode, "q_low"][0] == pytest.approx(low[shift], abs=1.6e-3)
         assert results[mode, "q_high"][1] == pytest.approx(0.2)
         assert results[mode, "q_low"][1] == pytest.approx(-0.2)
+        assert 0 < results[mode, "q_high"][3] <= 3.1e-3
     assert errors == 0
+
+
+@pytest.mark.parametrize("drift", (-0.006, -0.004, 0.004, 0.006))
+@pytest.mark.parametrize("gain", (0.95, 1.05))
+def test_thresholds_read_from_v2_through_drift(drift, gain):
+    high = {-0.02: 0.1862, 0.0: 0.1893, 0.02: 0.1871}
+    low = {-0.02: -0.2133, 0.0: -0.2101, 0.02: -0.2117}
+    results, _ = quantizer_threshold.measure(record(high, low, drift, gain))
+    for shift, mode in zip(SHIFTS, quantizer_threshold.COMMON_MODES):
+        assert results[mode, "q_high"][0] == pytest.approx(high[shift], abs=2.5e-3)
+        assert results[mode, "q_low"][0] == pytest.approx(low[shift], abs=2.5e-3)
+        assert results[mode, "q_low"][3] < quantizer_threshold.RESOLUTION
 
 
 def test_worst_threshold_found_in_either_group():
     for worst in SHIFTS:
-        high = {shift: 0.2 for shift in SHIFTS}
-        low = {shift: -0.2 for shift in SHIFTS}
-        low[worst] = -0.2155
-        results, _ = quantizer_threshold.measure(record(high, low))
-        errors = [abs(value - nominal) for value, nominal, _ in results.values()]
-        assert max(errors) == pytest.approx(0.0155, abs=3.5e-3)
+        low = flat(-0.2)
+        low[worst] = -0.2095
+        results, _ = quantizer_threshold.measure(record(flat(0.2), low))
+        errors = [abs(value - nominal) for value, nominal, _, _ in results.values()]
+        assert max(errors) == pytest.approx(0.0095, abs=1.6e-3)
+
+
+def test_threshold_near_the_limit_is_measured():
+    results, _ = quantizer_threshold.measure(record(flat(0.2385), flat(-0.1615)))
+    for mode in quantizer_threshold.COMMON_MODES:
+        assert results[mode, "q_high"][0] == pytest.approx(0.2385, abs=1.6e-3)
+        assert results[mode, "q_low"][0] == pytest.approx(-0.1615, abs=1.6e-3)
 
 
 def test_wrong_full_range_decision_is_counted():
-    high = {shift: 0.2 for shift in SHIFTS}
-    low = {shift: -0.2 for shift in SHIFTS}
-    table = record(high, low)
+    table = record(flat(0.2), flat(-0.2))
     wrong = table["v(v2p)"] - table["v(v2n)"] > 0.69
     table["v(q_high)"] = np.where(wrong, 0.0, table["v(q_high)"])
     _, errors = quantizer_threshold.measure(table)
@@ -111,36 +162,36 @@ def test_wrong_full_range_decision_is_counted():
 # ---------------------------------------------------------------------------
 
 def test_missing_shift_raises():
-    high = {shift: 0.2 for shift in SHIFTS}
-    low = {shift: -0.2 for shift in SHIFTS}
-    table = record(high, low)
+    table = record(flat(0.2), flat(-0.2))
     shift = table["v(vcm_ota)"] - table["v(vcm)"]
     table["v(vcm_ota)"] = table["v(vcm)"] + np.where(shift > 0.01, 0.0, shift)
     with pytest.raises(ValueError):
         quantizer_threshold.measure(table)
 
 
-def test_threshold_outside_the_search_raises():
-    high = {shift: 0.2 for shift in SHIFTS}
-    low = {shift: -0.2 for shift in SHIFTS}
-    high[0.0] = 0.27
-    with pytest.raises(ValueError):
-        quantizer_threshold.measure(record(high, low))
+def test_threshold_beyond_the_first_search_raises():
+    high = flat(0.2)
+    high[-0.02] = 0.25
+    with pytest.raises(ValueError, match="q_high at common mode lo"):
+        quantizer_threshold.measure(record(high, flat(-0.2)))
+
+
+def test_threshold_beyond_a_later_search_raises():
+    low = flat(-0.2)
+    low[0.0] = -0.22
+    with pytest.raises(ValueError, match="q_low at common mode md"):
+        quantizer_threshold.measure(record(flat(0.2), low))
 
 
 def test_flat_strobe_raises():
-    high = {shift: 0.2 for shift in SHIFTS}
-    low = {shift: -0.2 for shift in SHIFTS}
-    table = record(high, low)
+    table = record(flat(0.2), flat(-0.2))
     table["v(strobe)"] = np.zeros_like(table["time"])
     with pytest.raises(ValueError):
         quantizer_threshold.measure(table)
 
 
 def test_missing_column_raises():
-    high = {shift: 0.2 for shift in SHIFTS}
-    low = {shift: -0.2 for shift in SHIFTS}
-    table = record(high, low)
+    table = record(flat(0.2), flat(-0.2))
     del table["v(vcm_ota)"]
     with pytest.raises(KeyError):
         quantizer_threshold.measure(table)

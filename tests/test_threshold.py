@@ -31,14 +31,14 @@ def strobed_record(inputs, bits, vdd=1.8, period=30e-9):
 
 def test_positive_threshold_rising_sweep():
     inputs, bits = sweep(0.14, 0.26, 0.2123)
-    value, spread = threshold.find_threshold(inputs, bits, 2 * STEP)
+    value, spread, _ = threshold.find_threshold(inputs, bits, 2 * STEP)
     assert value == pytest.approx(0.2123, abs=0.25e-3)
     assert spread == 0
 
 
 def test_negative_threshold_falling_sweep():
     inputs, bits = sweep(-0.26, -0.14, -0.1871)
-    value, _ = threshold.find_threshold(inputs[::-1], bits[::-1], 2 * STEP)
+    value, _, _ = threshold.find_threshold(inputs[::-1], bits[::-1], 2 * STEP)
     assert value == pytest.approx(-0.1871, abs=0.25e-3)
 
 
@@ -47,16 +47,37 @@ def test_toggling_gives_midpoint_and_spread():
     near = np.flatnonzero(np.abs(inputs - 0.2) < 2e-3)
     bits[near[0]] = 1
     bits[near[-1]] = 0
-    value, spread = threshold.find_threshold(inputs, bits, 2 * STEP)
+    value, spread, _ = threshold.find_threshold(inputs, bits, 2 * STEP)
     assert value == pytest.approx(0.5 * (inputs[near[0]] + inputs[near[-1]]))
     assert spread == pytest.approx(inputs[near[-1]] - inputs[near[0]])
+
+
+def test_bracket_between_nearest_decisions():
+    inputs = np.array([0.2, 0.176, 0.188, 0.194, 0.197, 0.1955])
+    bits = np.array([1, 0, 0, 0, 1, 1])
+    value, spread, bracket = threshold.find_threshold(inputs, bits, 4e-3)
+    assert value == pytest.approx(0.19475)
+    assert bracket == pytest.approx(1.5e-3)
+    assert spread == 0
+    _, _, bracket = threshold.find_threshold(-inputs, 1 - bits, 4e-3)
+    assert bracket == pytest.approx(1.5e-3)
+
+
+def test_bracket_wider_than_resolution_raises():
+    inputs = np.array([0.2, 0.176, 0.188, 0.194, 0.203])
+    bits = np.array([1, 0, 0, 0, 1])
+    with pytest.raises(ValueError, match="no decision between"):
+        threshold.find_threshold(inputs, bits, 4e-3)
+    value, _, bracket = threshold.find_threshold(inputs, bits, 8e-3)
+    assert value == pytest.approx(0.197)
+    assert bracket == pytest.approx(6e-3)
 
 
 def test_decisions_from_waveforms():
     inputs, bits = sweep(-0.23, -0.17, -0.2049)
     time, strobe, held_input, held_bit = strobed_record(inputs, bits)
     sampled_input, sampled_bit = threshold.decisions(time, strobe, 0.9, held_input, held_bit)
-    value, _ = threshold.find_threshold(sampled_input, sampled_bit, 2 * STEP)
+    value, _, _ = threshold.find_threshold(sampled_input, sampled_bit, 2 * STEP)
     assert value == pytest.approx(-0.2049, abs=0.25e-3)
 
 

@@ -55,12 +55,13 @@ def decisions(time, strobe, level, inputs, bit, lead=0.0):
 
 
 def find_threshold(inputs, bits, resolution):
-    """Threshold and toggle spread of a decision that rises with the input.
+    """Threshold, toggle spread and bracket of a decision that rises with the input.
 
     The threshold is the midpoint between the highest input decided 0 and
-    the lowest decided 1; where these overlap, the overlap is the spread.
-    A gap wider than resolution between them means that the sweep jumped
-    over the threshold, which is an error.
+    the lowest decided 1. Where these overlap, the overlap is the spread;
+    where they do not, the gap between them is the bracket. A bracket wider
+    than resolution means that the search did not close on the threshold,
+    which is an error.
     """
     inputs = np.asarray(inputs, dtype=float)
     bits = np.asarray(bits)
@@ -82,7 +83,8 @@ def find_threshold(inputs, bits, resolution):
         raise ValueError(f"no decision between {last_zero:.6g} and {first_one:.6g}")
     threshold = 0.5 * (last_zero + first_one)
     spread = max(0.0, last_zero - first_one)
-    return threshold, spread
+    bracket = max(0.0, first_one - last_zero)
+    return threshold, spread, bracket
 
 
 def worst_error(thresholds, nominals):

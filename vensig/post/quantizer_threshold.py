@@ -10,14 +10,14 @@ from vensig import threshold
 
 COMMON_MODES = {"lo": -0.02, "md": 0.0, "hi": 0.02}
 CM_TOLERANCE = 5e-3
-RESOLUTION = 12e-3
+RESOLUTION = 8e-3
 WINDOW = 0.07
 MARGIN = 0.04
 LEAD = 2e-9
 
 
 def measure(table):
-    """Thresholds at each common mode and the count of wrong decisions."""
+    """Threshold, nominal, spread and bracket at each common mode, and the count of wrong decisions."""
     time = table["time"]
     strobe = table["v(strobe)"]
     if strobe.max() - strobe.min() < 0.5:
@@ -42,8 +42,11 @@ def measure(table):
             raise ValueError(f"no decision at common mode {mode}")
         for name, bits, nominal in (("q_high", high, quarter), ("q_low", low, -quarter)):
             near = mine & (np.abs(inputs - nominal) < WINDOW)
-            value, spread = threshold.find_threshold(inputs[near], bits[near], RESOLUTION)
-            results[mode, name] = (value, nominal, spread)
+            try:
+                value, spread, bracket = threshold.find_threshold(inputs[near], bits[near], RESOLUTION)
+            except ValueError as error:
+                raise ValueError(f"{name} at common mode {mode}: {error}") from error
+            results[mode, name] = (value, nominal, spread, bracket)
 
     errors = threshold.decision_errors(inputs, high, low, quarter, MARGIN)
     return results, errors
@@ -58,14 +61,16 @@ def main():
     except (ValueError, KeyError) as error:
         raise SystemExit(f"quantizer_threshold: {error}")
 
-    values = [value for value, _, _ in results.values()]
-    nominals = [nominal for _, nominal, _ in results.values()]
-    spreads = [spread for _, _, spread in results.values()]
+    values = [value for value, _, _, _ in results.values()]
+    nominals = [nominal for _, nominal, _, _ in results.values()]
+    spreads = [spread for _, _, spread, _ in results.values()]
+    brackets = [bracket for _, _, _, bracket in results.values()]
 
     print(f"threshold_error_mv = {1e3 * threshold.worst_error(values, nominals):.3f}")
     print(f"thr_high_mv = {1e3 * results['md', 'q_high'][0]:.3f}")
     print(f"thr_low_mv = {1e3 * results['md', 'q_low'][0]:.3f}")
     print(f"threshold_spread_mv = {1e3 * max(spreads):.3f}")
+    print(f"threshold_bracket_mv = {1e3 * max(brackets):.3f}")
     print(f"decision_errors = {errors}")
 
 
