@@ -466,11 +466,29 @@ it did not reach.
 In sample 17 integrator 2 drifted by about 4.2 mV a period, so the low
 search's downward moves of 6.6 and 4.3 mV moved v2 by only 2.5 and 0.1 mV,
 and the search ended with no decision between -195.6 and -187.4 mV, wider
-than the 8 mV that the post-processing accepted. It now accepts a bracket
-of up to 12 mV, which reads 9.5 mV for that sample, with the threshold
-known to within 4 mV. A search that measures the drift and corrects each
-move for it would need a sample-and-hold in the bench and has not been
-built.
+than the 8 mV that the post-processing accepted. The post-processing then
+accepted a bracket of up to 12 mV, which did not hold for sample 22
+(note 1.50).
+
+The search now runs on v2 as measured. Sample-and-hold capacitors in the
+bench keep, for each threshold, a bracket of the highest v2 decided 0 and
+the lowest decided 1, and keep how far v2 landed from the aim of the last
+search move. Each decision aims v2 at the middle of the bracket less that
+drift, so the drift enters only as its change from one period to the next.
+The first block searches about the nominal thresholds with a reach of
+48 mV in five decisions, and the later blocks search about the same
+threshold's last bracket with a reach of 16 mV in four decisions. The
+post-processing reads the threshold from v2 2 ns before each strobe and
+the decision that followed, and accepts a bracket of up to 8 mV.
+
+In the model of the post-processing's tests, with drifts of up to 6 mV a
+period, and thresholds up to 40 mV from nominal and 4 mV apart between the
+shifts, none of 300 cases at each integrator gain from 0.95 to 1.05 ended
+without a bracket. The widest bracket was 4.1 mV at a gain of 1 and 7.0 mV
+at 1.05, and at a gain of 0.9 most cases failed. In the bench, v2 lands
+within about 1% of a 0.4 V jump. Three decisions in the later blocks with
+a reach of 12 mV left 20 of 300 cases at a gain of 0.98 without a bracket,
+so the later blocks keep four.
 
 1.44 First decision after reset left undecided (modulator, ff_cold)
 -------------------------------------------------------------------
@@ -535,3 +553,59 @@ sensing capacitors gives no operating point at tt and ff_cold (the
 transient operating point fails on a too-small time step), so
 phase_margin_cm is not measured instead of failing, which is no catch. The
 fault is listed as a miss in signoff/pending.
+
+1.50 A search stalled by drift in sample 22 (quantizer_threshold, ss_cold sample 22)
+------------------------------------------------------------------------------------
+
+In the sign-off run, the high search at the -20 mV shift of sample 22
+ended with no decision between 186.2 and 201.0 mV. The sample rerun alone
+(build/sim/base_s22) shows integrator 2 drifting up by about 5.3 mV a
+period, so the search's downward moves of 10.1, 6.6 and 4.3 mV moved v2 by
+-4.8, -1.2 and +1.0 mV. No shrinking of relative moves holds against a
+drift larger than its last moves. A bisection on targets for v2, with each
+move set from the target and not from v2, was tried first in the model of
+the post-processing's tests: at an integrator gain of 0.98 the first
+decision of a search lands 8 mV from its target after the 0.4 V jump, a
+decision on the wrong side of its target then steers the rest of the search
+away, and 64 of 300 cases ended without a bracket of 12 mV or less. The search is now the
+bisection on measured v2 of note 1.43. On the same sample, the bench
+measured a drift of 5.2 to 5.6 mV on every search move, every threshold
+ended in a bracket of at most 2.8 mV, and the threshold error read 6.2 mV
+(build/sim/new3_s22).
+
+1.51 Search windows that added time points (quantizer_threshold, ss_cold)
+-------------------------------------------------------------------------
+
+The first build of the measured search opened its sample-and-hold windows
+on pulse sources with edges of their own, 20 ns before and 30 ns after the
+strobe. ngspice restarts with short steps after each breakpoint, so a
+period took 244 time points instead of 206, and the run of 39 decisions
+used as much CPU as the old one of 49 (336 s and 338 s at ss_cold,
+build/sim/new1_ss_cold and build/sim/base_ss_cold). The windows are now
+pulses whose corners fall on clk's own edges, and the run takes 207 time
+points a period.
+
+1.52 Drift taken while the aim moved (quantizer_threshold, ss_cold)
+-------------------------------------------------------------------
+
+With both windows on clk's falling edge, the drift window closed during
+the same 1 ns ramp in which the aim window opened. The aim moved towards
+the next search's start while the drift still followed v2 less the aim, so
+the drift read 13.8 mV after a high search and -12.4 mV after the jump to
+the next block, with about 0.1 mV of real drift, and the next search's
+first move missed its aim by that much (build/sim/new2_ss_cold). The aim
+window now opens 1 ns later, as the drift window has closed, and ramps up
+over half its length, so it also moves little while the latch settles.
+
+1.53 Behavioural plan sources dominating the CPU time (quantizer_threshold, ss_cold)
+-------------------------------------------------------------------------------------
+
+With the plan as behavioural sources of the decision number, the bench took
+25% more CPU per simulated microsecond than the old bench, with the same
+time points and iterations (first 1.5 us of sample 22, two runs each side
+by side). Setting the plan sources to constants removed most of that, so
+the nested step functions, evaluated at every iteration, were the cost.
+The plan is now piecewise-linear sources with one step at each change, on
+clk's own edges, and the difference is 8%, which is the search state's
+own behavioural sources.
+

@@ -195,3 +195,36 @@ def test_missing_column_raises():
     del table["v(vcm_ota)"]
     with pytest.raises(KeyError):
         quantizer_threshold.measure(table)
+
+
+# ---------------------------------------------------------------------------
+# Figures printed from a decision file
+# ---------------------------------------------------------------------------
+
+def write_decisions(folder, table):
+    names = list(table)
+    rows = np.column_stack([table[name] for name in names])
+    np.savetxt(folder / "decisions.txt", rows, header=" ".join(names), comments="")
+
+
+def test_figures_printed(tmp_path, monkeypatch, capsys):
+    write_decisions(tmp_path, record(flat(0.1913), flat(-0.2072)))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    quantizer_threshold.main()
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(figures["threshold_error_mv"]) == pytest.approx(8.7, abs=1.6)
+    assert float(figures["thr_high_mv"]) == pytest.approx(191.3, abs=1.6)
+    assert float(figures["thr_low_mv"]) == pytest.approx(-207.2, abs=1.6)
+    assert 0 < float(figures["threshold_bracket_mv"]) <= 3.1
+    assert figures["decision_errors"] == "0"
+
+
+def test_unbracketed_search_stops_the_figures(tmp_path, monkeypatch, capsys):
+    high = flat(0.2)
+    high[0.02] = 0.225
+    write_decisions(tmp_path, record(high, flat(-0.2)))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit, match="q_high at common mode hi"):
+        quantizer_threshold.main()
+    assert capsys.readouterr().out == ""
+
