@@ -569,9 +569,10 @@ decision of a search lands 8 mV from its target after the 0.4 V jump, a
 decision on the wrong side of its target then steers the rest of the search
 away, and 64 of 300 cases ended without a bracket of 12 mV or less. The search is now the
 bisection on measured v2 of note 1.43. On the same sample, the bench
-measured a drift of 5.2 to 5.6 mV on every search move, every threshold
-ended in a bracket of at most 2.8 mV, and the threshold error read 6.2 mV
-(build/sim/new3_s22).
+measured a drift of 5.2 to 5.6 mV on every search move (build/sim/new3_s22).
+In the 30-sample run of the final bench every threshold of sample 22 ended
+in a bracket of at most 2.7 mV, and the threshold error read 4.9 mV
+(build/sim/threshold_samples).
 
 1.51 Search windows that added time points (quantizer_threshold, ss_cold)
 -------------------------------------------------------------------------
@@ -608,4 +609,24 @@ the nested step functions, evaluated at every iteration, were the cost.
 The plan is now piecewise-linear sources with one step at each change, on
 clk's own edges, and the difference is 8%, which is the search state's
 own behavioural sources.
+
+1.54 First decision after a large jump (quantizer_threshold, ss_cold samples 4 and 14)
+--------------------------------------------------------------------------------------
+
+With the measured search, the worst sample reads 22.5 mV (sample 14) and
+the next 21.3 mV (sample 4), against 14.2 mV at most in the last sign-off
+run. In both samples the low threshold reads about -186 mV at the -20 mV
+shift and moves up by about 4.4 mV at each later shift
+(build/sim/threshold_samples). In the later blocks the low search's first
+decision follows the 0.38 V jump from the high search and lands near the
+threshold, and in both samples it is the only decision below the threshold
+that brackets it. At
+the middle shift of sample 14, -182.6 mV was decided 0. The old bench on
+the same sample (build/sim/base_s14) decided 1 at -187.6 mV at that shift,
+after small moves, and read -188.7 mV at the middle and +20 mV shifts. In
+these samples the low comparator's threshold in the first decision after a
+0.4 V jump therefore lies at least 6 mV (middle shift) and 10 mV (+20 mV
+shift) above its threshold after small moves. The cause has not been
+simulated. The row is met either way, but the figure depends on which
+decisions bracket the threshold.
 

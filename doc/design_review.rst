@@ -329,11 +329,12 @@ The findings are listed in the order of the review, serious ones first.
        costs a whole period of integrator 2, the clock generator and both
        comparators.
      - minor
-     - A search of six decisions a threshold, three common modes and
-       twelve full-range decisions, 49 periods in all.
-     - The bench's CPU time in the CPU time note: 3 to 11 minutes a run,
-       above the two minutes planned; the CI time stands in
-       signoff/pending.
+     - A bisection on measured v2 of five decisions a threshold in the
+       first block and four in the two later ones, and twelve full-range
+       decisions, 39 periods in all (design note 1.43).
+     - The bench's CPU time in the CPU time note, section 6: about
+       3.6 minutes a run at ss_cold, above the two minutes planned; the
+       CI time stands in signoff/pending.
    * - C9
      - The forced level 0 holds only if the strobe falls and the
        comparators are back in precharge before the first phase 2 releases
