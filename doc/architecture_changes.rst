@@ -109,3 +109,20 @@ set-reset latches at level 0 until then. The first code after a release is
 therefore level 0, and the first decision is taken in the first whole
 phase 1 after the release, as section 5 of the plan asks of the first
 valid code.
+
+5. OTA current and second stage
+===============================
+
+The plan budgets 180 uA for each OTA at typical. With a 50 uA class-A
+second stage the largest step of integrator 1 (input at 0.95 FS against
+the opposite DAC level, 0.78 V) settled in up to 116 ns at ss_cold against
+the 85 ns that the project holds it to, because the rising output slewed on
+the source current while the common-mode loop held the falling one back.
+Each second-stage source now carries 80 uA, and the drivers are LVT
+devices of 60/1 so that the first-stage nodes sit low enough for the input
+pair at fast PMOS, 85 C and 1.62 V. The input pair's well is tied to the
+tail cascode's source instead of the pair's sources. Each OTA draws about
+231 uA at typical, so the two OTAs take about 460 uA instead of 360 uA.
+The power budget of about 1 mW at typical still holds, against 2.5 mW
+allowed, and the OTA's gain, bandwidth and phase margins remain within the
+plan's figures.
