@@ -121,8 +121,18 @@ the source current while the common-mode loop held the falling one back.
 Each second-stage source now carries 80 uA, and the drivers are LVT
 devices of 60/1 so that the first-stage nodes sit low enough for the input
 pair at fast PMOS, 85 C and 1.62 V. The input pair's well is tied to the
-tail cascode's source instead of the pair's sources. Each OTA draws about
-231 uA at typical, so the two OTAs take about 460 uA instead of 360 uA.
-The power budget of about 1 mW at typical still holds, against 2.5 mW
-allowed, and the OTA's gain, bandwidth and phase margins remain within the
-plan's figures.
+tail cascode's source instead of the pair's sources, which keeps the pair
+saturated at that corner. Each OTA draws about
+231 uA at typical, so the two OTAs take about 460 uA instead of 360 uA,
+and the modulator about 1.2 mW at typical instead of about 1 mW, against
+2.5 mW allowed. The OTA's gain, bandwidth and phase margins remain within
+the plan's figures.
+
+The current alone would shorten the slew by only about 10 ns. The rest
+comes from the common-mode loop. With the 50 uA source the rising output
+was the slower one, the output common mode fell, and the CMFB raised the
+first-stage loads, which starved the falling side. With the faster source
+the rising side leads, and the CMFB lowers the loads during the slew. On
+the extraction the largest step now settles to 0.1% in 52.6 to 70.6 ns
+over the four sign-off corners, and the 0.4 V step in at most 56.4 ns in
+30 mismatch samples at ss_cold.

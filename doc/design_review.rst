@@ -19,7 +19,9 @@ onwards). The first circuit on transistors was then reviewed in the same
 way, on the schematic, with its benches and the whole-modulator run (rows R1
 onwards), and its changes to the plan (the quantizer's front end and the
 first code after a release) were reviewed by a reviewer who had only the
-specification and the changed plan (rows C6 onwards). The table below keeps each finding with its failing case, its
+specification and the changed plan (rows C6 onwards). The OTA's larger
+second stage was reviewed in the same way after it was built (rows C10 to
+C12). The table below keeps each finding with its failing case, its
 severity, the fix and the test or run that covers it. "Pending" names the
 part of the specification, listed in signoff/pending, that will carry the
 test.
@@ -346,3 +348,41 @@ The findings are listed in the order of the review, serious ones first.
      - The modulator runs read level 0 as the first code after the release
        at every corner. A check through the whole first phase 2 at 40% and
        60% clk duty is not built.
+   * - C10
+     - The plan's change to 80 uA sources gave no settling figure, and a
+       hand estimate of the 0.78 V step's slewing on about 2 pF a side
+       saves only 6 to 12 ns of the 31 ns missed at ss_cold, so most of
+       the 116 ns would come from the common-mode loop.
+     - serious
+     - The common-mode loop was the cause: with the rising side the slower
+       one, the CMFB raised the loads and starved the falling side. With
+       80 uA sources the rising side is the faster one and the CMFB lowers
+       the loads during the slew (design notes 1.50 to 1.52). The figures
+       are now in the changed plan.
+     - integrator_large.settle_ns on the extraction at every corner (row
+       settling_largest, 70.6 ns at most) and at the six crossed corners
+       (67.1 ns at most); integrator_step in 30 samples at ss_cold (row
+       settling). The largest step is not run in mismatch samples, and its
+       peak output common-mode error is not printed.
+   * - C11
+     - With two OTAs at 460 uA the plan's power of about 1 mW at typical
+       becomes about 1.2 mW, and its OTA budget of 180 uA is exceeded by
+       28%.
+     - minor
+     - The changed plan states 231 uA for each OTA and about 1.2 mW in
+       all, against 2.5 mW allowed.
+     - modulator.power_mw at tt (row power). The split of the supply
+       current by block is not printed.
+   * - C12
+     - The well tie raises the input pair's threshold by about 45 mV where
+       the cascode's Vds is large, which comes out of the tail's headroom
+       at ss_cold, and the corner for which the change was made is not a
+       sign-off corner.
+     - minor
+     - No further change. The tail's headroom is a row at the locked
+       corners, and the fast PMOS, 85 C, 1.62 V crossing is run outside
+       CI.
+     - ota_loop.tail_margin_mv at every corner (row tail_headroom, 61.4 mV
+       at ss_cold); ota_loop at the six crossed corners (the crossed-corner
+       note), where sf_cold_low keeps 42 mV and stands in signoff/pending.
+       The input pair's own Vds less Vdsat is not printed.
