@@ -119,39 +119,48 @@ there.
 4. Sign-off runs and time-outs
 ==============================
 
-In a sign-off run that was stopped before its end (the CI script on a
-clean clone, both configurations side by side on 8 cores), five of the six
-modulator runs took 1370 to 1471 s of CPU each with integrator 1 and the
-OTA extracted, and the ff_cold run had used 32 minutes when the run was
-stopped. The threshold bench, then on KLU, took more than 22 minutes a run
-(design note 1.47); on the default solver its first 1.5 us took 35 s, so a
-whole run takes about 4 minutes. A settling run on the extraction takes
-about 1 minute.
+The figures below come from the run of `.ci/run` on a clean clone of
+commit cb20be0 with an empty HOME, started at 14:34 UTC, which ran
+signoff/vensig.toml on all eight cores and signoff/integrator1.toml on two
+beside it. The modulator runs are the CPU times that the bench prints, the
+others are read from the run folders' times.
 
-Each bench's time-out is at least three times its longest run measured
-under that load, since a machine of the same kind ran the same modulator
-run 2.5 times slower.
+====================  ======================================  ========
+Bench                 CPU time a run under that load          Time-out
+====================  ======================================  ========
+modulator             25.0 to 27.6 min, ff_cold 57.8 min      180 min
+quantizer_threshold   about 4 to 6.5 min                      40 min
+clock_phases          about 5 min                             30 min
+every other bench     under 2 min                             30 min
+====================  ======================================  ========
 
-====================  ================================  ========
-Bench                 Longest run measured              Time-out
-====================  ================================  ========
-modulator             more than 32 min (ff_cold)        100 min
-quantizer_threshold   10.7 min (ss_hot, without KLU)    40 min
-every other bench     under 5 min                       30 min
-====================  ================================  ========
+Each time-out is at least three times the longest run measured under that
+load, since a machine of the same kind ran the same modulator run 2.5
+times slower. The modulator's 180 minutes lie beyond the 120 minutes that
+a CI run is given, so on such a machine the CI run itself would end first.
 
 5. Whole CI run
 ===============
 
-The run of `.ci/run` on a clean clone of commit ba80c5f, started at 06:51
-UTC with both configurations side by side, gave SIGNOFF PASS for
-signoff/integrator1.toml in about 20 minutes and ended its run of
-signoff/vensig.toml about 61 minutes after the start (SIGNOFF FAIL on two
-items since listed in signoff/pending). The ff_cold modulator run used
-about 55 minutes of CPU and the five others 23 to 25 minutes each, and the
-30 threshold samples about 5 minutes each. The whole CI run therefore takes
-about an hour on this machine, more than twice the 25 minutes asked of it,
-which stands in signoff/pending.
+That run gave SIGNOFF PASS for signoff/integrator1.toml after about 15
+minutes and SIGNOFF OPEN for signoff/vensig.toml, every failing item in
+signoff/pending, and `.ci/run` ended after 62 minutes. The ff_cold
+modulator run lasted about 61 of them, and the other benches, which filled
+the remaining cores, ended a few minutes before it. The CI time
+asked for, 25 minutes, is missed by a factor of 2.5, and a machine 2.5
+times slower would not finish within the 120 minutes of a CI run. This
+stands in signoff/pending.
+
+The attempts so far, each recorded above or in the design notes: the
+default truncation-error bound (half the CPU of trtol = 1), the OTA drawn
+in two fingers (30% off the modulator run), a threshold search of 39
+decisions instead of 49 (21% off that bench), and three simulator settings
+that were not kept (Gear integration was slower, device bypass and a
+looser reltol lost the integrators' accuracy). The OTA's larger second
+stage and the clock generator's new gap delays then added about 15% to
+the modulator run. The ff_cold run costs twice the others because the
+clock generator's edges there need twice the Newton iterations, and it
+holds the CI run's length.
 
 6. Threshold bench
 ==================

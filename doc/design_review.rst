@@ -300,10 +300,12 @@ The findings are listed in the order of the review, serious ones first.
        modulator run uses the default truncation-error bound, and time-outs
        of three times the longest run measured under CI load.
      - make check-step at tt and ff_cold against a run at trtol=1 with a
-       0.2 ns step: the same codes, v1 within 0.11 mV, v2 within 0.73 mV
-       after 20 periods, which misses 0.1 mV and stands in signoff/pending;
-       the CPU time note; the CI log. The CI time asked for is missed too
-       (pending).
+       0.2 ns step: the same codes, v1 within 0.103 mV and v2 within
+       0.41 mV 1 ns before the strobe after 20 periods, which misses 0.1 mV
+       and stands in signoff/pending; the CPU time note; the CI log. The
+       OTA drawn in two fingers took 30% off the modulator run, but the CI
+       run still took 62 minutes, set by the ff_cold modulator run (57.8
+       minutes of CPU), so the CI time asked for is missed (pending).
    * - C6
      - If each bottom plate held only through the input capacitor in series
        with the pair's gate (about 26 fF), the charge of its tracking gate

@@ -34,13 +34,11 @@ SIGNOFF PASS is signed off.
 
 The table gives each row of the specification and each row of the
 project's own with its worst figure and the view it was judged on. Every
-figure comes from one run of `.ci/run` on a clean clone of commit ba80c5f
+figure comes from one run of `.ci/run` on a clean clone of commit cb20be0
 (`signoff run signoff/vensig.toml` and `signoff run
-signoff/integrator1.toml`), read from the logs of its runs. That run of
-signoff/vensig.toml ended SIGNOFF FAIL on two items that now stand in
-signoff/pending: the threshold search left sample 22 unmeasured, and the
-sense-capacitor fault stopped the operating point instead of failing
-phase_margin_cm.
+signoff/integrator1.toml`), read from the report of each configuration.
+That run ended SIGNOFF OPEN for signoff/vensig.toml, with every failing
+item in signoff/pending, and SIGNOFF PASS for signoff/integrator1.toml.
 Integrator 1 (with its own OTA) and the OTA of integrator 2 are simulated
 from their Magic extractions (capacitance only), every other block from its
 schematic with junction areas and estimated wire loads. Rows that are not
@@ -50,14 +48,14 @@ met, and parts not built yet, stand in signoff/pending.
 |---|---|---|---|---|
 | sndr | at least 76 dB | none | sndr, not built | pending |
 | mean_code | at most 0.02 FS | 0 FS (tt_xin_0.25, 4 runs) | modulator, extracted integrator 1 and OTA | met |
-| transfer | at most 0.02 FS | 0 FS (tt_xin_0.0, 2 runs) | modulator, extracted integrator 1 and OTA | met |
+| transfer | at most 0.02 FS | 0 FS (tt_xin_-0.5, 2 runs) | modulator, extracted integrator 1 and OTA | met |
 | model_agreement | at most 0.01 FS | none | modulator, extracted integrator 1 and OTA | pending |
-| power | at most 2.5 mW | 0.6709 mW (tt_xin_0.25, 1 runs) | modulator, extracted integrator 1 and OTA | met |
-| ota_gain | at least 60 dB | 71.4 dB (ss_cold_sample_6, 30 runs) | ota_loop, extracted OTA | met |
-| settling | at most 85 ns | 82.88 ns (ss_cold_sample_4, 30 runs) | integrator_step, extracted integrator 1 | met |
-| thresholds | at most 40 mV | 14.15 mV (ss_cold_sample_14, 29 runs), sample 22 not measured | quantizer_threshold, schematic quantizer, extracted OTA | pending |
-| phase_margin | at least 55 deg | 73.43 deg (ff_cold, 4 runs) | ota_loop, extracted OTA | met |
-| phase_margin_cm | at least 50 deg | 57.29 deg (ff_cold, 4 runs) | ota_loop, extracted OTA | met |
+| power | at most 2.5 mW | 0.8969 mW (tt_xin_0.25, 1 runs) | modulator, extracted integrator 1 and OTA | met |
+| ota_gain | at least 60 dB | 70.6856 dB (ss_cold_sample_25, 30 runs) | ota_loop, extracted OTA | met |
+| settling | at most 85 ns | 57.469 ns (ss_cold_sample_10, 30 runs) | integrator_step, extracted integrator 1 | met |
+| thresholds | at most 40 mV | 18.656 mV (ss_cold_sample_7, 30 runs) | quantizer_threshold, schematic quantizer, extracted OTA | met |
+| phase_margin | at least 55 deg | 85.86 deg (ff_cold, 4 runs) | ota_loop, extracted OTA | met |
+| phase_margin_cm | at least 50 deg | 65.64 deg (ff_cold, 4 runs) | ota_loop, extracted OTA | met |
 | sndr_typical | at least 82 dB | none | sndr, not built | pending |
 | input_noise | printed | none | sndr, not built | pending |
 | decimator_bench | at most 0 | none | decimator, not built | pending |
@@ -65,32 +63,33 @@ met, and parts not built yet, stand in signoff/pending.
 | slack_slow | at least 0 ns | none | flow, not built | pending |
 | slack_fast | at least 0 ns | none | flow, not built | pending |
 | route_violations | at most 0 | none | flow, not built | pending |
-| tgate_on_resistance (own) | at most 1 kOhm | 0.7535 kOhm (ss_cold, 4 runs) | tgate_ron, schematic | met |
-| tail_headroom (own) | at least 50 mV | 92.81 mV (ff_cold, 4 runs) | ota_loop, extracted OTA | met |
-| phase_margin_cm_hold (own) | at least 50 deg | 57.56 deg (ff_cold, 4 runs) | ota_loop, extracted OTA | met |
-| settling_largest (own) | at most 85 ns | 115.6 ns (ss_cold, 4 runs) | integrator_large, extracted integrator 1 | not met, pending |
-| v2_common_mode (own) | at most 20 mV | 3.453 mV (ff_cold_xin_0.25, 4 runs) | modulator, extracted integrator 1 and OTA | met |
-| supply_power_down (own) | printed | 0.9479 uA (ff_cold, 4 runs) | power_down, extracted integrator 1 and OTA | printed |
+| tgate_on_resistance (own) | at most 1 kOhm | 0.7535166 kOhm (ss_cold, 4 runs) | tgate_ron, schematic | met |
+| tail_headroom (own) | at least 50 mV | 61.3889 mV (ss_cold, 4 runs) | ota_loop, extracted OTA | met |
+| phase_margin_cm_hold (own) | at least 50 deg | 65.53 deg (ff_cold, 4 runs) | ota_loop, extracted OTA | met |
+| settling_largest (own) | at most 85 ns | 70.675 ns (ss_hot, 4 runs) | integrator_large, extracted integrator 1 | met |
+| v2_common_mode (own) | at most 20 mV | 0.92 mV (ss_cold_xin_0.25, 4 runs) | modulator, extracted integrator 1 and OTA | met |
+| supply_power_down (own) | printed | 0.945 uA (ff_cold, 4 runs) | power_down, extracted integrator 1 and OTA | printed |
 | reference_power_down (own) | printed | 11.93 uA (ff_cold, 4 runs) | power_down, extracted integrator 1 and OTA | printed |
-| cm_error (own) | at most 10 mV | 3.486 mV (ff_cold, 4 runs) | ota_loop, extracted OTA | met |
-| cm_error_mismatch (own) | at most 10 mV | 9.612 mV (ss_cold_sample_8, 30 runs) | ota_loop, extracted OTA | met |
-| cmfb_tail_margin (own) | at least 50 mV | 159 mV (ss_cold, 4 runs) | ota_loop, extracted OTA | met |
-| cmfb_tail_margin_mismatch (own) | at least 50 mV | 153.9 mV (ss_cold_sample_11, 30 runs) | ota_loop, extracted OTA | met |
-| phase_margin_hold (own) | at least 55 deg | 76.03 deg (ff_cold, 4 runs) | ota_loop, extracted OTA | met |
-| phase_margin_ota2 (own) | at least 55 deg | 88.54 deg (ff_cold, 4 runs) | ota2_loop, extracted OTA | met |
-| phase_margin_cm_ota2 (own) | at least 50 deg | 64.83 deg (ff_cold, 4 runs) | ota2_loop, extracted OTA | met |
-| quantizer_decisions (own) | at most 0 | 0  (tt, 4 runs) | quantizer_threshold, schematic quantizer, extracted OTA | met |
-| threshold_corners (own) | at most 40 mV | 8.231 mV (ff_cold, 4 runs) | quantizer_threshold, schematic quantizer, extracted OTA | met |
-| clock_gap_min (own) | at least 2 ns | 2.032 ns (ff_cold, 4 runs) | clock_phases, schematic | met |
-| clock_gap_max (own) | at most 5 ns | 4.858 ns (ss_hot, 4 runs) | clock_phases, schematic | met |
-| sleep_sequence (own) | at most 0 | 0  (tt, 4 runs) | clock_phases, schematic | met |
-| dac_decoding (own) | at most 0 | 0  (tt, 4 runs) | clock_phases, schematic | met |
+| cm_error (own) | at most 10 mV | 0.853506 mV (ss_cold, 4 runs) | ota_loop, extracted OTA | met |
+| cm_error_mismatch (own) | at most 10 mV | 6.31749 mV (ss_cold_sample_23, 30 runs) | ota_loop, extracted OTA | met |
+| cmfb_tail_margin (own) | at least 50 mV | 114.69 mV (ss_cold, 4 runs) | ota_loop, extracted OTA | met |
+| cmfb_tail_margin_mismatch (own) | at least 50 mV | 110.606 mV (ss_cold_sample_23, 30 runs) | ota_loop, extracted OTA | met |
+| phase_margin_hold (own) | at least 55 deg | 62.89 deg (ss_cold, 4 runs) | ota_loop, extracted OTA | met |
+| phase_margin_ota2 (own) | at least 55 deg | 97.42 deg (ff_cold, 4 runs) | ota2_loop, extracted OTA | met |
+| phase_margin_cm_ota2 (own) | at least 50 deg | 68.73 deg (ff_cold, 4 runs) | ota2_loop, extracted OTA | met |
+| quantizer_decisions (own) | at most 0 | 0 (tt, 4 runs) | quantizer_threshold, schematic quantizer, extracted OTA | met |
+| threshold_corners (own) | at most 40 mV | 5.259 mV (ff_cold, 4 runs) | quantizer_threshold, schematic quantizer, extracted OTA | met |
+| clock_gap_min (own) | at least 2 ns | 2.505 ns (ff_cold, 4 runs) | clock_phases, schematic | met |
+| clock_gap_max (own) | at most 5 ns | 4.5222 ns (ss_hot, 4 runs) | clock_phases, schematic | met |
+| sleep_sequence (own) | at most 0 | 0 (tt, 4 runs) | clock_phases, schematic | met |
+| dac_decoding (own) | at most 0 | 0 (tt, 4 runs) | clock_phases, schematic | met |
 
 The planted faults tgate_standard_pmos (tgate_on_resistance) and
 cmfb_without_sense_cap (phase_margin_cm, on the drawn OTA) are run at the
-end of that run. Without its sensing capacitors the drawn OTA's operating
-point does not converge, so the second is listed in signoff/pending as a
-miss.
+end of that run. The first is caught. Without its sensing capacitors the
+drawn OTA no longer matches its schematic, so its extraction loses the
+names of its inner nets and ota_loop's operating point fails, and the
+second is listed in signoff/pending as a miss.
 
 The drawn block passes its own configuration, signoff/integrator1.toml,
 with the figures below.
@@ -99,13 +98,16 @@ with the figures below.
 |---|---|---|---|
 | DRC (KLayout deck and Magic) | no violation | none in integrator1 and ota | met |
 | LVS | match | integrator1 64 devices and 28 ports, ota 36 devices and 9 ports | met |
-| Extraction (capacitance) | | integrator1 4179 fF, ota 2966 fF of wiring | done |
-| settling, extracted, 30 samples at ss_cold | at most 85 ns | 82.88 ns (sample 4; 30 values from 76.08 to 82.88) | met |
+| Extraction (capacitance) | | integrator1 4738 fF, ota 3525 fF of wiring | done |
+| settling, extracted, 30 samples at ss_cold | at most 85 ns | 57.469 ns (sample 10; 30 values from 50.268 to 57.469) | met |
 | Planted fault array_unit_as_dummy | caught | caught by LVS | met |
 
 The modulator runs 288 periods from a supply ramp with en and rst_n low,
 then the start-up sequence, and takes the mean of codes 32 to 287. The CPU
 time of that run and of the whole sign-off is recorded in doc/cpu_time.rst.
+The CI run above took 62 minutes, set by the modulator run at ff_cold
+(57.8 minutes of CPU), against the 25 minutes asked of it; this stands in
+signoff/pending.
 
 
 ## Use
