@@ -61,8 +61,8 @@ xmsrc2   outn   sourcegate vdd vdd    sky130_fd_pr__pfet_01v8_lvt w=640 l=4    a
 * The drivers' Vgs sets the first-stage nodes, which must stay a Vdsat
 * below the input pair's sources. LVT devices at low current density hold
 * it near 0.56 V at fs, 85 C, 1.62 V.
-xmdrv1   outp   firstp vss    vss    sky130_fd_pr__nfet_01v8_lvt w=60  l=1    ad=17.4  as=17.4  pd=120.58 ps=120.58 $ 60/1: Vgs at 78 uA, gm2
-xmdrv2   outn   firstn vss    vss    sky130_fd_pr__nfet_01v8_lvt w=60  l=1    ad=17.4  as=17.4  pd=120.58 ps=120.58 $ 60/1: Vgs at 78 uA, gm2
+xmdrv1   outp   firstp vss    vss    sky130_fd_pr__nfet_01v8_lvt w=60  l=1    ad=17.4  as=17.4  pd=120.58 ps=120.58 $ 60/1: Vgs at the 80 uA of the sources, gm2
+xmdrv2   outn   firstn vss    vss    sky130_fd_pr__nfet_01v8_lvt w=60  l=1    ad=17.4  as=17.4  pd=120.58 ps=120.58 $ 60/1: Vgs at the 80 uA of the sources, gm2
 
 * ---------------------------------------------------------------------------
 * Miller compensation
