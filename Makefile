@@ -11,7 +11,7 @@ PYTHON  := $(VENV)/bin/python
 # Benches start their scripts as python3, so the environment's comes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all env test modulator bench signoff time-modulator check-step crossed layout layout-image clean
+.PHONY: all env test modulator bench signoff time-modulator check-step crossed layout layout-image datasheet clean
 
 all: test
 
@@ -82,6 +82,15 @@ layout:
 
 layout-image: layout
 	$(PYTHON_EXE) layout/image.py $(LAYOUT)/integrator1.gds doc/integrator1_layout.png
+
+# ---------------------------------------------------------------------------
+# Datasheet
+# ---------------------------------------------------------------------------
+
+# Spectrum and SNDR against level from the sndr bench of a sign-off run
+RUN ?= build/signoff/vensig
+datasheet: env
+	$(PYTHON) -m vensig.datasheet $(RUN) doc
 
 # ---------------------------------------------------------------------------
 # Sign-off

@@ -1,0 +1,416 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst    Vensig modulator IP datasheet
+.. ---------------------------------------------------------------------------
+
+==========================
+Vensig modulator datasheet
+==========================
+
+1. Design
+=========
+
+Vensig is a second-order, three-level, discrete-time delta-sigma modulator
+on SKY130 for the sensor and housekeeping ADC of a microcontroller. It
+samples a fully differential input of 1.6 Vpp full scale at 5.12 MHz and
+delivers two quantizer bits at that rate. A sinc3 decimator by 128 turns the
+bits into a 16-bit word at 40 kS/s, which gives a 20 kHz band. The decimator
+is not built yet.
+
+Two fully differential switched-capacitor integrators with delaying timing
+feed a 1.5-bit quantizer, and a three-level switched-capacitor DAC closes
+both loops. Every loop coefficient is 1/2. An input feedforward branch into
+the second integrator removes the signal from the first integrator, which
+halves its swing and gives the signal transfer a DC gain of 1. The first
+integrator shares its sampling capacitor with the DAC (Cs1 = 1.5 pF and
+Ci1 = 3 pF a side, cap_mim_m3_1), so its input and feedback coefficients
+are exactly equal. Each integrator uses a two-stage Miller OTA with
+continuous-time resistive common-mode feedback. Each of the two comparators
+samples v2 less its ladder tap on a switched-capacitor front end ahead of a
+latch. A non-overlapping clock generator divides the 10.24 MHz master clock
+by two.
+
+The loop runs the equations below, with x, y and the states in units of
+full scale (FS = VREF = 0.8 V differential).
+
+::
+
+    v1[n+1] = v1[n] + 1/2 (x[n] - y[n])
+    v2[n+1] = v2[n] + 1/2 (v1[n] - y[n]) + 1/2 x[n]
+    y[n]    = +1 if v2[n] > +1/4,  -1 if v2[n] < -1/4,  else 0
+
+The three-level code is y = q_high + q_low - 1. Integrator 1 with its OTA,
+and the OTA of integrator 2, are simulated from their Magic extractions
+(capacitance only). Every other block is simulated from its schematic with
+junction areas and estimated wire loads.
+
+2. Pins
+=======
+
+The modulator's pins are listed in the order of its subcircuit, followed by
+the two outputs of the decimator.
+
+==============  =========  ===================================================
+Pin             Direction  Description
+==============  =========  ===================================================
+vdd             supply     1.62 V to 1.98 V
+vss             supply     ground
+inp, inn        input      differential input, 1.6 Vpp differential full
+                           scale, common mode VCM
+refp, refn      input      0.8 V differential reference centred on vdd/2
+ibias           input      10 uA bias current into the pin
+clk             input      10.24 MHz master clock, 40% to 60% duty
+rst_n           input      active-low reset, released synchronously to clk
+en              input      enable, which powers the bias, OTAs and
+                           comparators down and holds the loop in reset
+                           while low
+q_high          output     quantizer bit, high when v2 > +VREF/4
+q_low           output     quantizer bit, high when v2 > -VREF/4
+clk_bit         output     5.12 MHz bit clock, whose rising edge starts
+                           phase 2 with both bits stable
+data[15:0]      output     decimator word, two's complement, +FS reads 32767
+                           and -FS reads -32768 (not built yet)
+valid           output     decimator strobe, one pulse every 128 bit clocks,
+                           low until the third word (not built yet)
+==============  =========  ===================================================
+
+3. Operating conditions
+=======================
+
+3.1 Ranges
+----------
+
+The IP is specified over the conditions below.
+
+========================  ========  ========  ========  ======
+Parameter                 Minimum   Typical   Maximum   Unit
+========================  ========  ========  ========  ======
+Supply, vdd               1.62      1.8       1.98      V
+Temperature               -40       27        85        C
+Master clock, clk                   10.24               MHz
+Bit rate                            5.12                MHz
+Reference, refp - refn              0.8                 V
+Bias current, ibias                 10                  uA
+Full scale (FS)                     +-0.8               V
+Usable input                        0.95                FS
+Band                                20                  kHz
+Oversampling ratio                  128
+Output word rate                    40                  kS/s
+========================  ========  ========  ========  ======
+
+The reference and the input are centred on vdd/2, and the input's common
+mode is VCM, the middle tap of the quantizer's ladder. A level of 0 dBFS is
+a sine of 0.8 V peak differential, and -6 dBFS is 0.4 V peak. The loop
+stays stable to about 0.95 FS and overloads at 0 dBFS, so 0.95 FS is the
+usable range. The clock's duty cycle may lie anywhere from 40% to 60%,
+because the phases come from a divide-by-two.
+
+3.2 Source impedances
+---------------------
+
+The figures of this datasheet hold with the pins driven through the source
+impedances below, which every bench uses.
+
+========================  ====================================================
+Pin                       Source
+========================  ====================================================
+inp, inn                  ideal source behind 1 kOhm a side, 5 pF at the pin
+refp, refn                ideal source behind 10 Ohm, 100 nF decoupling,
+                          5 pF at the pin
+ibias                     10 uA source in parallel with 10 MOhm and 2 pF
+clk, rst_n, en            1 ns edges behind 50 Ohm, 2 pF at the pin
+q_high, q_low, clk_bit    20 fF load
+========================  ====================================================
+
+3.3 Corners
+-----------
+
+Every figure is judged at the corners below. Resistors and capacitors are
+at their high corner with slow transistors and at their low corner with fast
+ones.
+
+=========  =======  ======  ===========  ====================
+Corner     Process  Supply  Temperature  Resistors, MIMs
+=========  =======  ======  ===========  ====================
+tt         tt       1.8 V   27 C         typical
+ss_cold    ss       1.62 V  -40 C        high
+ss_hot     ss       1.62 V  85 C         high
+ff_cold    ff       1.98 V  -40 C        low
+=========  =======  ======  ===========  ====================
+
+4. Electrical characteristics
+=============================
+
+Every measured figure in this section comes from one run of the CI script
+on a clean clone of commit cb20be0, which ran `signoff run` on
+signoff/vensig.toml (verdict SIGNOFF OPEN) and on signoff/integrator1.toml
+(verdict SIGNOFF PASS). The tables call it run cb20be0. The source column
+names the view that a figure was taken on. Extracted means integrator 1 and
+the OTAs from their extractions with the rest on schematics, schematic means
+the block on its schematic, and model means the Python model fed by block
+simulations at the same corner.
+
+The Python model, the sndr bench, the decimator and its flow are not built
+yet. Their rows are listed with the figure "not yet run" and will be filled
+from a later sign-off run. The specification's rows among them stand unmet
+until then.
+
+4.1 Converter
+-------------
+
+The converter's figures are given below against the specification's
+limits. Mean code errors are the mean of codes 32 to 287 of a
+whole-modulator run against the ideal.
+
+==================  ========================  ===========  ==================  ==========  =======
+Parameter           Condition                 Limit        Worst figure        Source      Run
+==================  ========================  ===========  ==================  ==========  =======
+SNDR                -6 dBFS, 4.7 kHz, 20 kHz  >= 76 dB     not yet run         model
+                    band, every corner
+SNDR, typical       as above, tt (stretch)    >= 82 dB     not yet run         model
+SNR                 as above, every corner    printed      not yet run         model
+SFDR                as above, every corner    printed      not yet run         model
+Peak SNDR           level sweep, 4.7 kHz,     printed      not yet run         model
+                    every corner
+Input noise         in band, .noise of        printed      not yet run         extracted
+                    integrator 1, an
+                    estimate (stretch)
+Mean code error     +0.25 FS, every corner    <= 0.02 FS   0 FS at every       extracted   cb20be0
+                                                           corner
+Mean code error     -0.5 FS and 0 FS, tt      <= 0.02 FS   0 FS at both        extracted   cb20be0
+Model agreement     mean code, +0.25 FS,      <= 0.01 FS   not yet run         model
+                    every corner
+Power               tt, +0.25 FS, modulator   <= 2.5 mW    0.897 mW            extracted   cb20be0
+                    and clock generator
+Decimator errors    cocotb on Icarus,         0            not yet run         RTL
+                    words against the model
+Decimator reset     Icarus, unknown output    0            not yet run         RTL
+                    bits after reset
+Slack, slow         OpenROAD flow, slow       >= 0 ns      not yet run         layout
+                    Liberty corner, 5%
+                    derate
+Slack, fast         fast Liberty corner,      >= 0 ns      not yet run         layout
+                    5% derate
+Route violations    routed decimator          0            not yet run         layout
+==================  ========================  ===========  ==================  ==========  =======
+
+4.2 Blocks
+----------
+
+The blocks' figures are given below. Limits marked "own" belong to the
+project's design rows, not to the specification. Rows with 30 samples are
+fixed-seed mismatch runs at ss_cold, and the others hold every corner with
+no mismatch.
+
+=======================  ========================  ===============  ===================  ==========  =======
+Parameter                Condition                 Limit            Worst figure         Source      Run
+=======================  ========================  ===============  ===================  ==========  =======
+OTA DC gain              30 samples                >= 60 dB         70.7 dB (sample 25)  extracted   cb20be0
+Settling, 0.4 V step     to 0.1%, integrator       <= 85 ns         57.5 ns (sample 10)  extracted   cb20be0
+                         load, 30 samples
+Settling, largest step   0.78 V to 0.1%, real      <= 85 ns (own)   70.7 ns (ss_hot)     extracted   cb20be0
+                         phases
+Threshold error          each threshold from       <= 40 mV         18.7 mV (sample 7)   schematic   cb20be0
+                         +-VREF/4, 30 samples
+Threshold error          three common modes of v2  <= 40 mV (own)   5.26 mV (ff_cold)    schematic   cb20be0
+Wrong decisions          v2 beyond 40 mV of both   0 (own)          0                    schematic   cb20be0
+                         thresholds
+Phase margin, OTA1       differential, integrate   >= 55 deg        85.9 deg (ff_cold)   extracted   cb20be0
+Phase margin, OTA1       common mode, integrate    >= 50 deg        65.6 deg (ff_cold)   extracted   cb20be0
+Phase margin, OTA1       differential, hold        >= 55 deg (own)  62.9 deg (ss_cold)   extracted   cb20be0
+Phase margin, OTA1       common mode, hold and     >= 50 deg (own)  65.5 deg (ff_cold)   extracted   cb20be0
+                         reset
+Phase margin, OTA2       differential, integrate   >= 55 deg (own)  97.4 deg (ff_cold)   extracted   cb20be0
+Phase margin, OTA2       common mode, integrate    >= 50 deg (own)  68.7 deg (ff_cold)   extracted   cb20be0
+OTA tail margin          Vds above Vdsat           >= 50 mV (own)   61.4 mV (ss_cold)    extracted   cb20be0
+OTA common-mode error    output from vcm           <= 10 mV (own)   0.85 mV (ss_cold)    extracted   cb20be0
+OTA common-mode error    30 samples                <= 10 mV (own)   6.32 mV (sample 23)  extracted   cb20be0
+CMFB tail margin         Vds above Vdsat           >= 50 mV (own)   114.7 mV (ss_cold)   extracted   cb20be0
+CMFB tail margin         30 samples                >= 50 mV (own)   110.6 mV (sample     extracted   cb20be0
+                                                                    23)
+v2 common mode           from vcm before each      <= 20 mV (own)   0.92 mV (ss_cold)    extracted   cb20be0
+                         strobe, +0.25 FS
+Switch on-resistance     0.41 V to 1.21 V          <= 1 kOhm (own)  0.754 kOhm           schematic   cb20be0
+                                                                    (ss_cold)
+Clock non-overlap        between phase families    >= 2 ns (own)    2.51 ns (ff_cold)    schematic   cb20be0
+Clock non-overlap        between phase families    <= 5 ns (own)    4.52 ns (ss_hot)     schematic   cb20be0
+Sleep sequence errors    en low, en raised         0 (own)          0                    schematic   cb20be0
+                         without rst_n
+DAC decoding errors      against the truth table   0 (own)          0                    schematic   cb20be0
+=======================  ========================  ===============  ===================  ==========  =======
+
+The samples named in the table are the worst of the 30. The threshold rows
+use the schematic quantizer with the extracted OTA of integrator 2 driving
+it.
+
+5. Error budget
+===============
+
+The in-band error power of the SNDR at -6 dBFS (0.4 V peak, 0.08 V^2) is
+broken down below, against the noise budget of the architecture plan
+(Vensig architecture, section 7), which is quoted as the planned figure.
+The model's figures will be read from the budget that the sndr bench writes
+(budget.txt in each of its run folders).
+
+=====================  ========================  ============  ==================
+Contributor            Planned in-band power     Planned SNR   Model figure
+                                                 alone
+=====================  ========================  ============  ==================
+Quantization           1.0e-10 to 2.0e-10 V^2,   86 to 89 dB   not yet run
+                       thresholds anywhere
+                       inside the 40 mV row
+Threshold error        within the quantization                 not yet run
+                       line
+kT/C, integrator 1     1.0e-10 V^2, 4kT/(Cs1     89.0 dB       not yet run
+                       OSR) at 85 C
+OTA1 thermal noise     1.0e-10 V^2, Cc of 0.6    89.0 dB       not yet run
+                       pF or more
+OTA1 flicker noise     1.0e-10 V^2 at most, 78   89.0 dB       not yet run
+                       Hz to 20 kHz
+Leak (finite gain)     no line                                 not yet run
+Settling               no line                                 not yet run
+Other noise            below 1e-11 V^2                         not yet run
+Distortion             below -85 dBc, 2.5e-10    85.0 dB       not yet run
+                       V^2
+Noise, sum             4.0e-10 to 5.0e-10 V^2    82.0 to 83.0  not yet run
+                                                 dB
+Total, model SNDR      6.5e-10 to 7.5e-10 V^2    80 to 81 dB   not yet run
+                                                 at ss_hot
+=====================  ========================  ============  ==================
+
+Other noise gathers integrator 2, Cff, the ladder, the CMFB resistors, the
+reference and the input source. The plan holds a 4 to 5 dB margin on the
+76 dB limit at ss_hot, and the 82 dB stretch row at typical needs the
+flicker line well under its allotment.
+
+6. Noise transfer and quantizer gain
+====================================
+
+The quantizer's thresholds sit at a quarter of the reference, so its
+small-signal gain is 2 where a plain second-order loop with coefficients of
+1/2 assumes 4. The realised noise transfer function is therefore the one
+below (Vensig design review, finding 9).
+
+::
+
+    NTF(z) = (1 - z^-1)^2 / (1 - z^-1 + 0.5 z^-2)
+
+Its two zeros stay at DC, and its poles lie at 0.5 +- 0.5j (radius 0.707).
+In the band its gain is twice that of (1 - z^-1)^2, which costs about 6 dB
+of quantization noise. Its largest gain is 2 (6 dB), at a sixth of the bit
+rate. The signal transfer has a DC gain of 1. The table below gives the
+design values (Vensig architecture, section 1) and the figures that will be
+fitted from the model's bitstream.
+
+=============================  ==========================  ==============
+Quantity                       Design                      Model figure
+=============================  ==========================  ==============
+Quantizer gain                 2 (1.8 to 2.1 in the        not yet run
+                               running loop)
+NTF zeros                      two at z = 1                not yet run
+NTF poles                      0.5 +- 0.5j                 not yet run
+In-band NTF gain against       2 (6 dB)                    not yet run
+(1 - z^-1)^2
+Ideal SQNR, -6 dBFS, 20 kHz    89.5 dB                     not yet run
+=============================  ==========================  ==============
+
+7. Spectrum and SNDR against input level
+========================================
+
+`make datasheet RUN=FOLDER` draws the two pictures below from the sndr
+bench of a sign-off run (default build/signoff/vensig). Each one shows the
+typical corner and the corner of lowest SNDR at -6 dBFS, and its title names
+the run folder and the run's verdict. No sign-off run has included the sndr
+bench yet, so neither picture has been made.
+
+The first picture is the one-sided output spectrum at -6 dBFS with the
+20 kHz band marked.
+
+.. image:: datasheet_spectrum.png
+   :width: 80%
+
+The second picture is the SNDR in the 20 kHz band against the input level
+of the 4.7 kHz tone.
+
+.. image:: datasheet_sndr_level.png
+   :width: 80%
+
+8. Power-down and reset
+=======================
+
+8.1 Start-up
+------------
+
+In normal operation en and rst_n are high. The start-up sequence raises en
+with rst_n low, waits 2 us for the bias, then releases rst_n, which the
+clock generator takes in on a falling edge of clk. The first code after the
+release is level 0, and the first decision is taken in the first whole
+phase 1 after it. The decimator's valid will stay low until the first word
+whose kernel holds only codes taken after the release. The modulator bench starts
+every corner from a supply ramp with en and rst_n low.
+
+8.2 Modes
+---------
+
+The clock generator forms one internal reset from both pins and a sleep
+latch, which is set while en is low and cleared only while rst_n is low
+with en high. The modes are given below.
+
+======  ======  ======  ====================================================
+rst_n   en      Sleep   State
+======  ======  ======  ====================================================
+low     low     set     reset, with the bias, OTAs and comparators off
+high    low     set     the same
+low     high    clear   reset with the bias on (the 2 us start-up wait)
+high    high    set     reset held, because en rose without a fresh rst_n
+                        pulse
+high    high    clear   normal operation
+======  ======  ======  ====================================================
+
+In reset each OTA's inputs are tied to VCMI and its outputs are shorted
+together, which clears the integrating capacitors. The SR latches read
+level 0, the divider is held in phase 1 and the decimator is cleared. A rise
+of en alone never restarts the loop. In run cb20be0 the clock_phases bench
+found no wrong phase, strobe, bit-clock edge or latch state in these
+sequences at any corner (section 4.2).
+
+8.3 Power-down currents
+-----------------------
+
+The power_down bench holds en and rst_n low with the clock running and reads
+the currents below (extracted, run cb20be0). The quantizer's ladder stays
+across refp and refn in power-down, so the reference keeps supplying about
+10 uA until it is switched off outside the IP.
+
+=========  ==============  ==============
+Corner     Supply current  Reference
+                           current
+=========  ==============  ==============
+tt         0.72 uA         10.00 uA
+ss_cold    0.55 uA         9.14 uA
+ss_hot     0.64 uA         8.61 uA
+ff_cold    0.95 uA         11.93 uA
+=========  ==============  ==============
+
+9. Offset
+=========
+
+The offset is not trimmed, and no figure of it with mismatch has been
+measured. The modulator bench runs without mismatch samples, and at tt
+with the input at 0 FS the mean of codes 32 to 287 was exactly 0 (run
+cb20be0). A
+mean of 256 three-level codes moves in steps of 1/256 FS (3.1 mV), so that
+figure bounds only the offset of the nominal circuit, and only to about that
+step.
+
+10. Layout
+==========
+
+Integrator 1 with its OTA is drawn in Magic from the kit's device
+generators, and run cb20be0 found no DRC violation and an LVS match in both
+cells. From the bottom, the cell holds the OTA, one row of switches and the
+common-centroid capacitor array (Integrator 1 layout, section 1). The
+picture below is drawn by `make layout-image` from the GDS that
+`make layout` writes.
+
+.. image:: integrator1_layout.png
+   :width: 40%
