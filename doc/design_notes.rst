@@ -760,3 +760,24 @@ shift) above its threshold after small moves. The cause has not been
 simulated. The row is met either way, but the figure depends on which
 decisions bracket the threshold.
 
+
+1.70 A code taken beyond the case (decimator, tt)
+-------------------------------------------------
+
+In the first run of the cocotb bench the driver stopped after the last
+code of a case but left clk_bit running, so the monitor took one more code
+at the next rising clk_bit edge and en_glitch read 851 codes against the
+file's 850. The bench judges no case whose codes taken between releases
+differ from the file, so the run stopped with an error rather than a
+figure. The driver now asserts rst_n 37 ns after the falling clk_bit edge
+that follows the last code, which stops clk_bit before another code is
+taken and still lets the last valid pulse be read.
+
+1.71 Bench module not found by the simulator (decimator, tt)
+------------------------------------------------------------
+
+The first cocotb run ended at start-up with "No module named
+'decimator_tb'", and no result file was written, so the bench exited with
+an error. The cocotb runner passes its own sys.path to the simulator as
+PYTHONPATH and drops a PYTHONPATH given in its environment. The bench now
+puts the project root and benches/ on sys.path before it starts the run.
