@@ -71,23 +71,47 @@ crst     rst_n    0        2p
 * Modulator and output loads
 * ---------------------------------------------------------------------------
 
-xdut     vdd 0 inp inn refp refn ibias clk rst_n en q_high q_low clk_bit modulator
+xdut     vdd 0 inp inn refp refn ibias clk rst_n en q_high q_low clk_bit clear_n modulator
 cqhigh   q_high   0        20f
 cqlow    q_low    0        20f
 cclkbit  clk_bit  0        20f
+cclear   clear_n  0        20f
+
+* ---------------------------------------------------------------------------
+* Decimator
+* ---------------------------------------------------------------------------
+
+* The decimator runs in Icarus through d_cosim
+abits    [clk_bit clear_n q_high q_low] [dclk_bit dclear_n dq_high dq_low] logic_in
+adecim   [dclk_bit dclear_n dq_high dq_low]
++        [d15 d14 d13 d12 d11 d10 d9 d8
++         d7 d6 d5 d4 d3 d2 d1 d0 dvalid] decimator
+aword    [d15 d14 d13 d12 d11 d10 d9 d8
++         d7 d6 d5 d4 d3 d2 d1 d0 dvalid]
++        [word15 word14 word13 word12 word11 word10 word9 word8
++         word7 word6 word5 word4 word3 word2 word1 word0 valid] logic_out
+.model logic_in  adc_bridge in_low=0.9 in_high=0.9
+.model decimator d_cosim simulation="ivlng" sim_args=["decimator.vvp"]
+.model logic_out dac_bridge out_low=0 out_high=1
 
 .include options.spice
 .tran 0.5n {tstop} 0 {tmax}
 .save v(vdd) i(vsupply) v(refp) i(vrefp) v(refn) i(vrefn) v(ibias)
 .save v(rst_n) v(clk_bit) v(q_high) v(q_low) v(xdut.strobe) v(xdut.vcm)
 .save v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
+.save v(valid) v(word15) v(word14) v(word13) v(word12) v(word11) v(word10) v(word9) v(word8)
+.save v(word7) v(word6) v(word5) v(word4) v(word3) v(word2) v(word1) v(word0)
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 run
-wrdata modulator.dat v(vdd) i(vsupply) v(refp) i(vrefp) v(refn) i(vrefn) v(ibias) v(rst_n) v(clk_bit) v(q_high) v(q_low) v(xdut.strobe) v(xdut.vcm) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
+wrdata modulator.dat v(vdd) i(vsupply) v(refp) i(vrefp) v(refn) i(vrefn) v(ibias)
++ v(rst_n) v(clk_bit) v(q_high) v(q_low) v(xdut.strobe) v(xdut.vcm)
++ v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
++ v(valid) v(word15) v(word14) v(word13) v(word12) v(word11) v(word10) v(word9) v(word8)
++ v(word7) v(word6) v(word5) v(word4) v(word3) v(word2) v(word1) v(word0)
 .endc
 
 .end

@@ -46,10 +46,11 @@ cclk     clk      0        2p
 ven      en       0        0
 vrst     rst_n    0        0
 
-xdut     vdd 0 inp inn refp refn ibias clk rst_n en q_high q_low clk_bit modulator
+xdut     vdd 0 inp inn refp refn ibias clk rst_n en q_high q_low clk_bit clear_n modulator
 cqhigh   q_high   0        20f
 cqlow    q_low    0        20f
 cclkbit  clk_bit  0        20f
+cclear   clear_n  0        20f
 
 * ---------------------------------------------------------------------------
 * Run

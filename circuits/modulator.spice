@@ -2,7 +2,7 @@
 * modulator.spice    Vensig second-order three-level modulator, top level
 * ---------------------------------------------------------------------------
 
-.subckt modulator vdd vss inp inn refp refn ibias clk rst_n en q_high q_low clk_bit
+.subckt modulator vdd vss inp inn refp refn ibias clk rst_n en q_high q_low clk_bit clear_n
 
 * ---------------------------------------------------------------------------
 * Bias and clocks
@@ -10,7 +10,7 @@
 
 xbias   vdd vss ibias en ib1 ib2 vcmi bias
 
-xclock  vdd vss clk rst_n en p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b strobe rst rst_b
+xclock  vdd vss clk rst_n en p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b strobe rst clear_n
 +       clk_bit clock_generator
 
 * ---------------------------------------------------------------------------
@@ -18,11 +18,11 @@ xclock  vdd vss clk rst_n en p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b strobe rst rst_
 * ---------------------------------------------------------------------------
 
 xint1   vdd vss inp inn refp refn v1p v1n vcm vcmi ib1 en
-+       p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dacp dacp_b dacn dacn_b dacz dacz_b rst rst_b
++       p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dacp dacp_b dacn dacn_b dacz dacz_b rst clear_n
 +       integrator1
 
 xint2   vdd vss v1p v1n inp inn refp refn v2p v2n vcm vcmi ib2 en
-+       p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dacp dacp_b dacn dacn_b dacz dacz_b rst rst_b
++       p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dacp dacp_b dacn dacn_b dacz dacz_b rst clear_n
 +       integrator2
 
 xquant  vdd vss v2p v2n refp refn p1 p2 p2d p2d_b strobe rst q_high q_low vcm quantizer
@@ -62,6 +62,6 @@ cw_dacz     dacz    vss 20f
 cw_dacz_b   dacz_b  vss 20f
 cw_strobe   strobe  vss 20f
 cw_rst      rst     vss 20f
-cw_rst_b    rst_b   vss 20f
+cw_clear_n  clear_n vss 20f
 
 .ends modulator

@@ -136,3 +136,21 @@ the rising side leads, and the CMFB lowers the loads during the slew. On
 the extraction the largest step now settles to 0.1% in 52.6 to 70.6 ns
 over the four sign-off corners, and the 0.4 V step in at most 56.4 ns in
 30 mismatch samples at ss_cold.
+
+6. Decimator clear
+==================
+
+The clock generator's internal reset leaves the modulator as the output
+clear_n, low while the loop is held in reset, and drives the decimator's
+asynchronous clear (section 1). It is the net that already resets the
+integrators, so the decimator clears on exactly the event that clears the
+loop, and it rises on the falling clk edge in the middle of phase 1, a
+quarter of a bit period ahead of the first clk_bit edge. The benches load
+it with 20 fF like the other outputs. The port table of the plan gains the
+row below.
+
+=========  =========  =====================================================
+Port       Direction  Description
+=========  =========  =====================================================
+clear_n    output     low while the loop is in reset, the decimator's clear
+=========  =========  =====================================================

@@ -5,6 +5,7 @@
 import numpy as np
 import pytest
 
+from vensig import codes
 from vensig.codes import (average_power, before_strobe, common_mode_error, mean_error,
                           rising_edges, sample_codes)
 from vensig.wrdata import MeasureError
@@ -173,3 +174,55 @@ def test_common_mode_error_is_the_largest_magnitude(shifts):
 def test_common_mode_error_of_nothing_raises():
     with pytest.raises(MeasureError):
         common_mode_error([], [], [])
+
+
+# ---------------------------------------------------------------------------
+# Decimator words
+# ---------------------------------------------------------------------------
+
+def word_traces(words, width=16, period=200e-9):
+    """valid and bit traces holding each word for one period after a rise."""
+    time = np.arange(0, (2 * len(words) + 2) * period, period / 20)
+    valid = np.zeros_like(time)
+    bits = [np.zeros_like(time) for _ in range(width)]
+    for index, word in enumerate(words):
+        start, stop = (2 * index + 1) * period, (2 * index + 2) * period
+        inside = (time >= start) & (time < stop)
+        valid[inside] = 1.0
+        pattern = word & ((1 << width) - 1)
+        for bit in range(width):
+            if pattern >> (width - 1 - bit) & 1:
+                bits[bit][inside] = 1.0
+    return time, valid, bits
+
+
+def test_words_read_back_with_sign():
+    time, valid, bits = word_traces([32767, -32768, -5, 300])
+    assert codes.decimator_words(time, valid, bits, 1.0, 100e-9) == [32767, -32768, -5, 300]
+
+
+def test_words_keep_their_order():
+    time, valid, bits = word_traces([300, -5])
+    assert codes.decimator_words(time, valid, bits, 1.0, 100e-9) == [300, -5]
+
+
+def test_undecided_word_bit_fails():
+    time, valid, bits = word_traces([7])
+    bits[15] = np.where(bits[15] > 0.5, 0.5, bits[15])
+    with pytest.raises(MeasureError, match="bit 0 undecided"):
+        codes.decimator_words(time, valid, bits, 1.0, 100e-9)
+
+
+def test_no_word_bits_fails():
+    time, valid, _ = word_traces([7])
+    with pytest.raises(MeasureError):
+        codes.decimator_words(time, valid, [], 1.0, 100e-9)
+
+
+def test_word_differences_count_missing_and_extra():
+    assert codes.word_differences([1, 2, 3], [1, 2, 3]) == 0
+    assert codes.word_differences([1, 5, 3], [1, 2, 3]) == 1
+    assert codes.word_differences([1, 2, 3], [1, 5, 3]) == 1
+    assert codes.word_differences([1, 2], [1, 2, 3]) == 1
+    assert codes.word_differences([1, 2, 3], [1, 2]) == 1
+    assert codes.word_differences([], [4]) == 1

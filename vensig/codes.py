@@ -95,3 +95,41 @@ def average_power(time, volts, source_current, start, stop):
     grid = np.concatenate(([start], time[inside], [stop]))
     power = -np.interp(grid, time, volts) * np.interp(grid, time, source_current)
     return np.trapezoid(power, grid) / (stop - start)
+
+
+# ---------------------------------------------------------------------------
+# Decimator words
+# ---------------------------------------------------------------------------
+
+def decimator_words(time, valid, bits, high, hold):
+    """Signed words read hold seconds after each rise of valid.
+
+    bits runs from the most significant bit down, each a trace between 0 and
+    high. A bit that is not within a fifth of high of either level raises.
+    """
+    if len(bits) == 0:
+        raise MeasureError("no word bits")
+    rises = rising_edges(time, valid, high / 2)
+    if rises.size and rises[-1] + hold > time[-1]:
+        raise MeasureError("the last valid pulse ends after the run")
+    words = []
+    for rise in rises:
+        levels = np.array([np.interp(rise + hold, time, bit) for bit in bits]) / high
+        undecided = np.nonzero((levels > 0.2) & (levels < 0.8))[0]
+        if undecided.size:
+            raise MeasureError(f"word bit {len(bits) - 1 - undecided[0]} undecided "
+                               f"at {rise * 1e6:.3f} us")
+        value = 0
+        for level in levels:
+            value = 2 * value + int(level > 0.5)
+        if levels[0] > 0.5:
+            value -= 1 << len(bits)
+        words.append(value)
+    return words
+
+
+def word_differences(words, expected):
+    """Words that differ from expected, a missing or extra word counting once."""
+    shared = min(len(words), len(expected))
+    differing = sum(1 for a, b in zip(words[:shared], expected[:shared]) if a != b)
+    return differing + abs(len(words) - len(expected))

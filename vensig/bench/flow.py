@@ -22,7 +22,7 @@ RESULTS = WORK / "results" / "sky130hd" / "decimator" / "base"
 LOGS = WORK / "logs" / "sky130hd" / "decimator" / "base"
 
 CORES = 2
-FLOW_LIMIT_S = 1800
+FLOW_LIMIT_S = 3300
 SLACK_LIMIT_S = 300
 LIBERTY = {
     "slow": "sky130_fd_sc_hd__ss_100C_1v60.lib",

@@ -9,14 +9,16 @@ from pathlib import Path
 
 import numpy as np
 
-from vensig.codes import (average_power, before_strobe, common_mode_error, mean_error,
-                          rising_edges, sample_codes)
+from vensig.codes import (average_power, before_strobe, common_mode_error, decimator_words,
+                          mean_error, rising_edges, sample_codes, word_differences)
+from vensig.sinc3 import sinc3
 from vensig.wrdata import MeasureError, read_columns
 
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "modulator.sp"
+DECIMATOR = ROOT / "rtl" / "decimator.sv"
 
-PERIODS = 288
+PERIODS = 400
 PERIOD = 2 / 10.24e6
 START_UP = 1e-6 + 26.25 / 10.24e6     # trelease of benches/modulator.sp
 FIRST_CODE = 32
@@ -31,17 +33,23 @@ STROBE_LEAD = 1e-9
 REFERENCE_TRTOL = 1
 REFERENCE_MAX_STEP = "0.2n"
 
+# ngspice drops trtol to 1 for the whole circuit once XSPICE devices are
+# present, which doubles the run. The bridges and the decimator add no
+# truncation error of their own, so xtrtol keeps the analog bound.
 SPICEINIT = """\
 set num_threads=1
 set ng_nomodcheck
 set norefvalue
 set ngbehavior=hsa
+set xtrtol={trtol}
 """
 
 COLUMNS = ["time", "v(vdd)", "i(vsupply)", "v(refp)", "i(vrefp)", "v(refn)",
            "i(vrefn)", "v(ibias)", "v(rst_n)", "v(clk_bit)", "v(q_high)", "v(q_low)",
            "v(xdut.strobe)", "v(xdut.vcm)", "v(xdut.v1p)", "v(xdut.v1n)",
            "v(xdut.v2p)", "v(xdut.v2n)"]
+WORD_BITS = [f"v(word{bit})" for bit in range(15, -1, -1)]
+COLUMNS += ["v(valid)"] + WORD_BITS
 
 
 def environment(name):
@@ -63,7 +71,17 @@ def write_deck(run_dir, xin, periods, trtol, max_step):
         f".param tmax    = {max_step}\n")
     (run_dir / "options.spice").write_text(f".option klu trtol={trtol}\n")
     (run_dir / "run.sp").write_text(deck)
-    (run_dir / ".spiceinit").write_text(SPICEINIT)
+    (run_dir / ".spiceinit").write_text(SPICEINIT.format(trtol=trtol))
+
+
+def compile_decimator(run_dir):
+    try:
+        result = subprocess.run(["iverilog", "-g2012", "-o", "decimator.vvp", str(DECIMATOR)],
+                                cwd=run_dir, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise SystemExit("modulator: iverilog is not on PATH")
+    if result.returncode != 0:
+        raise SystemExit(f"modulator: iverilog exit {result.returncode}: {result.stderr.strip()}")
 
 
 def simulate(run_dir):
@@ -136,7 +154,22 @@ def measure(run_dir, xin, vdd):
              + average_power(t, columns["v(refp)"], columns["i(vrefp)"], start, stop)
              + average_power(t, columns["v(refn)"], columns["i(vrefn)"], start, stop)
              + 10e-6 * float(columns["v(ibias)"][(t >= start) & (t <= stop)].mean()))
-    return mean, error, power * 1e3, cm_error * 1e3, codes.size
+
+    # decimator words against the model's sinc3 of the same codes
+    expected = sinc3(codes.tolist())
+    if not expected:
+        raise MeasureError(f"{codes.size} codes hold no full decimator word")
+    words = decimator_words(t, columns["v(valid)"], [columns[name] for name in WORD_BITS],
+                            1.0, PERIOD / 2)
+    with open(run_dir / "words.txt", "w") as handle:
+        handle.write("# decimator  model\n")
+        for index in range(max(len(words), len(expected))):
+            pair = [str(values[index]) if index < len(values) else "none"
+                    for values in (words, expected)]
+            handle.write("  ".join(pair) + "\n")
+    word_errors = word_differences(words, expected)
+
+    return mean, error, power * 1e3, cm_error * 1e3, codes.size, len(expected), word_errors
 
 
 def main():
@@ -160,6 +193,7 @@ def main():
     reference = os.environ.get("VENSIG_REFERENCE") == "1"
     trtol, max_step = (REFERENCE_TRTOL, REFERENCE_MAX_STEP) if reference else (TRTOL, MAX_STEP)
     write_deck(run_dir, xin, periods, trtol, max_step)
+    compile_decimator(run_dir)
     seconds = simulate(run_dir)
     if periods != PERIODS or reference:
         simulated = simulated_time(run_dir)
@@ -174,7 +208,7 @@ def main():
               f"extrapolated to {PERIODS} periods ({full * 1e6:.1f} us)")
         return 0
     try:
-        mean, error, power_mw, cm_error_mv, count = measure(run_dir, xin, vdd)
+        mean, error, power_mw, cm_error_mv, count, word_count, word_errors = measure(run_dir, xin, vdd)
     except MeasureError as failure:
         raise SystemExit(f"modulator: {failure}")
 
@@ -183,6 +217,8 @@ def main():
     print(f"mean_error_fs = {error:.6f}")
     print(f"power_mw = {power_mw:.4f}")
     print(f"v2_cm_error_mv = {cm_error_mv:.3f}")
+    print(f"decimator_words = {word_count}")
+    print(f"word_errors = {word_errors}")
 
 
 if __name__ == "__main__":
