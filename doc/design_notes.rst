@@ -760,3 +760,37 @@ shift) above its threshold after small moves. The cause has not been
 simulated. The row is met either way, but the figure depends on which
 decisions bracket the threshold.
 
+
+1.61 OTA1 flicker noise from the first-stage loads (sndr, tt and ss_hot)
+------------------------------------------------------------------------
+
+The sndr bench's .noise of integrator 1's integrate network gives
+3.50e-10 V^2 of flicker noise from 78 Hz to 20 kHz, referred to the OTA's
+input, at tt (build/sim/sndr_tt) and 3.58e-10 V^2 at ss_hot
+(build/sim/sndr_ss_hot), against 1e-10 V^2 for the flicker_noise row. The
+PMOS input pair is not the cause. The four largest sources at 1 kHz are the
+first-stage loads (nfet_01v8, 4/2, 8 um^2 each), each 1.4e-14 V^2/Hz at the
+input, thirty times the next largest sources, which are PMOS devices of the OTA. The loads' gate area sets
+this line, so a fix needs about four times their area at the same W/L,
+with the CMFB diode that they copy. The OTA has not been changed, and the
+row is unmet. The sndr row is met at both corners (80.06 and 79.87 dB).
+
+1.62 Noise source left on in the gain run (integrator_noise, tt)
+-----------------------------------------------------------------
+
+The first build of the .noise deck read a signal gain of 2.00 from the DAC
+sources to the output, where Cs1/Ci1 gives 0.5. The series source at the
+OTA input, which the noise analysis refers to, carried an AC magnitude of
+1 during the gain run as well. Its AC magnitude is now zero for the gain
+run and one for the noise runs, and the gain reads 0.500.
+
+1.63 OTA1 thermal noise above its budget line (sndr, tt)
+--------------------------------------------------------
+
+The summing node of the integrate network carries 3.2e-8 V^2 of thermal
+noise from 10 Hz to 1 GHz at tt once the bench's switch resistors are left
+out, a third of it above 100 MHz. Referred to the input and spread over
+the band this is 2.5e-10 V^2, against the budget's 1e-10 V^2
+(build/sim/sndr_tt). The model carries it as white noise a period. The
+figure is an estimate, since ngspice has no periodic noise analysis, and
+the cause of the noise above 100 MHz has not been simulated.
