@@ -39,6 +39,13 @@ def test_ideal_sqnr_at_minus_6_dbfs():
     assert result.sndr_db == pytest.approx(89.5, abs=1.0)
 
 
+@pytest.mark.parametrize("thresholds", [(0.30, -0.30), (0.20, -0.20), (0.30, -0.20), (0.20, -0.30)])
+def test_thresholds_at_the_row_edges(thresholds):
+    # 40 mV on 0.2 V is 0.05 FS; the budget holds 81.6 dB at the worst of five tones
+    result = sqnr(model.Parameters(thresholds=thresholds))
+    assert 81.6 <= result.sndr_db < 90
+
+
 def test_window_terms():
     for x in (0.25, 0.2501):
         codes, v1, _ = model.simulate(np.full(289, x), model.Parameters(), None)

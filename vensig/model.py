@@ -5,6 +5,7 @@
 from dataclasses import dataclass, replace
 
 import numpy as np
+from scipy.optimize import brentq
 
 BOLTZMANN = 1.380649e-23
 CELSIUS = 273.15
@@ -115,8 +116,6 @@ def fit_settling(small, large, window, tolerance=1e-3):
     If the larger step settles no later than the smaller one, the OTA does
     not slew at these sizes and only the time constant is fitted.
     """
-    from scipy.optimize import brentq
-
     (small_step, small_time), (large_step, large_time) = small, large
     small_step, large_step = abs(small_step), abs(large_step)
     if not 0 < small_step < large_step or small_time <= 0 or large_time <= 0:

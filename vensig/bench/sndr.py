@@ -136,9 +136,9 @@ def blocks(run_dir):
     try:
         for name in list(names)[1:]:
             logs[name] = finish(start(run_dir / name), run_dir / name)
-    finally:
-        if quantizer.poll() is None and len(logs) < len(names) - 1:
-            quantizer.kill()
+    except BaseException:
+        quantizer.kill()
+        raise
     logs["quantizer_threshold"] = finish(quantizer, run_dir / "quantizer_threshold")
 
     found = {}
@@ -241,7 +241,8 @@ def write_parameters(path, rows):
 def run_tone(params, amplitude_dbfs, bin_, band_hz, seed=NOISE_SEED):
     x = spectrum.tone(amplitude_dbfs, bin_, CODES)
     rng = np.random.default_rng(seed)
-    codes, v1, v2 = model.simulate(x, params, rng)
+    codes, _, v2 = model.simulate(x, params, rng)
+    # a second-order loop whose v2 passes 4 FS has overloaded
     if np.max(np.abs(v2)) > 4:
         raise MeasureError(f"the loop overloads at {amplitude_dbfs} dBFS (|v2| reaches {np.max(np.abs(v2)):.2f} FS)")
     power = spectrum.power_spectrum(codes)
@@ -254,15 +255,12 @@ def budget(params, bin_, amplitude_dbfs, band_hz, noise_terms, full):
     bare = replace(model.Parameters(), cs1=params.cs1, ci1=params.ci1, cs2=params.cs2,
                    cff=params.cff, ci2=params.ci2)
     alone = {
-        "quantization": bare,
         "threshold": replace(bare, thresholds=params.thresholds),
         "leak": replace(bare, cp1=params.cp1, cp2=params.cp2, ota1_gain=params.ota1_gain,
                         ota2_gain=params.ota2_gain),
         "settling": replace(bare, settling=params.settling),
     }
-    rows = []
-    for name in ("quantization",):
-        rows.append((name, run_tone(alone[name], amplitude_dbfs, bin_, band_hz)[3].noise_power, "model run"))
+    rows = [("quantization", run_tone(bare, amplitude_dbfs, bin_, band_hz)[3].noise_power, "model run")]
     for name, value in noise_terms:
         rows.append((name, value, "integral"))
     for name in ("threshold", "leak", "settling"):
@@ -276,7 +274,7 @@ def budget(params, bin_, amplitude_dbfs, band_hz, noise_terms, full):
     return result
 
 
-def write_outputs(run_dir, power, bin_, sweep, rows):
+def write_outputs(run_dir, power, sweep, rows):
     frequency = np.arange(power.size) * model.SAMPLE_RATE / CODES
     with open(run_dir / "spectrum.txt", "w") as handle:
         handle.write("# frequency_hz power_dbfs\n")
@@ -291,7 +289,8 @@ def write_outputs(run_dir, power, bin_, sweep, rows):
         handle.write("# contributor inband_v2 snr_db\n")
         handle.write("# quantization, threshold, leak and settling: model runs with that term alone\n")
         handle.write("# on, quantization included; ktc, ota_thermal and ota_flicker: integrals;\n")
-        handle.write("# distortion and total: the whole model at the judged tone\n")
+        handle.write("# distortion (the bins of harmonics 2 to 9, noise in them included) and\n")
+        handle.write("# total: the whole model at the judged tone\n")
         for name, volts, snr, _ in rows:
             handle.write(f"{name:<13} {volts:.4e} {snr:.2f}\n")
 
@@ -329,7 +328,7 @@ def main():
         thermal = params.ota_thermal / OVERSAMPLING
         noise_terms = [("ktc", ktc), ("ota_thermal", thermal), ("ota_flicker", flicker_in_band)]
         budget_rows = budget(params, bin_, amplitude, band_hz, noise_terms, judged)
-        write_outputs(run_dir, power, bin_, sweep, budget_rows)
+        write_outputs(run_dir, power, sweep, budget_rows)
     except (MeasureError, ValueError) as error:
         fail(str(error))
 
