@@ -761,19 +761,21 @@ simulated. The row is met either way, but the figure depends on which
 decisions bracket the threshold.
 
 
-1.61 OTA1 flicker noise from the first-stage loads (sndr, tt and ss_hot)
-------------------------------------------------------------------------
+1.61 OTA1 flicker noise from the first-stage loads (sndr, every corner)
+-----------------------------------------------------------------------
 
-The sndr bench's .noise of integrator 1's integrate network gives
-3.50e-10 V^2 of flicker noise from 78 Hz to 20 kHz, referred to the OTA's
-input, at tt (build/sim/sndr_tt) and 3.58e-10 V^2 at ss_hot
-(build/sim/sndr_ss_hot), against 1e-10 V^2 for the flicker_noise row. The
-PMOS input pair is not the cause. The four largest sources at 1 kHz are the
-first-stage loads (nfet_01v8, 4/2, 8 um^2 each), each 1.4e-14 V^2/Hz at the
-input, thirty times the next largest sources, which are PMOS devices of the OTA. The loads' gate area sets
-this line, so a fix needs about four times their area at the same W/L,
-with the CMFB diode that they copy. The OTA has not been changed, and the
-row is unmet. The sndr row is met at both corners (80.06 and 79.87 dB).
+The sndr bench's .noise of integrator 1's integrate network gives 3.50e-10
+V^2 of flicker noise from 78 Hz to 20 kHz, referred to the OTA's input, at
+tt (build/sim/sndr_tt), against 1e-10 V^2 for the flicker_noise row. The
+other corners read 3.58e-10 V^2 (ss_hot), 3.13e-10 V^2 (ss_cold) and
+3.12e-10 V^2 (ff_cold), in build/sim/sndr_CORNER. The PMOS input pair is
+not the cause. The four largest sources at 1 kHz are the first-stage loads
+(nfet_01v8, 4/2, 8 um^2 each), each 1.4e-14 V^2/Hz at the input, thirty
+times the next largest sources, which are PMOS devices of the OTA. The
+loads' gate area sets this line, so a fix needs about four times their area
+at the same W/L, with the CMFB diode that they copy. The OTA has not been
+changed, and the row is unmet. The sndr row is met at every corner, with
+79.87 dB at ss_hot the lowest.
 
 1.62 Noise source left on in the gain run (integrator_noise, tt)
 -----------------------------------------------------------------
