@@ -32,11 +32,12 @@ xmin1    firstp inp    tail   tailmid sky130_fd_pr__pfet_01v8_lvt w=64  l=1    a
 xmin2    firstn inn    tail   tailmid sky130_fd_pr__pfet_01v8_lvt w=64  l=1    ad=18.56 as=18.56 pd=128.58 ps=128.58 $ matches xmin1
 * The CMFB diode sets the current of every load. Each is two separate
 * diode-sized devices, because one device of twice the width carries about
-* 8% more.
-xmload1a firstp cmfb   vss    vss    sky130_fd_pr__nfet_01v8     w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 9 uA: diode unit
-xmload1b firstp cmfb   vss    vss    sky130_fd_pr__nfet_01v8     w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 9 uA: diode unit
-xmload2a firstn cmfb   vss    vss    sky130_fd_pr__nfet_01v8     w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 9 uA: diode unit
-xmload2b firstn cmfb   vss    vss    sky130_fd_pr__nfet_01v8     w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 9 uA: diode unit
+* 8% more. The loads give most of OTA1's flicker noise, which falls with
+* their length at a fixed current, so they are long and narrow.
+xmload1a firstp cmfb   vss    vss    sky130_fd_pr__nfet_01v8     w=4   l=6    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 9 uA: L for flicker noise
+xmload1b firstp cmfb   vss    vss    sky130_fd_pr__nfet_01v8     w=4   l=6    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 9 uA: L for flicker noise
+xmload2a firstn cmfb   vss    vss    sky130_fd_pr__nfet_01v8     w=4   l=6    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 9 uA: L for flicker noise
+xmload2b firstn cmfb   vss    vss    sky130_fd_pr__nfet_01v8     w=4   l=6    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 9 uA: L for flicker noise
 
 * Common-mode load. A diode and a cross-coupled device on each side cancel
 * for differential signals and lower the first stage's common-mode
@@ -89,15 +90,19 @@ xcs2     sense  outn          sky130_fd_pr__cap_mim_m3_1  w=11.2 l=11.2
 * Error amplifier. The pair runs in weak inversion, so its source sits only
 * about 0.6 V above vcm at ss_cold and leaves its tail 0.12 V above Vdsat.
 * xmesub takes the reference side's current back out of the diode, which
-* then carries a fixed 9 uA plus the pair's difference current. The balance
+* then carries a fixed 18 uA plus the pair's difference current. The balance
 * therefore does not depend on the error tail, and the loads can move by no
-* more than 70%, so the CMFB does not hold back a slewing output stage.
-xmetail  etail  sourcegate vdd  vdd    sky130_fd_pr__pfet_01v8_lvt w=114 l=8    ad=33.06 as=33.06 pd=228.58 ps=228.58  $ 6.4 uA: load range +-70%
+* more than 35%, so the CMFB does not hold back a slewing output stage.
+xmetail  etail  sourcegate vdd  vdd    sky130_fd_pr__pfet_01v8_lvt w=114 l=8    ad=33.06 as=33.06 pd=228.58 ps=228.58  $ 6.4 uA: load range +-35%
 xmerr1   cmfb   sense  etail  etail  sky130_fd_pr__pfet_01v8_lvt w=160 l=1    ad=46.4  as=46.4  pd=320.58 ps=320.58  $ 160 um^2: offset, W/L kept for headroom
 xmerr2   edump  vcm    etail  etail  sky130_fd_pr__pfet_01v8_lvt w=160 l=1    ad=46.4  as=46.4  pd=320.58 ps=320.58  $ matches xmerr1
-xmfix    fixmid sourcegate vdd  vdd    sky130_fd_pr__pfet_01v8_lvt w=72.5 l=4   ad=21.03 as=21.03 pd=145.58 ps=145.58  $ 9 uA: diode current at balance
-xmfixc   cmfb   ib     fixmid vdd    sky130_fd_pr__pfet_01v8_lvt w=72.5 l=4   ad=21.03 as=21.03 pd=145.58 ps=145.58  $ cascode
-xmediode cmfb   cmfb   vss    vss    sky130_fd_pr__nfet_01v8     w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 9 uA
+xmfix    fixmid sourcegate vdd  vdd    sky130_fd_pr__pfet_01v8_lvt w=145 l=4    ad=42.05 as=42.05 pd=290.58 ps=290.58  $ 18 uA: diode current at balance
+xmfixc   cmfb   ib     fixmid vdd    sky130_fd_pr__pfet_01v8_lvt w=145 l=4    ad=42.05 as=42.05 pd=290.58 ps=290.58  $ cascode
+* The diode is two load units at twice the current. The long loads put
+* three times the gate area on cmfb, and with one unit its pole fell near
+* the CM loop's crossing.
+xmediode1 cmfb  cmfb   vss    vss    sky130_fd_pr__nfet_01v8     w=4   l=6    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 9 uA: load unit
+xmediode2 cmfb  cmfb   vss    vss    sky130_fd_pr__nfet_01v8     w=4   l=6    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 9 uA: load unit
 * reference side, copied out of the diode node
 xmedump  edump  edump  vss    vss    sky130_fd_pr__nfet_01v8     w=2   l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 3.2 uA
 xmesub   cmfb   edump  vss    vss    sky130_fd_pr__nfet_01v8     w=2   l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58   $ matches xmedump

@@ -817,3 +817,96 @@ The first cocotb run ended at start-up with "No module named
 an error. The cocotb runner passes its own sys.path to the simulator as
 PYTHONPATH and drops a PYTHONPATH given in its environment. The bench now
 puts the project root and benches/ on sys.path before it starts the run.
+
+1.80 Longer loads at the same W/L (ota_loop, every corner)
+----------------------------------------------------------
+
+The first-stage loads give 91% of OTA1's flicker noise (note 1.61). Their
+drain noise at a fixed current falls with the square of their length, so
+the loads and the CMFB diode were first drawn at 12/6, the same W/L as
+4/2 at nine times the gate area. The integrator_noise deck of the sndr
+bench, run alone on the extracted OTA with the five devices' sizes changed
+in its netlist, gave 7.72 uV at tt and 7.93 uV at ss_hot
+(build/sim/flk_x_tt_12_6 and build/sim/flk_x_ss_hot_12_6). On the
+schematic, however, phase_margin_cm fell from 66.5 deg to 31.5 deg at tt,
+38.1 deg at ss_cold, 32.6 deg at ss_hot and 30.7 deg at ff_cold
+(build/sim/flk_s_12_6 against build/sim/flk_s_4_2). The cmfb node carries
+the gates of all five devices, and its pole, the diode's gm over that
+gate capacitance, fell nine times to about the CM loop's crossing of 8 MHz.
+The size was not kept.
+
+1.81 Long, narrow loads on one diode unit (ota_loop, every corner)
+------------------------------------------------------------------
+
+At a fixed length the loads' noise hardly depends on their width, so the
+gate area on cmfb can be kept down with narrow devices. The noise deck run
+as in note 1.80 gave the figures below (build/sim/flk_x_CORNER_W_L, and
+build/sim/flk_x_base_tt for 4/2).
+
+=======  ===========  ===========
+Size     tt           ss_hot
+=======  ===========  ===========
+4/2      18.70 uV     not run
+4/4      11.00 uV     11.14 uV
+8/4      10.37 uV     10.57 uV
+4/5      9.37 uV      9.48 uV
+10/5     8.74 uV      8.95 uV
+4/6      8.28 uV      8.38 uV
+3/6      8.29 uV      8.32 uV
+4/8      6.97 uV      7.06 uV
+=======  ===========  ===========
+
+With one diode unit, 4/6 gave phase_margin_cm of 40.2, 47.7, 40.8 and
+40.6 deg and 4/5 gave 45.7, 53.1, 46.2 and 46.0 deg at tt, ss_cold, ss_hot
+and ff_cold on the schematic (build/sim/flk_s_4_6 and build/sim/flk_s_4_5),
+against the 50 deg of the row. Neither was kept.
+
+1.82 Half the error tail with 4/6 loads (ota_loop, every corner)
+----------------------------------------------------------------
+
+With the error tail at 57/8 (3.2 uA) the CM loop crosses at half the
+frequency, below the cmfb pole. On the schematic phase_margin_cm read
+51.4, 58.6, 52.0 and 52.3 deg (tt, ss_cold, ss_hot, ff_cold), and the
+output common-mode error rose to 7.45 mV at ss_hot (build/sim/flk_v_A).
+This leaves 1.4 deg of margin at tt, and half the error tail has already
+given 11.6 mV in the mismatch samples at ss_cold (note 1.50). It was not
+kept.
+
+1.83 CMFB diode of two units (ota_loop, integrator_step, sndr, every corner)
+----------------------------------------------------------------------------
+
+The loads are now 4/6 and the CMFB diode is two such units, fed 18 uA by
+xmfix and xmfixc at 145/4. The diode's gm doubles while the gate area on
+cmfb grows by a fifth, so the cmfb pole rises 1.7 times over the single
+unit. Each load now takes half the error pair's difference current, which
+halves the CM crossing (ugf_cm 4.8 MHz at tt, 9.3 MHz before) and the
+loads' range to +-35%. The loads' Vgs rises by 0.1 to 0.15 V, and they stay
+0.21 V or more above Vdsat at ss_hot (schematic operating point,
+build/sim/flk_op_B_ss_hot). Each OTA draws 9 uA more, 240.0 uA at tt
+against 230.9 uA. DRC, LVS and the
+extraction of integrator 1 pass (build/sim/flk_checks), and the drawn OTA
+measures 73,900 um^2.
+
+The table gives the figures of the extracted OTA. The flicker noise and
+the SNDR come from build/sim/flk_b_sndr_CORNER, the rest from
+build/sim/flk_b_blocks, and the figures before the change from
+build/sim/flk_base_loops and the sndr runs of note 1.61.
+
+=========  ==========  ==========  =========  ==========  ==========  ==========
+Corner     Flicker     SNDR        pm_cm      CM error    Step        Large step
+=========  ==========  ==========  =========  ==========  ==========  ==========
+tt         8.28 uV     82.34 dB    63.4 deg   3.25 mV     50.8 ns     42.2 ns
+ss_cold    7.87 uV     82.96 dB    69.1 deg   0.13 mV     58.6 ns     52.6 ns
+ss_hot     8.38 uV     81.67 dB    64.0 deg   4.47 mV     66.1 ns     70.9 ns
+ff_cold    7.81 uV     83.05 dB    63.3 deg   1.58 mV     38.6 ns     45.2 ns
+before     18.93 uV    79.87 dB    65.6 deg   0.85 mV     not run     not run
+=========  ==========  ==========  =========  ==========  ==========  ==========
+
+The last line gives the worst corner of each figure before the change. The
+output common-mode error grows because the CM loop's gain halves, and it
+is largest at the hot corners. In the 30 mismatch samples at ss_cold
+(build/sim/flk_b_mismatch) it reaches 6.71 mV, against 8.35 mV on the
+schematic of note 1.52, the gain is 71.7 dB or more, the error tail
+stays 110.6 mV above Vdsat, and the step settles in 59.6 ns or less.
+ota2_loop holds 97.3 deg and 63.8 deg of differential and CM phase margin
+at worst (build/sim/flk_b_blocks).

@@ -20,7 +20,7 @@ array.
    :width: 50%
 
 The sizes are those of the written GDS, and the areas those that LVS
-reports.
+reports in the run build/sim/flk_checks.
 
 .. list-table::
    :header-rows: 1
@@ -34,9 +34,9 @@ reports.
      - 618.6
      - 143 080
    * - ota
-     - 133.2
+     - 162.7
      - 454.3
-     - 60 529
+     - 73 900
 
 Every device row has a channel of met3 tracks above and below it. Drains
 and gates are brought up to the upper channel and sources, bulks and the
@@ -89,7 +89,7 @@ layout/ota.tcl. Each finger is a transistor of its own in the extraction,
 and both integrators' OTAs are simulated from it in every loop bench, so
 the units have as few fingers as a row height of about 40 um allows. With
 two fingers in place of four the extracted OTA held 79 transistors instead
-of 148 (91 with the present sizes), and a 20-period modulator run at tt took 121.5 s of CPU instead of
+of 148 (96 with the present sizes), and a 20-period modulator run at tt took 121.5 s of CPU instead of
 171.1 s (Vensig sign-off runs: CPU time, section 3).
 
 .. list-table::
@@ -111,8 +111,8 @@ of 148 (91 with the present sizes), and a 20-period modulator run at tt took 121
      - 80/4 in two fingers, 5 units
      - the tail's four units about the bias cascode
    * - First-stage loads and CMFB diode
-     - 4/2, 5 units
-     - ABBA about the diode
+     - 4/6, 6 units
+     - ABBA about the diode's two units
    * - Common-mode loads
      - 3.5/8 LVT, 4 units
      - mirror image, diodes outside

@@ -14,12 +14,12 @@ source [file join [file dirname [info script]] wiring.tcl]
 array set unit {
     source      {pfet_01v8_lvt  40    4     2}
     cascode     {pfet_01v8_lvt  40    4     2}
-    fixed       {pfet_01v8_lvt  36.25 4     2}
+    fixed       {pfet_01v8_lvt  36.25 4     4}
     error_tail  {pfet_01v8_lvt  38    8     3}
     power_down  {pfet_01v8      2     0.15  1}
     input       {pfet_01v8_lvt  16    1     2}
     error       {pfet_01v8_lvt  40    1     2}
-    load        {nfet_01v8      4     2     1}
+    load        {nfet_01v8      4     6     1}
     common      {nfet_01v8_lvt  3.5   8     1}
     reference   {nfet_01v8      2     4     1}
     driver      {nfet_01v8_lvt  30    1     2}
@@ -95,15 +95,16 @@ set y [row [list \
     [segment sensing  rs1b   sense_mid_p  sense] \
     [segment zero     rz2    firstn       zeron]] $x_start $y]
 
-# First-stage loads ABBA about the CMFB diode, common-mode loads and
-# drivers mirrored outside them
+# First-stage loads ABBA about the CMFB diode's two units, common-mode
+# loads and drivers mirrored outside them
 set y [row [list \
     [unit driver    mdrv1    outp    firstp  vss  vss] \
     [unit common    mcmd1    firstp  firstp  vss  vss] \
     [unit common    mcmx1    firstp  firstn  vss  vss] \
     [unit load      mload2b  firstn  cmfb    vss  vss] \
     [unit load      mload1b  firstp  cmfb    vss  vss] \
-    [unit load      mediode  cmfb    cmfb    vss  vss] \
+    [unit load      mediode1 cmfb    cmfb    vss  vss] \
+    [unit load      mediode2 cmfb    cmfb    vss  vss] \
     [unit load      mload1a  firstp  cmfb    vss  vss] \
     [unit load      mload2a  firstn  cmfb    vss  vss] \
     [unit common    mcmx2    firstn  firstp  vss  vss] \
