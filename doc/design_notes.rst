@@ -772,10 +772,10 @@ other corners read 3.58e-10 V^2 (ss_hot), 3.13e-10 V^2 (ss_cold) and
 not the cause. The four largest sources at 1 kHz are the first-stage loads
 (nfet_01v8, 4/2, 8 um^2 each), each 1.4e-14 V^2/Hz at the input, thirty
 times the next largest sources, which are PMOS devices of the OTA. The
-loads' gate area sets this line, so a fix needs at least four times their area
-at the same W/L, with the CMFB diode that they copy. The OTA has not been
-changed, and the row is unmet. The sndr row is met at every corner, with
-79.87 dB at ss_hot the lowest.
+loads' gate area sets this line, so a fix needs at least four times their
+area at the same W/L, with the CMFB diode that they copy. The OTA has not
+been changed, and the row is unmet. The sndr row is met at every corner,
+with 79.87 dB at ss_hot the lowest.
 
 1.62 Noise source left on in the gain run (integrator_noise, tt)
 -----------------------------------------------------------------
