@@ -185,3 +185,117 @@ costs about 8% more, which is the search state's behavioural sources. The
 30 samples at ss_cold and the run with no mismatch took 6783 s of CPU in
 all, about 219 s a run, two at a time (build/sim/threshold_samples).
 
+
+7. Newton failures at ff_cold
+=============================
+
+The clock generator alone costs twice as much at ff_cold as at the other
+corners, as the modulator does. Its schematic was run with the loads of the
+clock_phases bench and 150 fF on strobe, clk at 10.24 MHz, en high and
+rst_n released as in the modulator bench, for 41 clk periods after the
+release, with the bench's settings (trtol = 7, a 5 ns maximum step, KLU).
+The decks take their headers from the modulator runs and lie in
+build/sim/clock_cpu, one folder a run. The ss_cold header was written in
+the same form from the kit's ss, res_high and cap_high sections. The table
+gives ngspice's own statistics.
+
+============  ======================  ============  ==========  ========  ========
+Run folder    Models and conditions   Analysis (s)  Iterations  Accepted  Rejected
+============  ======================  ============  ==========  ========  ========
+cg_tt         tt, 1.8 V, 27 C         30.8          25160       5187      1150
+cg_ss_cold    ss, 1.62 V, -40 C       28.5          26073       5293      1083
+cg_ff_cold    ff, 1.98 V, -40 C       58.2          49375       6240      1342
+e_ff27        ff, 1.98 V, 27 C        28.4          26883       5346      1173
+e_ttcold      tt, 1.8 V, -40 C        38.8          36852       5648      1238
+============  ======================  ============  ==========  ========  ========
+
+Only fast devices at -40 C need the extra iterations. The ff models at 27 C
+cost no more than tt, and the tt models at -40 C take about half the
+excess. The modulator behaves the same way. The 20-period timing runs of
+the bench, side by side, printed 178.5 s at tt and 350.3 s at ff_cold
+(build/sim/fft_base_tt and build/sim/fft_base_ff), and copies of their
+decks rerun side by side with ngspice's statistics (mod_tt and mod_ff) took
+30015 iterations over 5654 accepted points at tt and 62050 over 7078 at
+ff_cold.
+
+The iterations of each time point were read by stopping the clock
+generator's run after every accepted point, for about 700 points after the
+release (pp_tt and pp_ff_cold). At tt the points took 5.3 iterations on
+average and none took more than 31. At ff_cold all points but six in each
+modulator period took the same 5.3 on average, while those six took 113 to
+224 iterations each, about 1000 a period and 46% of the iterations over
+those points. On each of them the Newton solve of a longer step failed once
+or twice and the step was cut by eight. ngspice raises any transient
+iteration limit below 100 to 100, so itl4 = 10 and itl4 = 30 gave identical
+runs, and every failure costs 100 iterations. The table lists the six
+points by their time after the rising clk edge.
+
+=================  ==================  ===============  ==========================================
+Rising clk edge    Point after (ns)    Iterations       Switching that the failed step reached
+=================  ==================  ===============  ==========================================
+div falls          0.62                224              strobe falls, phase 1 ends
+div falls          3.44, 4.24          123, 211         gap1 reader fires, phase 2 starts
+div rises          4.01, 4.42, 4.77    209, 113, 116    gap2 reader fires, phase 1 starts
+=================  ==================  ===============  ==========================================
+
+The failed steps are those that reach into one of the clock generator's
+switching cascades. At tt the same cascade is crossed by one converged step
+of 1 ns (cg_tt, 5.0 to 6.0 ns after the edge), after which the nodes held
+at a rail alternate from point to point by up to some tens of millivolts,
+as the trapezoidal rule does after a step over a fast edge. Gear
+integration, which damps such alternation, shows the same excess, so the
+alternation is not the cause. With breakpoints every 0.5 ns from 2.5 to 6
+ns after each rising clk edge, set by a source outside the circuit, the
+steps near the gap readers stay short and the five failures there
+disappear, leaving only the one at the strobe's fall (e_bp_ff_cold,
+wh_e_bp). Without the strobe generator and the reset synchronizer the
+failure at the strobe's fall disappears, and four failures a period remain
+near the gap readers (c_syncstrobe, wh_c_syncstrobe).
+
+The excess remains when the parts of the gap delay are replaced one at a
+time on the copy, so no single device of the delay causes it. The table
+gives the iterations of each copy at ff_cold, against 49375 for the circuit
+and 51221 for the copy without the strobe generator and the reset
+synchronizer.
+
+======================================================  ==============  ==========
+Copy at ff_cold                                         Run folder      Iterations
+======================================================  ==============  ==========
+standard-threshold devices in the gap readers           e_nolvt         54047
+ideal resistor and capacitor in the gap delays          e_idealrc       49879
+behavioural gap readers                                 e_bread         57105
+no strobe generator or reset synchronizer               c_syncstrobe    51221
+as c_syncstrobe, behavioural drivers of the gap RC      c_gapa          50094
+20 fF added at gap1_a and gap2_a                        e_capa          47553
+======================================================  ==============  ==========
+
+None of the simulator settings that were run on the copy removes them,
+looser ones included. The next table gives them.
+
+======================================================  ==============  ==========  ==========
+Setting on the copy                                     Run folders     ff_cold     tt
+======================================================  ==============  ==========  ==========
+bench's settings                                        cg_*            49375       25160
+Sparse 1.3 in place of KLU                              e_sparse*       49656       25088
+gmin = 1e-11                                            e_gmin          49814
+abstol = 1e-10                                          e_abstol        50055
+itl4 = 10 or 30                                         e_itl4_*        49375
+xmu = 0.45                                              e_xmu           62783
+Gear integration                                        e_gear_*        68896       43125
+1 ns maximum step                                       e_tmax1_*       62792       40171
+rshunt = 1e12                                           e_rsh12         49602
+rshunt = 1e8                                            e_rsh8          42898
+cshunt = 1 fF                                           e_csh15         44998
+breakpoints from 2.5 to 6 ns in 0.5 ns steps            e_bp_*          38995       32182
+breakpoints at 3.2, 4.2, 53.0 and 54.0 ns               e_bp2_*         40531       27272
+======================================================  ==============  ==========  ==========
+
+The shunt settings add a resistor or capacitor at every node, which changes
+the circuit, and they remove little. The breakpoints add time points in
+every clk period at every corner, so they cost more at tt than they save at
+ff_cold. In the modulator's 20-period runs, side by side, the first set
+took ff_cold from 337.4 s to 285.9 s and tt from 168.1 s to 214.9 s
+(mod_bp_ff and mod_bp_tt), so it was not kept and its time-step check was
+not run. The ff_cold run still costs twice the others, and its cause lies
+in the Newton solves at the clock generator's cascades rather than in any
+setting of the bench.
