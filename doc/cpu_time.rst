@@ -113,8 +113,8 @@ from the reference by up to 8 mV in 20 periods (design note 1.54).
 At ff_cold each period takes about twice the time points and Newton
 iterations of tt (7 iterations a time point against 5). The extra points
 fall 3 to 6 ns after each rising clk edge, where the clock generator's
-delay chains and non-overlap gates switch with faster edges. Nothing rings
-there.
+delay chains and non-overlap gates switch with faster edges. Section 7
+gives the cause.
 
 4. Sign-off runs and time-outs
 ==============================
@@ -237,6 +237,16 @@ div falls          0.62                224              strobe falls, phase 1 en
 div falls          3.44, 4.24          123, 211         gap1 reader fires, phase 2 starts
 div rises          4.01, 4.42, 4.77    209, 113, 116    gap2 reader fires, phase 1 starts
 =================  ==================  ===============  ==========================================
+
+The modulator shows the same failures. Its 20-period decks, stopped in the
+same way for about 500 points (ppmod_tt and ppmod_ff), took 5.8 iterations
+a point at tt with none above 37. At ff_cold they took the same 5.8 except
+at seven points a period, which took 106 to 214 iterations each, 43% of the
+iterations over those points. Most of them fall where the clock generator
+alone fails, at the strobe's fall and at the start of each phase. The
+others fall 1.6 to 1.9 ns after the rising clk edge, as a phase family
+ends, and 1 to 2.5 ns after the falling clk edge, where the strobe rises
+and the comparators decide.
 
 The failed steps are those that reach into one of the clock generator's
 switching cascades. At tt the same cascade is crossed by one converged step
