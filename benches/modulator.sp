@@ -81,8 +81,14 @@ cclear   clear_n  0        20f
 * Decimator
 * ---------------------------------------------------------------------------
 
-* The decimator runs in Icarus through d_cosim
-abits    [clk_bit clear_n q_high q_low] [dclk_bit dclear_n dq_high dq_low] logic_in
+* The decimator runs in Icarus through d_cosim. Icarus takes the inputs'
+* first values without an event, so a clear that is low from time zero
+* never fires the decimator's asynchronous clear and its registers stay
+* unknown. The clear is therefore held high for the first nanosecond, so
+* that its assertion is an edge.
+vpowerup powerup  0        pwl(0 {vdd} 1n {vdd} 1.1n 0)
+abits    [clk_bit clear_n q_high q_low powerup] [dclk_bit dclear_pin dq_high dq_low dpowerup] logic_in
+aclear   [dclear_pin dpowerup] dclear_n clear_or
 adecim   [dclk_bit dclear_n dq_high dq_low]
 +        [d15 d14 d13 d12 d11 d10 d9 d8
 +         d7 d6 d5 d4 d3 d2 d1 d0 dvalid] decimator
@@ -91,6 +97,7 @@ aword    [d15 d14 d13 d12 d11 d10 d9 d8
 +        [word15 word14 word13 word12 word11 word10 word9 word8
 +         word7 word6 word5 word4 word3 word2 word1 word0 valid] logic_out
 .model logic_in  adc_bridge in_low=0.9 in_high=0.9
+.model clear_or  d_or
 .model decimator d_cosim simulation="ivlng" sim_args=["decimator.vvp"]
 .model logic_out dac_bridge out_low=0 out_high=1
 
@@ -98,6 +105,7 @@ aword    [d15 d14 d13 d12 d11 d10 d9 d8
 .tran 0.5n {tstop} 0 {tmax}
 .save v(vdd) i(vsupply) v(refp) i(vrefp) v(refn) i(vrefn) v(ibias)
 .save v(rst_n) v(clk_bit) v(q_high) v(q_low) v(xdut.strobe) v(xdut.vcm)
+.save v(inp) v(inn)
 .save v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 .save v(valid) v(word15) v(word14) v(word13) v(word12) v(word11) v(word10) v(word9) v(word8)
 .save v(word7) v(word6) v(word5) v(word4) v(word3) v(word2) v(word1) v(word0)
@@ -110,6 +118,7 @@ run
 wrdata modulator.dat v(vdd) i(vsupply) v(refp) i(vrefp) v(refn) i(vrefn) v(ibias)
 + v(rst_n) v(clk_bit) v(q_high) v(q_low) v(xdut.strobe) v(xdut.vcm)
 + v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
++ v(inp) v(inn)
 + v(valid) v(word15) v(word14) v(word13) v(word12) v(word11) v(word10) v(word9) v(word8)
 + v(word7) v(word6) v(word5) v(word4) v(word3) v(word2) v(word1) v(word0)
 .endc

@@ -194,8 +194,8 @@ def input_noise(params, count, rng):
 # Loop
 # ---------------------------------------------------------------------------
 
-def run(x, params, rng=None, codes=None):
-    """Loop states and codes a period; codes given are replayed, not decided."""
+def run(x, params, rng=None, codes=None, initial=(0.0, 0.0)):
+    """Loop states and codes a period from the initial v1 and v2; codes given are replayed, not decided."""
     x = np.asarray(x, dtype=float)
     count = x.size
     if codes is not None:
@@ -223,7 +223,7 @@ def run(x, params, rng=None, codes=None):
     v1 = np.zeros(count)
     v2 = np.zeros(count)
     y = np.zeros(count, dtype=int)
-    state1 = state2 = 0.0
+    state1, state2 = initial
     for n in range(count):
         v1[n], v2[n] = state1, state2
         y[n] = quantize(state2, params.thresholds) if codes is None else codes[n]
@@ -242,9 +242,9 @@ def simulate(x_per_period, params, rng):
     return run(x_per_period, params, rng)
 
 
-def replay(x_per_period, codes, params):
+def replay(x_per_period, codes, params, initial=(0.0, 0.0)):
     """v1 and v2 (FS) a period for the given input and codes, noise off."""
-    _, v1, v2 = run(x_per_period, params, None, codes)
+    _, v1, v2 = run(x_per_period, params, None, codes, initial)
     return v1, v2
 
 

@@ -5,10 +5,14 @@
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 
+from vensig.agreement import compare
+from vensig.bench.sndr import blocks, parameters, write_parameters
 from vensig.codes import (average_power, before_strobe, common_mode_error, decimator_words,
                           mean_error, rising_edges, sample_codes, word_differences)
 from vensig.sinc3 import sinc3
@@ -26,6 +30,8 @@ CODE_COUNT = 256
 MAX_STEP = "5n"
 TRTOL = 7
 STROBE_LEAD = 1e-9
+BAND_HZ = 20000
+INPUT_LEAD = 6e-9       # input read ahead of the clk_bit edge, late in phase 1
 
 # The reference run of the time-step check: the tightest truncation-error
 # bound and a 0.2 ns step. A 1 ns step with trtol=1 was itself 0.29 mV off
@@ -47,7 +53,7 @@ set xtrtol={trtol}
 COLUMNS = ["time", "v(vdd)", "i(vsupply)", "v(refp)", "i(vrefp)", "v(refn)",
            "i(vrefn)", "v(ibias)", "v(rst_n)", "v(clk_bit)", "v(q_high)", "v(q_low)",
            "v(xdut.strobe)", "v(xdut.vcm)", "v(xdut.v1p)", "v(xdut.v1n)",
-           "v(xdut.v2p)", "v(xdut.v2n)"]
+           "v(xdut.v2p)", "v(xdut.v2n)", "v(inp)", "v(inn)"]
 WORD_BITS = [f"v(word{bit})" for bit in range(15, -1, -1)]
 COLUMNS += ["v(valid)"] + WORD_BITS
 
@@ -85,17 +91,19 @@ def compile_decimator(run_dir):
 
 
 def simulate(run_dir):
+    """Run the transient and return its own CPU seconds."""
     with open(run_dir / "ngspice.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run_dir, stdout=log,
-                                stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run_dir, stdout=log,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
     text = (run_dir / "ngspice.log").read_text(errors="replace")
-    if result.returncode != 0:
-        raise SystemExit(f"modulator: ngspice exit {result.returncode}, see {run_dir}/ngspice.log")
+    if process.returncode != 0:
+        raise SystemExit(f"modulator: ngspice exit {process.returncode}, see {run_dir}/ngspice.log")
     for marker in ("Error:", "error on line", "Simulation interrupted", "timestep too small"):
         if marker in text:
             raise SystemExit(f"modulator: ngspice reported '{marker}', see {run_dir}/ngspice.log")
-    usage = os.times()
-    return usage.children_user + usage.children_system
+    return usage.ru_utime + usage.ru_stime
 
 
 def simulated_time(run_dir):
@@ -140,7 +148,7 @@ def records(run_dir, vdd):
     return columns, table, (v2p, v2n, vcm)
 
 
-def measure(run_dir, xin, vdd):
+def measure(run_dir, xin, vdd, params):
     columns, table, (v2p, v2n, vcm) = records(run_dir, vdd)
     codes, edges = table["code"], table["edge_s"]
     mean, error = mean_error(codes, xin, FIRST_CODE, CODE_COUNT)
@@ -169,7 +177,22 @@ def measure(run_dir, xin, vdd):
             handle.write("  ".join(pair) + "\n")
     word_errors = word_differences(words, expected)
 
-    return mean, error, power * 1e3, cm_error * 1e3, codes.size, len(expected), word_errors
+    # the model on the input that was sampled, states in units of the reference at the strobe
+    reference = columns["v(refp)"] - columns["v(refn)"]
+    sampled = edges - INPUT_LEAD
+    x = np.interp(sampled, t, columns["v(inp)"] - columns["v(inn)"]) / np.interp(sampled, t, reference)
+    (scale,) = before_strobe(t, columns["v(xdut.strobe)"], edges, [reference], vdd / 2, STROBE_LEAD)
+    agreement = compare(x, codes, table["v1_strobe_v"] / scale, table["v2_strobe_v"] / scale,
+                        params, FIRST_CODE, CODE_COUNT)
+
+    figures = {
+        "mean_code_fs": (mean, 6), "mean_error_fs": (error, 6), "power_mw": (power * 1e3, 4),
+        "v2_cm_error_mv": (cm_error * 1e3, 3), "decimator_words": (len(expected), 0),
+        "word_errors": (word_errors, 0), "model_mean_fs": (agreement.model_mean, 6),
+        "model_error_fs": (agreement.model_error, 6), "state_error_fs": (agreement.state_error, 5),
+        "v1_state_error_fs": (agreement.v1_error, 5), "input_mean_fs": (float(x[FIRST_CODE:].mean()), 6),
+    }
+    return figures, codes.size
 
 
 def main():
@@ -194,8 +217,8 @@ def main():
     trtol, max_step = (REFERENCE_TRTOL, REFERENCE_MAX_STEP) if reference else (TRTOL, MAX_STEP)
     write_deck(run_dir, xin, periods, trtol, max_step)
     compile_decimator(run_dir)
-    seconds = simulate(run_dir)
     if periods != PERIODS or reference:
+        seconds = simulate(run_dir)
         simulated = simulated_time(run_dir)
         full = START_UP + (PERIODS + 1.5) * PERIOD
         try:
@@ -207,18 +230,32 @@ def main():
               f"in {seconds:.1f} s of CPU; {seconds * full / simulated / 60:.1f} min "
               f"extrapolated to {PERIODS} periods ({full * 1e6:.1f} us)")
         return 0
+
+    # The model's block simulations run beside the transient, in their own
+    # folders, so that no figure is taken from another bench.
+    folder = run_dir / "model"
+    folder.mkdir(exist_ok=True)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        found = pool.submit(blocks, folder)
+        seconds = simulate(run_dir)
+        try:
+            params, rows, _ = parameters(found.result(), float(environment("SIGNOFF_TEMP")),
+                                         BAND_HZ, mismatch_seed=None)
+        except (MeasureError, ValueError) as failure:
+            raise SystemExit(f"modulator: model parameters: {failure}")
+    params = replace(params, temperature=None, ota_thermal=None, ota_flicker=None)
+    write_parameters(folder / "parameters.txt", rows)
+
     try:
-        mean, error, power_mw, cm_error_mv, count, word_count, word_errors = measure(run_dir, xin, vdd)
+        figures, count = measure(run_dir, xin, vdd, params)
     except MeasureError as failure:
         raise SystemExit(f"modulator: {failure}")
 
-    print(f"modulator at xin {xin:+.3f} FS: {count} codes, {seconds:.0f} s of CPU")
-    print(f"mean_code_fs = {mean:.6f}")
-    print(f"mean_error_fs = {error:.6f}")
-    print(f"power_mw = {power_mw:.4f}")
-    print(f"v2_cm_error_mv = {cm_error_mv:.3f}")
-    print(f"decimator_words = {word_count}")
-    print(f"word_errors = {word_errors}")
+    print(f"modulator at xin {xin:+.3f} FS: {count} codes, {seconds:.0f} s of CPU in the transient; "
+          "the model runs with its noise off on the sampled input, with parameters from "
+          f"its own block simulations in {folder}")
+    for name, (value, digits) in figures.items():
+        print(f"{name} = {value:.{digits}f}")
 
 
 if __name__ == "__main__":

@@ -175,8 +175,11 @@ def blocks(run_dir):
 # Parameters
 # ---------------------------------------------------------------------------
 
-def parameters(found, temperature, band_hz):
-    """Model parameters, and (name, value, unit, source) rows for parameters.txt."""
+def parameters(found, temperature, band_hz, mismatch_seed=MISMATCH_SEED):
+    """Model parameters, and (name, value, unit, source) rows for parameters.txt.
+
+    With mismatch_seed None the capacitors keep their drawn values.
+    """
     nominal = model.Parameters()
     parasitic = found["gate_f"] + ROUTING
     gain = 10 ** (found["dc_gain_db"] / 20)
@@ -198,14 +201,17 @@ def parameters(found, temperature, band_hz):
         ota_flicker=model.Flicker(flicker.coefficient, flicker.exponent),
         thresholds=(found["threshold_high_fs"], found["threshold_low_fs"]),
     )
-    params = model.mismatched(params, matching, np.random.default_rng(MISMATCH_SEED))
+    if mismatch_seed is not None:
+        params = model.mismatched(params, matching, np.random.default_rng(mismatch_seed))
+    drawn = (f"Vensig architecture section 2, kit MIM matching seed {mismatch_seed}"
+             if mismatch_seed is not None else "Vensig architecture section 2, as drawn")
 
     rows = [
-        ("cs1",              params.cs1 * 1e12,        "pF",    f"Vensig architecture section 2, kit MIM matching seed {MISMATCH_SEED}"),
-        ("ci1",              params.ci1 * 1e12,        "pF",    f"Vensig architecture section 2, kit MIM matching seed {MISMATCH_SEED}"),
-        ("cs2",              params.cs2 * 1e12,        "pF",    f"Vensig architecture section 2, kit MIM matching seed {MISMATCH_SEED}"),
-        ("cff",              params.cff * 1e12,        "pF",    f"Vensig architecture section 2, kit MIM matching seed {MISMATCH_SEED}"),
-        ("ci2",              params.ci2 * 1e12,        "pF",    f"Vensig architecture section 2, kit MIM matching seed {MISMATCH_SEED}"),
+        ("cs1",              params.cs1 * 1e12,        "pF",    drawn),
+        ("ci1",              params.ci1 * 1e12,        "pF",    drawn),
+        ("cs2",              params.cs2 * 1e12,        "pF",    drawn),
+        ("cff",              params.cff * 1e12,        "pF",    drawn),
+        ("ci2",              params.ci2 * 1e12,        "pF",    drawn),
         ("mim_matching",     matching * 1e2,           "%um",   "kit sw_mm_cmim"),
         ("cp",               parasitic * 1e15,         "fF",    "ota_loop input gate capacitance plus 20 fF routing"),
         ("ota_gain",         found["dc_gain_db"],      "dB",    "ota_loop extracted OTA, both integrators"),
