@@ -797,6 +797,43 @@ the band this is 2.5e-10 V^2, against the budget's 1e-10 V^2
 figure is an estimate, since ngspice has no periodic noise analysis, and
 the cause of the noise above 100 MHz has not been simulated.
 
+1.64 Replay of the whole run drifts (modulator, tt)
+---------------------------------------------------
+
+The first state agreement replayed the model from v1 = v2 = 0 through all
+401 codes of the 400-period run at tt (build/sim/full_tt) and gave an RMS
+v2 difference of 1.14 FS, growing steadily through the run. A least-squares
+fit of each period's change of v1 and v2 to the codes and states showed
+coefficients within 1.6% of 1/2 and residuals of 2e-4 FS, so the circuit
+was not at fault. An open-loop replay integrates any offset twice, and
+about 1e-4 FS a period in integrator 1 moves v2 by about 1 FS in 400
+periods. The replay now starts from the measured v1 and v2 at each code
+and runs eight periods on the same input and codes. On the same run this
+gives 0.0057 FS, against 0.056 FS for a model loop with Ci1 10% high.
+
+1.65 Decimator registers unknown in the modulator run (modulator, tt)
+---------------------------------------------------------------------
+
+The first 400-period run with the decimator through d_cosim
+(build/sim/full_tt) gave no valid word, so the row read one word missing.
+Icarus takes the first value of each d_cosim input without an event, and
+the decimator's clear is low from time zero while clk_bit is still, so the
+asynchronous clear never fired and every register stayed unknown. A probe
+module that prints its inputs' events showed rst_n starting at 0 with no
+edge. The bench now holds the decimator's clear high for the first
+nanosecond, so its assertion is an edge, and the decimator is cleared
+before the first bit clock.
+
+1.66 XSPICE devices drop the truncation bound (modulator, tt)
+-------------------------------------------------------------
+
+With the d_cosim decimator and its bridges in the deck, ngspice printed
+"Reducing trtol to 1 for xspice 'A' devices". A bound of 1 cost the
+modulator run two to three times the CPU of the default bound in the
+timing runs of the CPU time note (section 3), and the run was stopped. The
+bench sets the control variable xtrtol to its own trtol, so the analog
+time-step control is the one that the time-step check was run with.
+
 1.70 A code taken beyond the case (decimator, tt)
 -------------------------------------------------
 

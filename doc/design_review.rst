@@ -22,9 +22,8 @@ first code after a release) were reviewed by a reviewer who had only the
 specification and the changed plan (rows C6 onwards). The OTA's larger
 second stage was reviewed in the same way after it was built (rows C10 to
 C12). The table below keeps each finding with its failing case, its
-severity, the fix and the test or run that covers it. "Pending" names the
-part of the specification, listed in signoff/pending, that will carry the
-test.
+severity, the fix and the test or run that covers it. A row that is
+still unmet stands in signoff/pending.
 
 2. Findings
 ===========
@@ -45,8 +44,10 @@ The findings are listed in the order of the review, serious ones first.
        -32768, and a model with the same rule agrees.
      - serious
      - 23-bit integrators and combs, a model sinc3 in unbounded integers.
-     - Pending (decimator): cocotb and model cases of 400 codes of +1, -1, 0
-       and a step from -1 to +1.
+     - decimator.failures (cocotb on Icarus against the reference sinc3)
+       with 400 codes of +1, -1 and 0 and a step from -1 to +1, and the same
+       cases in the reference's own tests; the planted fault with 22-bit
+       registers fails decimator_bench.
    * - 2
      - clk_bit stops while rst_n is low, so a synchronous clear never acts,
        the first two words are partial but flagged valid, and a 288-period
@@ -54,8 +55,11 @@ The findings are listed in the order of the review, serious ones first.
      - serious
      - Asynchronous clear, valid from the third word, the decimator in the
        modulator run through d_cosim with 400 periods.
-     - Pending (decimator, decimator_cosim): Icarus reset test with clk_bit
-       held still, a full word compared with the model at every corner.
+     - decimator.unknown_outputs (Icarus reset test with clk_bit held
+       still), and modulator.word_errors (row decimator_in_loop): the
+       modulator run takes the decimator through d_cosim for 400 periods
+       and compares its third word with the model's sinc3 at every
+       corner.
    * - 3
      - The mean of codes 32 to 287 moves only with input offset, so wrong
        coefficients or a 40 dB OTA still give the ideal mean and the
@@ -64,17 +68,23 @@ The findings are listed in the order of the review, serious ones first.
      - Keep the locked row and add modulator.state_error_fs, the RMS
        difference of v2 at each strobe against the model replayed from the
        same codes.
-     - Pending (model_error_figure, fault_model). The modulator bench
-       already writes v2 at every clk_bit edge beside each code
-       (codes.txt in its run folder) for that comparison.
+     - modulator.model_error_fs (locked row) and modulator.state_error_fs
+       (row state_agreement) at every corner, the model run with its noise
+       off on the sampled input. The replay restarts from the measured
+       states and runs eight periods, because a replay of the whole run
+       integrates any offset twice (design note 1.64). The fault of Ci1
+       10% high is run outside CI (make fault-state).
    * - 4
      - OTA1's flicker noise with an NMOS pair of 10/0.5 is about 2.4e-9 V^2
        in band and alone breaks 76 dB.
      - serious
      - PMOS input pair of at least 40 um^2 a device, a flicker line in the
        budget, OTA1's .noise in the model.
-     - OTA input pair drawn at 64/1 (64 um^2) in circuits/ota.spice. The
-       .noise run and the input_noise row are pending (sndr_bench).
+     - sndr.flicker_uv (row flicker_noise, at most 1e-10 V^2) and
+       sndr.noise_uv from .noise of integrator 1 at every corner, both fed
+       to the model. The input pair is not the limit, but the first-stage
+       NMOS loads are, and the row is unmet (signoff/pending, design note
+       1.61). The planted fault with small load devices fails sndr.
    * - 5
      - About 300 MOSFETs and 800 to 1,000 points a period suggest 12 to 15
        minutes a modulator run, beyond the CI budget.
@@ -115,15 +125,15 @@ The findings are listed in the order of the review, serious ones first.
        (1-z^-1)^2 / (1 - z^-1 + 0.5 z^-2), about 6 dB above the plain one.
      - minor
      - Kept as specified; the datasheet states the NTF and the gain.
-     - Pending (sndr_bench): effective quantizer gain and the NTF fitted
-       from the model's bitstream.
+     - sndr.quantizer_gain and sndr.ntf_a1, sndr.ntf_a2 from the model's
+       bitstream at every corner, stated in the datasheet.
    * - 10
      - The quantization line assumed exact thresholds; at the edges of the
        40 mV row SQNR falls to 81.6 dB.
      - minor
      - Budget of 86 to 89 dB.
-     - Pending (sndr_bench): model runs with thresholds at +-0.30, +-0.20
-       and skewed.
+     - Model test with the thresholds at +-0.30, +-0.20 and skewed
+       (tests/test_model.py).
    * - 11
      - 150 uA cannot give 60 MHz at 65 degrees.
      - minor
@@ -135,7 +145,8 @@ The findings are listed in the order of the review, serious ones first.
        mean by about 0.004 FS.
      - minor
      - As finding 3; the window term goes into the error budget.
-     - Pending (model): a model test at x = 0.25 and 0.2501.
+     - Model test at x = 0.25 and 0.2501 that prints both window terms
+       (tests/test_model.py).
    * - 13
      - Each threshold moves about 2 mV per mV of OTA2 output common-mode
        error, and a device on the 0.71 V tap is cut off at ss_cold.
@@ -155,7 +166,7 @@ The findings are listed in the order of the review, serious ones first.
      - serious
      - en low acts as a reset in the clock generator (divider held,
        latches at level 0, OTA inputs at VCMI), rst_n must be low when en
-       rises; the decimator will clear on the same condition.
+       rises; the decimator clears on the same condition.
      - clock_phases.sleep_errors at every corner.
    * - P2
      - A CM break with a large L and C removes the error amplifier's gate
@@ -191,8 +202,9 @@ The findings are listed in the order of the review, serious ones first.
      - minor
      - The clock generator's internal reset is brought out as the
        decimator's only reset.
-     - Pending (decimator): cocotb cases with en pulses shorter than one
-       clk.
+     - decimator.failures with en held low for 2 us and an en pulse of
+       30 ns, through a model of the clock generator's reset path; the
+       modulator run drives the decimator from the modulator's clear_n.
    * - C4
      - A common-mode injection bench with floating summing nodes has no
        defined operating point.
