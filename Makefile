@@ -11,7 +11,7 @@ PYTHON  := $(VENV)/bin/python
 # Benches start their scripts as python3, so the environment's comes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all env test modulator bench signoff time-modulator check-step crossed layout layout-image datasheet clean
+.PHONY: all env test modulator bench signoff time-modulator check-step crossed fault-state layout layout-image datasheet clean
 
 all: test
 
@@ -62,6 +62,17 @@ check-step: env layout
 CROSSED := ss_cold_high,ff_hot_low,ss_cold_rc_low,ff_cold_rc_high,sf_cold_low,fs_hot_low
 crossed: env layout
 	signoff sim benches/crossed_corners.toml ota_loop tgate_ron integrator_step quantizer_threshold clock_phases power_down --corner $(CROSSED) --samples 0 --out build/sim/crossed
+
+# Integrator 1 with Ci1 10% high against the state agreement, on a copy of
+# the committed tree, schematic, tt. A modulator row costs a whole run a
+# corner, so this fault stays out of sign-off.
+FAULT_COPY := build/fault_state
+fault-state: env
+	rm -rf $(FAULT_COPY)
+	mkdir -p $(FAULT_COPY)
+	git archive HEAD | tar -x -C $(FAULT_COPY)
+	patch -d $(FAULT_COPY) -p1 < tests/faults/ci1_ten_percent_high.patch
+	cd $(FAULT_COPY) && signoff sim signoff/vensig.toml modulator --corner tt --at xin=$(XIN) --samples 0 --schematic --out $(CURDIR)/build/sim/fault_state
 
 # ---------------------------------------------------------------------------
 # Layout
