@@ -10,10 +10,11 @@ quantizer, and a three-level switched-capacitor DAC closes both loops. Each
 comparator of the quantizer subtracts its ladder tap from v2 on a
 switched-capacitor front end and hands a single-pair latch a fixed common
 mode. Integrator 1 and its OTA are drawn in Magic. A sinc3 decimator by 128
-will turn the bits into a 16-bit word at 40 kS/s; it is not built yet
-(signoff/pending lists it with every other part still to come). The project
-is judged by the sign-off command `signoff`, and only a run that ends with
-SIGNOFF PASS is signed off.
+in SystemVerilog (rtl/decimator.sv) turns the bits into a 16-bit word at 40
+kS/s, and a Python model of the loop (vensig/model.py), fed by block
+simulations at each corner, gives the SNDR. The project is judged by the
+sign-off command `signoff`, and only a run that ends with SIGNOFF PASS is
+signed off. The datasheet is doc/datasheet.rst.
 
 ```
              +----------------+      +----------------+      +--------------+
@@ -26,8 +27,10 @@ SIGNOFF PASS is signed off.
                      |        dacp/dacn/dacz   |             +-------------+
                      +-------------------------+-------------| dac_decoder |
                                                              +-------------+
-   clk, rst_n, en --> clock_generator --> p1, p1d, p2, p2d, strobe, rst, clk_bit
+   clk, rst_n, en --> clock_generator --> p1, p1d, p2, p2d, strobe, rst, clk_bit, clear_n
    ibias ----------> bias ------------> ib1, ib2, vcmi       refp/refn --> ladder, vcm
+
+   q_high, q_low, clk_bit, clear_n --> decimator (sinc3 by 128) --> data[15:0], valid
 ```
 
 ## Results
@@ -114,52 +117,65 @@ signoff/pending.
 
 Two commands on a fresh machine with the tools below: the first makes the
 Python environment and the layout, then runs the whole modulator on
-transistors at typical with +0.25 FS in and prints the mean code and the
-power; the second makes the environment if needed and runs the tests of the
-project's own measurement code.
+transistors at typical with +0.25 FS in, the decimator in Icarus beside it,
+and prints the mean code, the power, the decimator's words against the
+model's sinc3 and the model's agreement; the second makes the environment
+if needed and runs the tests of the project's own measurement code.
 
 ```
 make modulator
 make test
 ```
 
-`make bench BENCH=ota_loop CORNER=ss_cold` runs one bench at one corner,
-`make layout` writes the GDS of integrator 1 and its OTA into build/layout,
-and `make signoff` runs both sign-off configurations as CI does. Runs that
-are kept out of CI because of their length have targets of their own:
-`make time-modulator` (20-period CPU timing at tt and ff_cold), `make
-check-step CORNER=...` (the modulator's time-step settings against trtol=1
-and a 0.2 ns step) and `make crossed` (each block's shortest bench at the
-crossed corners of doc/crossed_corners.rst).
+`make bench BENCH=sndr CORNER=ss_hot` runs one bench at one corner, `make
+layout` writes the GDS of integrator 1 and its OTA into build/layout, and
+`make signoff` runs both sign-off configurations as CI does. `make
+datasheet RUN=build/signoff/vensig` draws the datasheet's spectrum and SNDR
+plots (doc/datasheet_spectrum.png, doc/datasheet_sndr_level.png) from the
+sndr bench of a sign-off run, each titled with the run folder and its
+verdict. Runs that are kept out of CI because of their length have targets
+of their own: `make time-modulator` (20-period CPU timing at tt and
+ff_cold), `make check-step CORNER=...` (the modulator's time-step settings
+against trtol=1 and a 0.2 ns step), `make crossed` (each block's shortest
+bench at the crossed corners of doc/crossed_corners.rst) and `make
+fault-state` (integrator 1 with Ci1 10% high against the state agreement).
 
 ## Tools
 
-The project needs ngspice, Magic, netgen, KLayout with its Python module
-($PYTHON_EXE), Python 3 with numpy, scipy and pytest (installed by the
-Makefile into build/venv from requirements.txt), and the sign-off command
-`signoff`, which judges every row of the specification over corners and
-mismatch, and DRC, LVS and extraction of the drawn block. Only a run that
-ends with `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every
-failing item stands in signoff/pending, which CI prints. `.ci/run` installs
-the system packages, runs `make test` and `make layout`, then `signoff run`
-on signoff/vensig.toml and signoff/integrator1.toml.
+The project needs ngspice with XSPICE and its Icarus bridge for d_cosim,
+Icarus Verilog, Yosys, OpenROAD and OpenROAD-flow-scripts ($FLOW_HOME, with
+the sky130hd platform), Magic, netgen, KLayout with its Python module
+($PYTHON_EXE), Python 3 with numpy, scipy, matplotlib, cocotb and pytest
+(installed by the Makefile into build/venv from requirements.txt), and the
+sign-off command `signoff`, which judges every row of the specification
+over corners and mismatch, and DRC, LVS and extraction of the drawn block.
+Only a run that ends with `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
+means that every failing item stands in signoff/pending, which CI prints.
+`.ci/run` installs the system packages, runs `make test` and `make layout`,
+then `signoff run` on signoff/vensig.toml and signoff/integrator1.toml.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block |
-| benches/ | ngspice decks, one a bench, and the crossed-corner configuration |
+| rtl/ | the sinc3 decimator (SystemVerilog) |
+| benches/ | ngspice decks, one a bench, the decimator's cocotb and Icarus benches, and the crossed-corner configuration |
+| flow/ | the decimator's OpenROAD flow settings, constraints and slack script |
 | layout/ | Magic Tcl scripts of integrator 1 and its OTA, and the picture script |
-| vensig/ | measurement code and the command benches (Python) |
+| vensig/ | the loop model, measurement code and the command benches (Python) |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| tests/ | tests of the measurement code, planted faults (tests/faults) |
-| doc/ | design review, design notes, layout, CPU time, crossed corners, architecture changes |
+| tests/ | tests of the measurement code and the model, code streams (tests/cases), planted faults (tests/faults) |
+| doc/ | datasheet, design review, design notes, layout, CPU time, crossed corners, architecture changes |
 
 The planted faults of tests/faults are patches that the sign-off runs apply
 to a copy of the project. The transmission gate drawn with the standard
-PMOS is caught by tgate_on_resistance and integrator 1 with one
-integrating unit drawn as a dummy by LVS. The drawn OTA without the
+PMOS is caught by tgate_on_resistance, integrator 1 with one integrating
+unit drawn as a dummy by LVS, the decimator with 22-bit registers by
+decimator_bench, and the OTA with its load devices drawn at a quarter of
+their size (a figure of the model) by sndr. The drawn OTA without the
 capacitors across its CMFB sensing resistors stops the operating point of
 ota_loop instead of failing phase_margin_cm, which counts as no catch, so
-it stands in signoff/pending as a listed miss.
+it stands in signoff/pending as a listed miss. Integrator 1 with Ci1 10%
+high (tests/faults/ci1_ten_percent_high.patch) is run outside sign-off by
+`make fault-state`, since it is aimed at a row of the modulator run.
