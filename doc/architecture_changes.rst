@@ -137,6 +137,12 @@ the extraction the largest step now settles to 0.1% in 52.6 to 70.6 ns
 over the four sign-off corners, and the 0.4 V step in at most 56.4 ns in
 30 mismatch samples at ss_cold.
 
+The first-stage loads were later lengthened from 4/2 to 4/6 for OTA1's
+flicker noise, and the CMFB diode that they copy became two units at 18
+uA (design notes 1.80 to 1.83). Each OTA then draws about 240 uA at
+typical. The OTA's rows hold at the four corners and in the 30 mismatch
+samples at ss_cold.
+
 6. Decimator clear
 ==================
 

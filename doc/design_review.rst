@@ -82,9 +82,10 @@ The findings are listed in the order of the review, serious ones first.
        budget, OTA1's .noise in the model.
      - sndr.flicker_uv (row flicker_noise, at most 1e-10 V^2) and
        sndr.noise_uv from .noise of integrator 1 at every corner, both fed
-       to the model. The input pair is not the limit, but the first-stage
-       NMOS loads are, and the row is unmet (signoff/pending, design note
-       1.61). The planted fault with small load devices fails sndr.
+       to the model. The first-stage NMOS loads, not the input pair, set
+       the line, and were lengthened to 4/6 to meet it (design notes 1.61
+       and 1.80 to 1.83). The planted fault with small load devices fails
+       sndr.
    * - 5
      - About 300 MOSFETs and 800 to 1,000 points a period suggest 12 to 15
        minutes a modulator run, beyond the CI budget.
