@@ -73,7 +73,10 @@ The findings are listed in the order of the review, serious ones first.
        off on the sampled input. The replay restarts from the measured
        states and runs eight periods, because a replay of the whole run
        integrates any offset twice (design note 1.64). The fault of Ci1
-       10% high is run outside CI (make fault-state).
+       10% high is run outside CI (make fault-state): on the schematic at
+       tt it gave 0.058 FS against 0.00064 FS without it, with the mean
+       code and the model's mean both at 0.25 exactly
+       (build/sim/state_ci1 and build/sim/state_ci1_nominal).
    * - 4
      - OTA1's flicker noise with an NMOS pair of 10/0.5 is about 2.4e-9 V^2
        in band and alone breaks 76 dB.
