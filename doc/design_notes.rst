@@ -840,10 +840,10 @@ time-step control is the one that the time-step check was run with.
 With the replay from the measured states, the 400-period run at tt on the
 extracted OTAs (build/sim/full2_tt) gives 0.0057 FS, and the same run on
 the schematic (build/sim/state_ci1_nominal) 0.00064 FS. A fit of each
-period's change of v2 on the extracted run gives integrator 2's
-coefficients 1.6% below 1/2, within the 1% settling to which the plan
-holds integrator 2 with the 0.9 V step and the extracted OTA's slower
-response, and the model carries no settling term for integrator 2. With
+period's change of v2 on an earlier extracted run (build/sim/full_tt)
+gives integrator 2's coefficients 1.6% below 1/2. The model carries no
+settling term for integrator 2, which the plan holds only to 1% in 85 ns,
+and the cause of the 1.6% has not been simulated further. With
 Ci1 10% high the schematic run gives 0.058 FS (build/sim/state_ci1). The
 state_agreement row holds the figure to 0.02 FS, near the geometric middle
 of 0.0057 and 0.058 FS.
