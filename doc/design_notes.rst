@@ -961,3 +961,23 @@ schematic of note 1.52, the gain is 71.7 dB or more, the error tail
 stays 110.6 mV above Vdsat, and the step settles in 59.6 ns or less.
 ota2_loop holds 97.3 deg and 63.8 deg of differential and CM phase margin
 at worst (build/sim/flk_b_blocks).
+
+1.84 Common-mode range at fs_hot_low after the load change (ota_loop, quantizer_threshold, crossed)
+---------------------------------------------------------------------------------------------------
+
+The crossed-corner run of ota_loop and integrator_large on the drawn OTA
+with the 4/6 loads (build/sim/crossed_flicker) gives an output
+common-mode error of 46.6 mV at fs_hot_low (fast PMOS, slow NMOS, 85 C,
+1.62 V), where the OTA of note 1.51 gave 9.34 mV. The error amplifier's
+tail keeps 516 mV above Vdsat there, so the amplifier is not starved. The
+loads' range of +-35% (note 1.83) is too narrow for the slow NMOS loads
+against the fast PMOS sources, and the error pair runs out of current. The
+quantizer_threshold bench at that corner (build/sim/crossed_flicker_thr)
+then finds no q_low transition at the low common mode, because OTA2's
+output common mode lies outside the search. Every other figure of those
+runs holds its row except the two misses of the crossed-corner note,
+section 3 (tail margin 42.1 mV at sf_cold_low, hold margin 54.71 deg at
+ff_cold_rc_high). A wider range needs a larger error-amplifier current
+(about twice the tail, 6.4 uA more an OTA) and a new check of the
+common-mode margins at the locked corners. It has not been tried, and
+the crossed figure stands in signoff/pending.
