@@ -159,15 +159,18 @@ noise, with a CMFB diode of two units (design notes 1.80 to 1.83). The
 drawn OTA was run again at the six crossed corners with ota_loop and
 integrator_large (build/sim/crossed_flicker, no mismatch), and the
 quantizer at fs_hot_low (build/sim/crossed_flicker_thr). The table gives
-the figures that changed against section 3.
+the figures of the six corners.
 
-===================  ===========  ===========  =========  ===========
-Corner               CM error     Tail margin  PM hold    Large step
-===================  ===========  ===========  =========  ===========
-fs_hot_low           46.6 mV      83 mV        87.7 deg   62.1 ns
-sf_cold_low          under 10 mV  42 mV        over 55    under 85
-ff_cold_rc_high      under 10 mV  over 50 mV   54.7 deg   under 85
-===================  ===========  ===========  =========  ===========
+===================  ===========  ===========  =========  =========  ===========
+Corner               DC gain      Tail margin  CM error   PM hold    Large step
+===================  ===========  ===========  =========  =========  ===========
+ss_cold_high         72.9 dB      158 mV       0.64 mV    59.6 deg   42.0 ns
+ff_hot_low           68.8 dB      60 mV        8.00 mV    82.5 deg   36.8 ns
+ss_cold_rc_low       72.1 dB      88 mV        0.72 mV    79.3 deg   50.1 ns
+ff_cold_rc_high      72.8 dB      165 mV       2.16 mV    54.7 deg   55.9 ns
+sf_cold_low          72.2 dB      42 mV        1.88 mV    69.9 deg   53.6 ns
+fs_hot_low           64.7 dB      83 mV        46.6 mV    87.7 deg   62.1 ns
+===================  ===========  ===========  =========  =========  ===========
 
 The loads' narrower range lets the output common mode drift 46.6 mV from
 vcm at fs_hot_low, where it was 9.3 mV before, and the threshold search
@@ -176,6 +179,6 @@ This third miss stands in signoff/pending beside the two of section 3.
 The differential and common-mode margins, the CMFB tail and the largest
 step hold their rows at all six crossings (phase_margin 81.2 deg,
 phase_margin_cm 59.8 deg, phase_margin_cm_hold 59.8 deg, cmfb_tail_margin
-66.5 mV and settling_largest 62.1 ns at worst). The clock generator, the
-transmission gate and power-down were not run again, since their circuits
-did not change.
+66.5 mV and settling_largest 62.1 ns at worst). clock_phases, tgate_ron,
+power_down and integrator_step were not run again at the crossed corners,
+nor quantizer_threshold at the other five.
