@@ -6,10 +6,10 @@ import json
 import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
+from vensig import logged
 from vensig.decimator_cases import codes_of, read_case
 from vensig.sinc3 import sinc3
 from vensig.wrdata import MeasureError
@@ -86,15 +86,7 @@ def unknown_outputs(text):
 # ---------------------------------------------------------------------------
 
 def run(command, log, cwd, environment=None):
-    with open(log, "w") as handle:
-        try:
-            result = subprocess.run(command, cwd=cwd, stdout=handle, stderr=subprocess.STDOUT,
-                                    env=environment, timeout=TIME_LIMIT_S)
-        except subprocess.TimeoutExpired:
-            raise SystemExit(f"decimator: {command[0]} timed out, see {log}")
-    if result.returncode != 0:
-        raise SystemExit(f"decimator: {command[0]} exit {result.returncode}, see {log}")
-    return Path(log).read_text(errors="replace")
+    return logged.run("decimator", command, log, cwd, TIME_LIMIT_S, environment)
 
 
 def reset_test(run_dir):

@@ -6,11 +6,11 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 from pathlib import Path
 
+from vensig import logged
 from vensig.wrdata import MeasureError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -78,15 +78,7 @@ def route_violations(text):
 # ---------------------------------------------------------------------------
 
 def run(command, log, environment=None, limit=FLOW_LIMIT_S):
-    with open(log, "w") as handle:
-        try:
-            result = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT,
-                                    env=environment, timeout=limit)
-        except subprocess.TimeoutExpired:
-            raise SystemExit(f"flow: {command[0]} timed out, see {log}")
-    if result.returncode != 0:
-        raise SystemExit(f"flow: {command[0]} exit {result.returncode}, see {log}")
-    return Path(log).read_text(errors="replace")
+    return logged.run("flow", command, log, ROOT, limit, environment)
 
 
 def flow(run_dir, flow_home):
