@@ -309,3 +309,32 @@ took ff_cold from 337.4 s to 285.9 s and tt from 168.1 s to 214.9 s
 not run. The ff_cold run still costs twice the others, and its cause lies
 in the Newton solves at the clock generator's cascades rather than in any
 setting of the bench.
+
+8. Run of 400 periods with the decimator
+========================================
+
+The modulator run now lasts 400 periods, so that the decimator, which runs
+in Icarus through d_cosim beside the transient, delivers its first full
+word, and it runs the model's block simulations (ota_loop,
+integrator_step, integrator_large, quantizer_threshold and the noise deck)
+beside the transient in two more ngspice processes. ngspice drops trtol to
+1 once XSPICE devices are present, and the bench keeps its own bound with
+xtrtol (design note 1.66). The 20-period timing runs with the decimator,
+side by side on a machine that other simulations shared
+(build/sim/time_cosim_tt and build/sim/time_cosim_ff_cold), took the CPU
+below.
+
+=========  ===========  ==============================
+Corner     CPU (s)      Extrapolated to 400 periods
+=========  ===========  ==============================
+tt         174.5        30.7 min
+ff_cold    343.9        60.5 min
+=========  ===========  ==============================
+
+The whole 400-period runs at tt took 2480 s and 2307 s of transient CPU on
+the extraction (build/sim/full_tt and build/sim/full2_tt), and 1652 s and
+1673 s on the schematic (build/sim/state_ci1_nominal and
+build/sim/state_ci1), each beside other simulations. The modulator bench's
+time-out is 240 minutes, three times the 80 minutes that the ff_cold run
+is expected to take under the load of a whole sign-off run (57.8 minutes
+for 288 periods in the run of section 4).
