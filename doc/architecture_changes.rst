@@ -160,3 +160,20 @@ Port       Direction  Description
 =========  =========  =====================================================
 clear_n    output     low while the loop is in reset, the decimator's clear
 =========  =========  =====================================================
+
+7. State agreement from the measured states
+===========================================
+
+The plan compares the transistors' v2 at each strobe with the model's v2
+replayed from the same input and codes. Replayed from v1 = v2 = 0 through
+the whole run, the model integrates every small offset twice, and about
+1e-4 FS a period in integrator 1 moves v2 by about 1 FS in 400 periods
+(design note 1.64). The replay therefore starts from the transistors' v1
+and v2 at each code from the 32nd on and runs eight periods on the
+sampled input and the same codes, with the model's noise off. The figure
+modulator.state_error_fs is the RMS of v2's difference at the end of each
+of those replays. It was 0.0057 FS on the extraction at tt and 0.00064 FS
+on the schematic, and 0.058 FS on the schematic with Ci1 10% high, and the
+row state_agreement holds it to 0.02 FS (design note 1.67). The model's
+mean code for the locked agreement row still runs free on the sampled
+input.

@@ -13,8 +13,7 @@ Vensig is a second-order, three-level, discrete-time delta-sigma modulator
 on SKY130 for the sensor and housekeeping ADC of a microcontroller. It
 samples a fully differential input of 1.6 Vpp full scale at 5.12 MHz and
 delivers two quantizer bits at that rate. A sinc3 decimator by 128 turns the
-bits into a 16-bit word at 40 kS/s, which gives a 20 kHz band. The decimator
-is not built yet.
+bits into a 16-bit word at 40 kS/s, which gives a 20 kHz band.
 
 Two fully differential switched-capacitor integrators with delaying timing
 feed a 1.5-bit quantizer, and a three-level switched-capacitor DAC closes
@@ -67,10 +66,12 @@ q_high          output     quantizer bit, high when v2 > +VREF/4
 q_low           output     quantizer bit, high when v2 > -VREF/4
 clk_bit         output     5.12 MHz bit clock, whose rising edge starts
                            phase 2 with both bits stable
+clear_n         output     low while the loop is in reset, the decimator's
+                           asynchronous clear
 data[15:0]      output     decimator word, two's complement, +FS reads 32767
-                           and -FS reads -32768 (not built yet)
+                           and -FS reads -32768
 valid           output     decimator strobe, one pulse every 128 bit clocks,
-                           low until the third word (not built yet)
+                           low until the third word after a release
 ==============  =========  ===================================================
 
 3. Operating conditions
@@ -246,41 +247,50 @@ it.
 ===============
 
 The in-band error power of the SNDR at -6 dBFS (0.4 V peak, 0.08 V^2) is
-broken down below, against the noise budget of the architecture plan
-(Vensig architecture, section 7), which is quoted as the planned figure.
-The model's figures will be read from the budget that the sndr bench writes
-(budget.txt in each of its run folders).
+broken down below at ss_hot, the corner of lowest SNDR, against the noise
+budget of the architecture plan (Vensig architecture, section 7). The
+model's figures are the budget.txt of the sndr bench in run ef40cbe. The
+quantization, threshold, leak and settling lines are model runs with that
+term alone switched on, so each of the last three includes the
+quantization line. The kT/C, thermal and flicker lines are integrals of
+the noise that the model injects. Distortion is the power in the bins of
+harmonics 2 to 9 of the whole model, noise in those bins included, and the
+total is the whole model at the judged tone.
 
-=====================  ========================  ============  ==================
-Contributor            Planned in-band power     Planned SNR   Model figure
+=====================  ========================  ============  ===================
+Contributor            Planned in-band power     Planned SNR   Model, ss_hot
                                                  alone
-=====================  ========================  ============  ==================
-Quantization           1.0e-10 to 2.0e-10 V^2,   86 to 89 dB   not yet run
-                       thresholds anywhere
+=====================  ========================  ============  ===================
+Quantization           1.0e-10 to 2.0e-10 V^2,   86 to 89 dB   1.07e-10 V^2
+                       thresholds anywhere                     (88.8 dB)
                        inside the 40 mV row
-Threshold error        within the quantization                 not yet run
-                       line
-kT/C, integrator 1     1.0e-10 V^2, 4kT/(Cs1     89.0 dB       not yet run
-                       OSR) at 85 C
-OTA1 thermal noise     1.0e-10 V^2, Cc of 0.6    89.0 dB       not yet run
-                       pF or more
-OTA1 flicker noise     1.0e-10 V^2 at most, 78   89.0 dB       not yet run
-                       Hz to 20 kHz
-Leak (finite gain)     no line                                 not yet run
-Settling               no line                                 not yet run
-Other noise            below 1e-11 V^2                         not yet run
-Distortion             below -85 dBc, 2.5e-10    85.0 dB       not yet run
-                       V^2
-Noise, sum             4.0e-10 to 5.0e-10 V^2    82.0 to 83.0  not yet run
-                                                 dB
-Total, model SNDR      6.5e-10 to 7.5e-10 V^2    80 to 81 dB   not yet run
-                                                 at ss_hot
-=====================  ========================  ============  ==================
+Threshold error        within the quantization                 0.99e-10 V^2
+                       line                                    (89.1 dB)
+kT/C, integrator 1     1.0e-10 V^2, 4kT/(Cs1     89.0 dB       1.03e-10 V^2
+                       OSR) at 85 C                            (88.9 dB)
+OTA1 thermal noise     1.0e-10 V^2, Cc of 0.6    89.0 dB       2.38e-10 V^2
+                       pF or more                              (85.3 dB)
+OTA1 flicker noise     1.0e-10 V^2 at most, 78   89.0 dB       0.70e-10 V^2
+                       Hz to 20 kHz                            (90.6 dB)
+Leak (finite gain)     no line                                 1.10e-10 V^2
+                                                               (88.6 dB)
+Settling               no line                                 1.16e-10 V^2
+                                                               (88.4 dB)
+Distortion             below -85 dBc, 2.5e-10    85.0 dB       0.38e-10 V^2
+                       V^2                                     (93.3 dB)
+Total, model SNDR      6.5e-10 to 7.5e-10 V^2    80 to 81 dB   5.47e-10 V^2
+                                                 at ss_hot     (81.67 dB)
+=====================  ========================  ============  ===================
 
-Other noise gathers integrator 2, Cff, the ladder, the CMFB resistors, the
-reference and the input source. The plan holds a 4 to 5 dB margin on the
-76 dB limit at ss_hot, and the 82 dB stretch row at typical needs the
-flicker line well under its allotment.
+OTA1's thermal noise is over its planned line by a factor of 2.4. It is an
+estimate from .noise of integrator 1's integrate network, spread over the
+band as sampled white noise, and a third of it lies above 100 MHz
+(design note 1.63). The flicker line meets its allotment since the
+first-stage loads were lengthened (design notes 1.80 to 1.83). Leak and
+settling each add less than 1e-11 V^2 to the quantization line. The model
+keeps a
+5.7 dB margin on the 76 dB limit at ss_hot, and the 82 dB stretch row is
+met at typical (82.34 dB).
 
 6. Noise transfer and quantizer gain
 ====================================
@@ -297,21 +307,23 @@ below (Vensig design review, finding 9).
 Its two zeros stay at DC, and its poles lie at 0.5 +- 0.5j (radius 0.707).
 In the band its gain is twice that of (1 - z^-1)^2, which costs about 6 dB
 of quantization noise. Its largest gain is 2 (6 dB), at a sixth of the bit
-rate. The signal transfer has a DC gain of 1. The table below gives the
-design values (Vensig architecture, section 1) and the figures that will be
-fitted from the model's bitstream.
+rate. The signal transfer has a DC gain of 1. The sndr bench fits the
+quantizer's effective gain k from the model's bitstream at -6 dBFS and
+prints the NTF denominator 1 + a1 z^-1 + a2 z^-2 that it implies. The
+table gives the design values (Vensig architecture, section 1) and the
+figures of run ef40cbe. The fitted gain lies a little above the plan's
+range of 1.8 to 2.1, and the poles sit correspondingly closer to the unit
+circle's centre than the design's.
 
-=============================  ==========================  ==============
-Quantity                       Design                      Model figure
-=============================  ==========================  ==============
-Quantizer gain                 2 (1.8 to 2.1 in the        not yet run
-                               running loop)
-NTF zeros                      two at z = 1                not yet run
-NTF poles                      0.5 +- 0.5j                 not yet run
-In-band NTF gain against       2 (6 dB)                    not yet run
-(1 - z^-1)^2
-Ideal SQNR, -6 dBFS, 20 kHz    89.5 dB                     not yet run
-=============================  ==========================  ==============
+============================  ===========================  ==========================
+Quantity                      Design                       Model, four corners
+============================  ===========================  ==========================
+Quantizer gain k              2 (1.8 to 2.1 in the         2.152 (ff_cold) to 2.174
+                              running loop)                (tt)
+NTF denominator, a1           -1                           -0.924 to -0.913
+NTF denominator, a2           0.5                          0.456 to 0.462
+Ideal SQNR, -6 dBFS, 20 kHz   89.5 dB                      89.3 dB (model test)
+============================  ===========================  ==========================
 
 7. Spectrum and SNDR against input level
 ========================================
@@ -344,8 +356,8 @@ In normal operation en and rst_n are high. The start-up sequence raises en
 with rst_n low, waits 2 us for the bias, then releases rst_n, which the
 clock generator takes in on a falling edge of clk. The first code after the
 release is level 0, and the first decision is taken in the first whole
-phase 1 after it. The decimator's valid will stay low until the first word
-whose kernel holds only codes taken after the release. The modulator bench starts
+phase 1 after it. The decimator's valid stays low until the first word
+whose kernel holds only codes taken after the release, the third. The modulator bench starts
 every corner from a supply ramp with en and rst_n low.
 
 8.2 Modes
