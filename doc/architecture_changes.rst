@@ -171,9 +171,11 @@ the whole run, the model integrates every small offset twice, and about
 (design note 1.64). The replay therefore starts from the transistors' v1
 and v2 at each code from the 32nd on and runs eight periods on the
 sampled input and the same codes, with the model's noise off. The figure
-modulator.state_error_fs is the RMS of v2's difference at the end of each
-of those replays. It was 0.0057 FS on the extraction at tt and 0.00064 FS
-on the schematic, and 0.058 FS on the schematic with Ci1 10% high, and the
-row state_agreement holds it to 0.02 FS (design note 1.67). The model's
-mean code for the locked agreement row still runs free on the sampled
-input.
+modulator.state_error_fs is the RMS of v2's difference after each period
+of those replays. Every length counts, because at +0.25 FS the codes
+repeat every eight periods and a replay of exactly eight periods cancels
+an error in Ci2 (design review, row C13). It was 0.0051 FS on the
+extraction at tt, 0.00039 FS on the schematic and 0.036 FS on the
+schematic with Ci1 10% high, and the row state_agreement holds it to 0.015
+FS (design note 1.67). The model's mean code for the locked agreement row
+still runs free on the sampled input.

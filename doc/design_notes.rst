@@ -806,10 +806,12 @@ v2 difference of 1.14 FS, growing steadily through the run. A least-squares
 fit of each period's change of v1 and v2 to the codes and states showed
 coefficients within 1.6% of 1/2 and residuals of 2e-4 FS, so the circuit
 was not at fault. An open-loop replay integrates any offset twice, and
-about 1e-4 FS a period in integrator 1 moves v2 by about 1 FS in 400
+about 1e-4 FS a period in integrator 1 moves v2 by about 4 FS in 400
 periods. The replay now starts from the measured v1 and v2 at each code
-and runs eight periods on the same input and codes. On the same run this
-gives 0.0057 FS, against 0.056 FS for a model loop with Ci1 10% high.
+and runs eight periods on the same input and codes, and the differences
+after each of the eight periods count (a replay of exactly eight periods
+cancels an error in Ci2, because the codes at +0.25 FS repeat every eight
+periods).
 
 1.65 Decimator registers unknown in the modulator run (modulator, tt)
 ---------------------------------------------------------------------
@@ -844,9 +846,33 @@ period's change of v2 on an earlier extracted run (build/sim/full_tt)
 gives integrator 2's coefficients 1.6% below 1/2. The model carries no
 settling term for integrator 2, which the plan holds only to 1% in 85 ns,
 and the cause of the 1.6% has not been simulated further. With
-Ci1 10% high the schematic run gives 0.058 FS (build/sim/state_ci1). The
-state_agreement row holds the figure to 0.02 FS, near the geometric middle
-of 0.0057 and 0.058 FS.
+Ci1 10% high the schematic run gives 0.058 FS (build/sim/state_ci1).
+Counting replays of one to eight periods (design review, row C13), the
+same three runs read 0.0051, 0.00039 and 0.036 FS, and the sign-off run of
+ef40cbe read 0.0042 to 0.0053 FS at tt and ss_hot. The state_agreement row
+holds the figure to 0.015 FS, near the geometric middle of 0.0053 and
+0.036 FS.
+
+1.68 Quantizer bit lost in phase 2 (modulator, ss_cold)
+-------------------------------------------------------
+
+In the 400-period run at ss_cold of a sign-off run on a clean clone of
+commit ef40cbe (folder spec/modulator/ss_cold_xin_0.25 of that run, which
+was stopped before its end once this was seen), state_error_fs read
+0.22 FS with the eight-period replay and 0.133 FS with replays of one to
+eight periods, where tt and ss_hot read 0.004 to 0.006 FS. Every period's
+change of v1 matches the loop equations within 0.003 FS except one, code
+329, where v1 rose by 0.125 FS as for level 0 although the code read +1.
+The traces show v2 at 0.2363 V differential, 39 mV above q_high's
+threshold, q_high rising 6 ns after the strobe and still high at the
+clk_bit edge, where the code and the decimator take it, and then falling
+to 0 V 6.5 ns into phase 2, so that the DAC switched to level 0 for the
+rest of the phase. The bit is therefore lost by the latch after the
+decision, not by the comparator's input. Each such event puts one code of
+error into the output that the loop does not shape. The cause inside the
+quantizer has not been simulated, and the row stands in signoff/pending.
+The mean code, the mean-code agreement and the decimator's word all stay
+exact, so only the state agreement shows it.
 
 1.70 A code taken beyond the case (decimator, tt)
 -------------------------------------------------

@@ -21,7 +21,9 @@ onwards), and its changes to the plan (the quantizer's front end and the
 first code after a release) were reviewed by a reviewer who had only the
 specification and the changed plan (rows C6 onwards). The OTA's larger
 second stage was reviewed in the same way after it was built (rows C10 to
-C12). The table below keeps each finding with its failing case, its
+C12). The decimator's clear, the state agreement's replay and the OTA's
+longer loads were reviewed in the same way after they were built (rows C13
+to C19). The table below keeps each finding with its failing case, its
 severity, the fix and the test or run that covers it. A row that is
 still unmet stands in signoff/pending.
 
@@ -71,12 +73,13 @@ The findings are listed in the order of the review, serious ones first.
      - modulator.model_error_fs (locked row) and modulator.state_error_fs
        (row state_agreement) at every corner, the model run with its noise
        off on the sampled input. The replay restarts from the measured
-       states and runs eight periods, because a replay of the whole run
-       integrates any offset twice (design note 1.64). The fault of Ci1
+       states and runs one to eight periods, because a replay of the
+       whole run integrates any offset twice (design note 1.64). The fault of Ci1
        10% high is run outside CI (make fault-state): on the schematic at
-       tt it gave 0.058 FS against 0.00064 FS without it, with the mean
+       tt it gave 0.036 FS against 0.00039 FS without it, with the mean
        code and the model's mean both at 0.25 exactly
-       (build/sim/state_ci1 and build/sim/state_ci1_nominal).
+       (build/sim/state_ci1 and build/sim/state_ci1_nominal, figures of
+       the replays of one to eight periods).
    * - 4
      - OTA1's flicker noise with an NMOS pair of 10/0.5 is about 2.4e-9 V^2
        in band and alone breaks 76 dB.
@@ -404,3 +407,60 @@ The findings are listed in the order of the review, serious ones first.
        at ss_cold); ota_loop at the six crossed corners (the crossed-corner
        note), where sf_cold_low keeps 42 mV and stands in signoff/pending.
        The input pair's own Vds less Vdsat is not printed.
+   * - C13
+     - At +0.25 FS the loop repeats its codes every eight periods, so an
+       eight-period replay from the measured states cancels any error in
+       Ci2 (Ci2 doubled reads 0 FS).
+     - serious
+     - Every replay length from one to eight periods counts in
+       state_error_fs.
+     - A model test with Ci2 doubled (tests/test_agreement.py, 0.091 FS);
+       the bench's figure at every corner (row state_agreement).
+   * - C14
+     - The decimator's clear is low from time zero with clk_bit still, and
+       an RTL simulator may see no edge, so its registers stay unknown.
+     - serious
+     - The modulator bench holds the decimator's clear high for its first
+       nanosecond (design note 1.65), and the decimator runs from time
+       zero.
+     - modulator.word_errors at every corner (row decimator_in_loop). No
+       cocotb case starts with the clear low at time zero, since Icarus
+       shows unknowns there by its own rule.
+   * - C15
+     - OTA offsets add to the state figure, about 0.009 FS a millivolt of
+       OTA1 offset, and no modulator run samples mismatch.
+     - minor
+     - None. The model carries no offset, and the limit was set from runs
+       without mismatch.
+     - Row state_agreement at the four corners without mismatch.
+   * - C16
+     - Thresholds at +-0.1 FS and an OTA of 40 dB barely move a replay
+       that takes the transistors' codes.
+     - minor
+     - None in the replay. The thresholds and the OTA gain have rows of
+       their own.
+     - Rows thresholds, threshold_corners and ota_gain.
+   * - C17
+     - The decimator's clear has no timing check in the flow.
+     - minor
+     - The clear carries the same input delay as the bits (80% of the bit
+       period at most, 75% at least) in the flow's constraints, so its
+       paths into the registers are constrained.
+     - flow.slack_slow_ns and flow.slack_fast_ns.
+   * - C18
+     - The first code after a release could change at the clk_bit edge
+       that the decimator samples.
+     - minor
+     - None. The modulator run compares every word with the model's
+       sinc3 of the codes read at the clk_bit edges, so such a race would
+       show as a differing word.
+     - modulator.word_errors at every corner (row decimator_in_loop).
+   * - C19
+     - The 4/6 loads take more headroom and put more gate area on the
+       mirror node, which lowers its pole.
+     - minor
+     - None beyond the change.
+     - ota_loop's CMFB margins in the hold and reset networks and
+       integrator_large at every corner, and at the crossed corners, where
+       the common-mode range fails at fs_hot_low (design note 1.84,
+       signoff/pending).

@@ -70,3 +70,10 @@ def test_short_or_garbled_input_fails():
     wrong[50] = 2
     with pytest.raises(MeasureError):
         compare(x, wrong, v1, v2, model.Parameters(), FIRST, WINDOW)
+
+
+def test_integrator_two_error_shows_over_a_code_cycle():
+    # at +0.25 FS the codes repeat every eight periods, where an error in
+    # Ci2 cancels, so the shorter replays must catch it
+    x, codes, v1, v2 = loop_run(0.25, model.Parameters(ci2=1.0e-12))
+    assert compare(x, codes, v1, v2, model.Parameters(), FIRST, WINDOW).state_error > 0.05

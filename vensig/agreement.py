@@ -36,7 +36,8 @@ def compare(x, codes, v1, v2, params, first, count, horizon=HORIZON):
     x, v1 and v2 are in FS, one a code; v1 and v2 are read just before each
     strobe. The model decides its own codes from x for the mean. The replay
     starts from the transistors' v1 and v2 at each code from first on and
-    runs horizon periods on the same input and codes, noise off.
+    runs horizon periods on the same input and codes, noise off; the errors
+    after every one of those periods count.
     """
     codes = np.asarray(codes)
     if codes.ndim != 1 or codes.size < first + count or codes.size < first + horizon + 1:
@@ -52,15 +53,18 @@ def compare(x, codes, v1, v2, params, first, count, horizon=HORIZON):
     measured_mean = float(codes[first:first + count].mean())
 
     # A replay of the whole run from zero would integrate every offset
-    # twice: 1e-4 FS a period in integrator 1 moves v2 by about 1 FS in 400
-    # periods. Each replay therefore starts from the measured states.
+    # twice: 1e-4 FS a period in integrator 1 moves v2 by about 4 FS in 400
+    # periods. Each replay therefore starts from the measured states, and
+    # every length from one period to horizon counts, because at +0.25 FS
+    # the codes repeat every eight periods and an error in Ci2 cancels over
+    # exactly one cycle.
     errors1, errors2 = [], []
     for start in range(first, codes.size - horizon):
         window = slice(start, start + horizon + 1)
         replay1, replay2 = model.replay(x[window], codes[window].astype(int), params,
                                         (v1[start], v2[start]))
-        errors1.append(v1[start + horizon] - replay1[horizon])
-        errors2.append(v2[start + horizon] - replay2[horizon])
+        errors1.extend(v1[start + 1:start + horizon + 1] - replay1[1:])
+        errors2.extend(v2[start + 1:start + horizon + 1] - replay2[1:])
     state = float(np.sqrt(np.mean(np.square(errors2))))
     state1 = float(np.sqrt(np.mean(np.square(errors1))))
     return Agreement(model_mean, abs(model_mean - measured_mean), state, state1)
