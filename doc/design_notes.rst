@@ -867,8 +867,12 @@ The traces show v2 at 0.2363 V differential, 39 mV above q_high's
 threshold, q_high rising 6 ns after the strobe and still high at the
 clk_bit edge, where the code and the decimator take it, and then falling
 to 0 V 6.5 ns into phase 2, so that the DAC switched to level 0 for the
-rest of the phase. The bit is therefore lost by the latch after the
-decision, not by the comparator's input. Each such event puts one code of
+rest of the phase. q_low stayed high, so the quantizer read level 0 for
+the rest of phase 2, which is also what a reset of both set-reset latches
+gives. The bit is therefore lost after the decision, not at the
+comparator's input. The hold latch that resets both comparators after a
+release, or a pulse on rst, could do this, but neither node was saved in
+the run. Each such event puts one code of
 error into the output that the loop does not shape. The cause inside the
 quantizer has not been simulated, and the row stands in signoff/pending.
 The mean code, the mean-code agreement and the decimator's word all stay
