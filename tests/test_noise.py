@@ -96,3 +96,18 @@ def test_band_outside_the_run_fails(tmp_path):
     parts = noise.split(noise.read_raw(synthetic(tmp_path / "noise.raw")))
     with pytest.raises(MeasureError):
         noise.input_referred(parts, 1, 20e3)
+
+
+def test_poly_resistor_bodies_must_make_noise():
+    frequency = np.geomspace(10, 1e6, 11)
+    quiet = {"frequency": frequency,
+             "onoise_r.xdut.x23.x0.rbody_thermal": np.full(11, 2e-9),
+             "onoise_r.xdut.x37.x0.rbody_thermal": np.full(11, 4e-9),
+             "onoise_r.xbias.xrdiv1.rbody_thermal": np.zeros(11)}
+    bodies = noise.resistor_noise(quiet, "xdut.", 1e3)
+    assert bodies == pytest.approx({"r.xdut.x23.x0.rbody": 4e-18, "r.xdut.x37.x0.rbody": 16e-18})
+    quiet["onoise_r.xdut.x37.x0.rbody_thermal"] = np.zeros(11)
+    with pytest.raises(MeasureError, match="x37"):
+        noise.resistor_noise(quiet, "xdut.", 1e3)
+    with pytest.raises(MeasureError, match="no poly resistor"):
+        noise.resistor_noise({"frequency": frequency}, "xdut.", 1e3)

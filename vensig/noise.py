@@ -115,6 +115,27 @@ def contributors(vectors, frequency_hz, count=5):
     return sorted(flicker, key=lambda pair: -pair[1])[:count]
 
 
+def resistor_noise(vectors, prefix, frequency_hz):
+    """Thermal output density (V^2/Hz) of each resistor body under prefix at one frequency.
+
+    ngspice can leave a poly resistor silent in .noise, so a body with no
+    thermal noise, or none found at all, raises.
+    """
+    frequency = vectors.get("frequency")
+    if frequency is None:
+        raise MeasureError("no vector frequency")
+    point = int(np.argmin(np.abs(frequency - frequency_hz)))
+    bodies = {name[len("onoise_"):-len("_thermal")]: vectors[name][point] ** 2
+              for name in vectors
+              if name.startswith(f"onoise_r.{prefix}") and name.endswith(".rbody_thermal")}
+    if not bodies:
+        raise MeasureError(f"no poly resistor body under {prefix} in the noise run")
+    silent = [name for name, value in bodies.items() if not value > 0]
+    if silent:
+        raise MeasureError(f"poly resistors without thermal noise: {', '.join(sorted(silent))}")
+    return bodies
+
+
 # ---------------------------------------------------------------------------
 # Integrals
 # ---------------------------------------------------------------------------

@@ -164,6 +164,7 @@ def blocks(run_dir):
 
     raw = noise.read_raw(run_dir / "integrator_noise" / "noise.raw")
     found["contributors"] = noise.contributors(raw, 1e3)
+    found["resistors"] = noise.resistor_noise(raw, "xdut.", 1e3)
     output = noise.split(raw, SWITCHES)
     summing = noise.split(noise.read_raw(run_dir / "integrator_noise" / "summing.raw"), SWITCHES)
     found["noise"] = output
@@ -343,6 +344,9 @@ def main():
           f"fed by the extracted OTA and integrator 1 and the schematic quantizer")
     print("sndr: noise_uv and flicker_uv are estimates from .noise of integrator 1's integrate "
           "network (with kT/C for noise_uv), not from a periodic noise analysis")
+    quietest = min(found["resistors"].values())
+    print(f"sndr: {len(found['resistors'])} poly resistor bodies of OTA1 make thermal noise, "
+          f"the least {quietest:.3e} V^2/Hz at the output at 1 kHz")
     for name, value in found["contributors"][:3]:
         print(f"sndr: flicker at 1 kHz from {name}: {value:.3e} V^2/Hz input-referred")
     print(f"sndr_db = {judged.sndr_db:.3f}")
