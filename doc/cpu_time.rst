@@ -338,3 +338,27 @@ build/sim/state_ci1), each beside other simulations. The modulator bench's
 time-out is 240 minutes, three times the 80 minutes that the ff_cold run
 is expected to take under the load of a whole sign-off run (57.8 minutes
 for 288 periods in the run of section 4).
+
+9. Sign-off run of f4a1c3a
+==========================
+
+The figures below come from the run of `.ci/run` on a clean clone of
+commit f4a1c3a with an empty HOME, started at 20:40 UTC, which ran
+signoff/vensig.toml on all eight cores and signoff/integrator1.toml on two
+beside it. The modulator runs are the transient's own CPU that the bench
+prints, the flow the time that it prints, and the sndr runs the time
+between a run folder's first and last file.
+
+====================  ======================================  ========
+Bench                 Time a run under that load              Time-out
+====================  ======================================  ========
+modulator             2416 to 2679 s of CPU, ff_cold 5008 s   300 min
+                      (ff_cold 96 min from start to end)
+sndr                  12 to 23 min (ff_cold the longest)      70 min
+flow                  7.8 min on two cores                    60 min
+====================  ======================================  ========
+
+The time-outs of the modulator and sndr benches were raised after this run
+to three times its longest runs. The whole run took 110 minutes, set by
+the ff_cold modulator run, against the 30 minutes asked of it; this stands
+in signoff/pending.

@@ -876,7 +876,12 @@ the run. Each such event puts one code of
 error into the output that the loop does not shape. The cause inside the
 quantizer has not been simulated, and the row stands in signoff/pending.
 The mean code, the mean-code agreement and the decimator's word all stay
-exact, so only the state agreement shows it.
+exact, so only the state agreement shows it. In the sign-off run of
+f4a1c3a the threshold bench's 30th mismatch sample at ss_cold also counted
+one wrong decision, with v2 more than 40 mV from both thresholds, and a
+spread of 58.5 mV between its decisions, where the other runs stay
+at 25.7 mV or less. Both point to an intermittent fault of the quantizer at
+ss_cold that has not been found.
 
 1.70 A code taken beyond the case (decimator, tt)
 -------------------------------------------------

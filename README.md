@@ -37,62 +37,59 @@ signed off. The datasheet is doc/datasheet.rst.
 
 The table gives each row of the specification and each row of the
 project's own with its worst figure and the view it was judged on. Every
-figure comes from one run of `.ci/run` on a clean clone of commit cb20be0
+figure comes from one run of `.ci/run` on a clean clone of commit f4a1c3a
 (`signoff run signoff/vensig.toml` and `signoff run
-signoff/integrator1.toml`), read from the report of each configuration.
-That run ended SIGNOFF OPEN for signoff/vensig.toml, with every failing
-item in signoff/pending, and SIGNOFF PASS for signoff/integrator1.toml.
-Integrator 1 (with its own OTA) and the OTA of integrator 2 are simulated
-from their Magic extractions (capacitance only), every other block from its
-schematic with junction areas and estimated wire loads. Rows that are not
-met, and parts not built yet, stand in signoff/pending.
+signoff/integrator1.toml`), read from each run folder of that run. That
+run ended SIGNOFF OPEN for signoff/vensig.toml, with every failing item in signoff/pending (state_agreement at ss_cold and the listed fault miss), and SIGNOFF PASS for signoff/integrator1.toml. Integrator 1 (with its own OTA) and the OTA
+of integrator 2 are simulated from their Magic extractions (capacitance
+only), every other block from its schematic with junction areas and
+estimated wire loads; the sndr row comes from the Python model fed by
+block simulations at the same corner, and the decimator's rows from its
+RTL in Icarus and its layout from the OpenROAD flow. Rows that are not
+met stand in signoff/pending.
 
 | Row | Limit | Worst figure (run) | Bench, view | Status |
 |---|---|---|---|---|
-| sndr | at least 76 dB | none | sndr, not built | pending |
-| mean_code | at most 0.02 FS | 0 FS (tt_xin_0.25, 4 runs) | modulator, extracted integrator 1 and OTA | met |
-| transfer | at most 0.02 FS | 0 FS (tt_xin_-0.5, 2 runs) | modulator, extracted integrator 1 and OTA | met |
-| model_agreement | at most 0.01 FS | none | modulator, extracted integrator 1 and OTA | pending |
-| power | at most 2.5 mW | 0.8969 mW (tt_xin_0.25, 1 runs) | modulator, extracted integrator 1 and OTA | met |
-| ota_gain | at least 60 dB | 70.6856 dB (ss_cold_sample_25, 30 runs) | ota_loop, extracted OTA | met |
-| settling | at most 85 ns | 57.469 ns (ss_cold_sample_10, 30 runs) | integrator_step, extracted integrator 1 | met |
-| thresholds | at most 40 mV | 18.656 mV (ss_cold_sample_7, 30 runs) | quantizer_threshold, schematic quantizer, extracted OTA | met |
-| phase_margin | at least 55 deg | 85.86 deg (ff_cold, 4 runs) | ota_loop, extracted OTA | met |
-| phase_margin_cm | at least 50 deg | 65.64 deg (ff_cold, 4 runs) | ota_loop, extracted OTA | met |
-| sndr_typical | at least 82 dB | none | sndr, not built | pending |
-| input_noise | printed | none | sndr, not built | pending |
-| decimator_bench | at most 0 | none | decimator, not built | pending |
-| decimator_reset | at most 0 | none | decimator, not built | pending |
-| slack_slow | at least 0 ns | none | flow, not built | pending |
-| slack_fast | at least 0 ns | none | flow, not built | pending |
-| route_violations | at most 0 | none | flow, not built | pending |
-| tgate_on_resistance (own) | at most 1 kOhm | 0.7535166 kOhm (ss_cold, 4 runs) | tgate_ron, schematic | met |
-| tail_headroom (own) | at least 50 mV | 61.3889 mV (ss_cold, 4 runs) | ota_loop, extracted OTA | met |
-| phase_margin_cm_hold (own) | at least 50 deg | 65.53 deg (ff_cold, 4 runs) | ota_loop, extracted OTA | met |
-| settling_largest (own) | at most 85 ns | 70.675 ns (ss_hot, 4 runs) | integrator_large, extracted integrator 1 | met |
-| v2_common_mode (own) | at most 20 mV | 0.92 mV (ss_cold_xin_0.25, 4 runs) | modulator, extracted integrator 1 and OTA | met |
-| supply_power_down (own) | printed | 0.945 uA (ff_cold, 4 runs) | power_down, extracted integrator 1 and OTA | printed |
+| sndr | at least 76 dB | 81.674 dB (ss_hot, 4 runs) | sndr, model fed by the extracted OTA and integrator 1 and the schematic quantizer | met |
+| mean_code | at most 0.02 FS | 0 FS (4 runs) | modulator, extracted integrator 1 and OTA | met |
+| transfer | at most 0.02 FS | 0 FS (2 runs) | modulator, extracted integrator 1 and OTA | met |
+| model_agreement | at most 0.01 FS | 0 FS (4 runs) | modulator, extracted integrator 1 and OTA, model | met |
+| power | at most 2.5 mW | 0.9294 mW (tt) | modulator, extracted integrator 1 and OTA | met |
+| ota_gain | at least 60 dB | 71.6955 dB (sample 4, 30 runs) | ota_loop, extracted OTA | met |
+| settling | at most 85 ns | 59.644 ns (sample 5, 30 runs) | integrator_step, extracted integrator 1 | met |
+| thresholds | at most 40 mV | 29.965 mV (sample 30, 30 runs) | quantizer_threshold, schematic quantizer, extracted OTA | met |
+| phase_margin | at least 55 deg | 85.57 deg (ff_cold, 4 runs) | ota_loop, extracted OTA | met |
+| phase_margin_cm | at least 50 deg | 63.29 deg (ff_cold, 4 runs) | ota_loop, extracted OTA | met |
+| sndr_typical | at least 82 dB (stretch) | 82.343 dB (tt) | sndr, model | met |
+| input_noise | printed (stretch) | 20.276 uV (ss_hot), an estimate from .noise | sndr, extracted OTA | printed |
+| decimator_bench | at most 0 | 0 (tt) | decimator, RTL on Icarus (cocotb) | met |
+| decimator_reset | at most 0 | 0 (tt) | decimator, RTL on Icarus | met |
+| slack_slow | at least 0 ns | 0.913 ns | flow, routed decimator, sky130hd | met |
+| slack_fast | at least 0 ns | 0.286 ns | flow, routed decimator, sky130hd | met |
+| route_violations | at most 0 | 0 | flow, routed decimator, sky130hd | met |
+| tgate_on_resistance (own) | at most 1 kOhm | 0.7535 kOhm (ss_cold, 4 runs) | tgate_ron, schematic | met |
+| tail_headroom (own) | at least 50 mV | 61.3888 mV (ss_cold, 4 runs) | ota_loop, extracted OTA | met |
+| phase_margin_cm_hold (own) | at least 50 deg | 63.25 deg (ff_cold, 4 runs) | ota_loop, extracted OTA | met |
+| settling_largest (own) | at most 85 ns | 70.883 ns (ss_hot, 4 runs) | integrator_large, extracted integrator 1 | met |
+| v2_common_mode (own) | at most 20 mV | 3.886 mV (ss_hot, 4 runs) | modulator, extracted integrator 1 and OTA | met |
+| decimator_in_loop (own) | at most 0 | 0 (4 runs) | modulator, extracted integrator 1 and OTA, RTL through d_cosim | met |
+| state_agreement (own) | at most 0.015 FS | 0.13298 FS (ss_cold); 0.00416 to 0.00531 FS at the other corners | modulator, extracted integrator 1 and OTA, model | pending |
+| flicker_noise (own) | at most 10 uV | 8.382 uV (ss_hot, 4 runs) | sndr, extracted OTA | met |
+| supply_power_down (own) | printed | 0.926 uA (ff_cold, 4 runs) | power_down, extracted integrator 1 and OTA | printed |
 | reference_power_down (own) | printed | 11.93 uA (ff_cold, 4 runs) | power_down, extracted integrator 1 and OTA | printed |
-| cm_error (own) | at most 10 mV | 0.853506 mV (ss_cold, 4 runs) | ota_loop, extracted OTA | met |
-| cm_error_mismatch (own) | at most 10 mV | 6.31749 mV (ss_cold_sample_23, 30 runs) | ota_loop, extracted OTA | met |
-| cmfb_tail_margin (own) | at least 50 mV | 114.69 mV (ss_cold, 4 runs) | ota_loop, extracted OTA | met |
-| cmfb_tail_margin_mismatch (own) | at least 50 mV | 110.606 mV (ss_cold_sample_23, 30 runs) | ota_loop, extracted OTA | met |
-| phase_margin_hold (own) | at least 55 deg | 62.89 deg (ss_cold, 4 runs) | ota_loop, extracted OTA | met |
-| phase_margin_ota2 (own) | at least 55 deg | 97.42 deg (ff_cold, 4 runs) | ota2_loop, extracted OTA | met |
-| phase_margin_cm_ota2 (own) | at least 50 deg | 68.73 deg (ff_cold, 4 runs) | ota2_loop, extracted OTA | met |
-| quantizer_decisions (own) | at most 0 | 0 (tt, 4 runs) | quantizer_threshold, schematic quantizer, extracted OTA | met |
-| threshold_corners (own) | at most 40 mV | 5.259 mV (ff_cold, 4 runs) | quantizer_threshold, schematic quantizer, extracted OTA | met |
+| cm_error (own) | at most 10 mV | 4.465 mV (ss_hot, 4 runs) | ota_loop, extracted OTA | met |
+| cm_error_mismatch (own) | at most 10 mV | 6.7098 mV (sample 18, 30 runs) | ota_loop, extracted OTA | met |
+| cmfb_tail_margin (own) | at least 50 mV | 113.887 mV (ss_cold, 4 runs) | ota_loop, extracted OTA | met |
+| cmfb_tail_margin_mismatch (own) | at least 50 mV | 110.598 mV (sample 6, 30 runs) | ota_loop, extracted OTA | met |
+| phase_margin_hold (own) | at least 55 deg | 62.65 deg (ss_cold, 4 runs) | ota_loop, extracted OTA | met |
+| phase_margin_ota2 (own) | at least 55 deg | 97.3 deg (ff_cold, 4 runs) | ota2_loop, extracted OTA | met |
+| phase_margin_cm_ota2 (own) | at least 50 deg | 63.79 deg (ff_cold, 4 runs) | ota2_loop, extracted OTA | met |
+| quantizer_decisions (own) | at most 0 | 0 (4 runs) | quantizer_threshold, schematic quantizer, extracted OTA | met |
+| threshold_corners (own) | at most 40 mV | 5.311 mV (ff_cold, 4 runs) | quantizer_threshold, schematic quantizer, extracted OTA | met |
 | clock_gap_min (own) | at least 2 ns | 2.505 ns (ff_cold, 4 runs) | clock_phases, schematic | met |
 | clock_gap_max (own) | at most 5 ns | 4.5222 ns (ss_hot, 4 runs) | clock_phases, schematic | met |
-| sleep_sequence (own) | at most 0 | 0 (tt, 4 runs) | clock_phases, schematic | met |
-| dac_decoding (own) | at most 0 | 0 (tt, 4 runs) | clock_phases, schematic | met |
-
-The planted faults tgate_standard_pmos (tgate_on_resistance) and
-cmfb_without_sense_cap (phase_margin_cm, on the drawn OTA) are run at the
-end of that run. The first is caught. Without its sensing capacitors the
-drawn OTA no longer matches its schematic, so its extraction loses the
-names of its inner nets and ota_loop's operating point fails, and the
-second is listed in signoff/pending as a miss.
+| sleep_sequence (own) | at most 0 | 0 (4 runs) | clock_phases, schematic | met |
+| dac_decoding (own) | at most 0 | 0 (4 runs) | clock_phases, schematic | met |
 
 The drawn block passes its own configuration, signoff/integrator1.toml,
 with the figures below.
@@ -100,17 +97,16 @@ with the figures below.
 | Check or row | Limit | Figure | Status |
 |---|---|---|---|
 | DRC (KLayout deck and Magic) | no violation | none in integrator1 and ota | met |
-| LVS | match | integrator1 64 devices and 28 ports, ota 36 devices and 9 ports | met |
-| Extraction (capacitance) | | integrator1 4738 fF, ota 3525 fF of wiring | done |
-| settling, extracted, 30 samples at ss_cold | at most 85 ns | 57.469 ns (sample 10; 30 values from 50.268 to 57.469) | met |
+| LVS | match | integrator1 65 devices and 28 ports, ota 37 devices and 9 ports | met |
+| Extraction (capacitance) | | integrator1 4896 fF, ota 3682 fF of wiring | done |
+| settling, extracted, 30 samples at ss_cold | at most 85 ns | 59.644 ns (sample 5; 30 values from 56.329 to 59.644) | met |
 | Planted fault array_unit_as_dummy | caught | caught by LVS | met |
 
-The modulator runs 288 periods from a supply ramp with en and rst_n low,
-then the start-up sequence, and takes the mean of codes 32 to 287. The CPU
-time of that run and of the whole sign-off is recorded in doc/cpu_time.rst.
-The CI run above took 62 minutes, set by the modulator run at ff_cold
-(57.8 minutes of CPU), against the 25 minutes asked of it; this stands in
-signoff/pending.
+The modulator runs 400 periods from a supply ramp with en and rst_n low,
+then the start-up sequence, with the decimator in Icarus beside it and the
+model's block simulations in two more ngspice processes, and takes the mean
+of codes 32 to 287. The CPU time of that run and of the whole sign-off is
+recorded in doc/cpu_time.rst (sections 8 and 9). The run above took 110 minutes, set by the ff_cold modulator run (5008 s of CPU, about 96 minutes from start to end), against the 30 minutes asked of it; this stands in signoff/pending.
 
 
 ## Use
