@@ -11,7 +11,7 @@ PYTHON  := $(VENV)/bin/python
 # Benches start their scripts as python3, so the environment's comes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all env test modulator bench signoff time-modulator check-step crossed fault-state layout layout-image datasheet clean
+.PHONY: all env test modulator bench signoff time-modulator check-step input-cm crossed fault-state layout layout-image datasheet clean
 
 all: test
 
@@ -57,6 +57,10 @@ check-step: env layout
 	-VENSIG_PERIODS=20 signoff sim $(CONFIG) modulator --corner $(CORNER) --at xin=$(XIN) --out $(STEP_RUN)/run
 	-VENSIG_PERIODS=20 VENSIG_REFERENCE=1 signoff sim $(CONFIG) modulator --corner $(CORNER) --at xin=$(XIN) --out $(STEP_RUN)/reference
 	$(PYTHON) -m vensig.step_check $(STEP_RUN)/run/spec/modulator/$(CORNER)_xin_$(XIN)/codes.txt $(STEP_RUN)/reference/spec/modulator/$(CORNER)_xin_$(XIN)/codes.txt
+
+# Whole modulator at both ends of the input common-mode range, ss_cold
+input-cm: env layout
+	signoff sim $(CONFIG) modulator --corner ss_cold --at xin=$(XIN) --at input_cm_mv=-100,100 -j 2 --out build/sim/input_cm
 
 # Each block's shortest bench at the crossed corners, outside sign-off
 CROSSED := ss_cold_high,ff_hot_low,ss_cold_rc_low,ff_cold_rc_high,sf_cold_low,fs_hot_low

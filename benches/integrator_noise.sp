@@ -3,9 +3,6 @@ integrator_noise: OTA1 noise in integrator 1's integrate-phase network
 * integrator_noise.sp    OTA1 input-referred noise, integrate phase
 * ---------------------------------------------------------------------------
 
-.include header.spice
-.include cells.spice
-
 * ---------------------------------------------------------------------------
 * Supplies and bias
 * ---------------------------------------------------------------------------

@@ -46,10 +46,10 @@ cbias    ibias    0        2p
 * Input
 * ---------------------------------------------------------------------------
 
-vinp     inp_src  0        pwl(0 0 {tramp} {vdd/2 + 0.4*xin})
+vinp     inp_src  0        pwl(0 0 {tramp} {vdd/2 + input_cm + 0.4*xin})
 rinp     inp_src  inp      1k
 cinp     inp      0        5p
-vinn     inn_src  0        pwl(0 0 {tramp} {vdd/2 - 0.4*xin})
+vinn     inn_src  0        pwl(0 0 {tramp} {vdd/2 + input_cm - 0.4*xin})
 rinn     inn_src  inn      1k
 cinn     inn      0        5p
 

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from vensig import noise
+from vensig.post import integrator_noise
 from vensig.wrdata import MeasureError
 
 FLICKER = 1e-11         # V^2 at 1 Hz, input-referred
@@ -111,3 +112,43 @@ def test_poly_resistor_bodies_must_make_noise():
         noise.resistor_noise(quiet, "xdut.", 1e3)
     with pytest.raises(MeasureError, match="no poly resistor"):
         noise.resistor_noise({"frequency": frequency}, "xdut.", 1e3)
+
+
+# ---------------------------------------------------------------------------
+# integrator_noise bench
+# ---------------------------------------------------------------------------
+
+def bench_raw(path):
+    frequency = np.geomspace(10, 1e9, 161)
+    flicker_out = GAIN**2 * FLICKER / frequency
+    white_out = GAIN**2 * WHITE * np.ones_like(frequency)
+    switch_out = SWITCH * np.ones_like(frequency)
+    total = flicker_out + white_out + switch_out
+    vectors = {
+        "inoise_spectrum": np.sqrt(total) / GAIN,
+        "onoise.m.xdut.x1.msky130_fd_pr__nfet_01v8.1overf": np.sqrt(flicker_out),
+        "onoise.m.xdut.x1.msky130_fd_pr__nfet_01v8.id": np.sqrt(white_out),
+        "onoise_r.xdut.xrsense1.rbody_thermal": np.full(frequency.size, 1e-9),
+    }
+    for name in integrator_noise.SWITCHES:
+        vectors[f"onoise_{name}"] = np.sqrt(switch_out / len(integrator_noise.SWITCHES))
+    vectors["onoise_spectrum"] = np.sqrt(total)
+    write_raw(path / "noise.raw", frequency, vectors)
+
+
+def test_bench_figures(tmp_path, monkeypatch, capsys):
+    bench_raw(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    integrator_noise.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["flicker_uv"]) == pytest.approx(1e6 * np.sqrt(FLICKER * np.log(20e3 / 78)), rel=1e-3)
+    assert float(printed["thermal_uv"]) == pytest.approx(1e6 * np.sqrt(WHITE * (20e3 - 78)), rel=1e-3)
+
+
+def test_bench_without_its_run_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit, match="integrator_noise"):
+        integrator_noise.main()
+    monkeypatch.delenv("SIGNOFF_DIR")
+    with pytest.raises(SystemExit, match="SIGNOFF_DIR"):
+        integrator_noise.main()

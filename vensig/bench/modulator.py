@@ -15,18 +15,28 @@ from vensig.agreement import compare
 from vensig.bench.sndr import blocks, parameters, write_parameters
 from vensig.codes import (average_power, before_strobe, common_mode_error, decimator_words,
                           mean_error, rising_edges, sample_codes, word_differences)
-from vensig.sinc3 import sinc3
+from vensig.sinc3 import FIRST_WORD, RATIO, sinc3
 from vensig.wrdata import MeasureError, read_columns
 
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "modulator.sp"
 DECIMATOR = ROOT / "rtl" / "decimator.sv"
 
-PERIODS = 400
 PERIOD = 2 / 10.24e6
 START_UP = 1e-6 + 26.25 / 10.24e6     # trelease of benches/modulator.sp
 FIRST_CODE = 32
 CODE_COUNT = 256
+
+# Run lengths
+# A run of n periods takes n + 1 codes. The mean needs codes 32 to 287, and
+# the decimator's first full word, its third, needs 384 codes.
+MEAN_CODES = FIRST_CODE + CODE_COUNT
+WORD_CODES = RATIO * FIRST_WORD
+PERIODS = WORD_CODES - 1
+
+# The model, the decimator and the power are judged at +0.25 FS only, so the
+# other inputs (the transfer row) run the mean's codes on transistors alone.
+FULL_INPUT = 0.25
 MAX_STEP = "5n"
 TRTOL = 7
 STROBE_LEAD = 1e-9
@@ -69,12 +79,13 @@ def environment(name):
 # Deck
 # ---------------------------------------------------------------------------
 
-def write_deck(run_dir, xin, periods, trtol, max_step):
+def write_deck(run_dir, xin, input_cm, periods, trtol, max_step):
     deck = DECK.read_text().replace("$ROOT", str(ROOT))
     (run_dir / "params.spice").write_text(
-        f".param xin     = {xin}\n"
-        f".param periods = {periods}\n"
-        f".param tmax    = {max_step}\n")
+        f".param xin      = {xin}\n"
+        f".param input_cm = {input_cm}\n"
+        f".param periods  = {periods}\n"
+        f".param tmax     = {max_step}\n")
     (run_dir / "options.spice").write_text(f".option klu trtol={trtol}\n")
     (run_dir / "run.sp").write_text(deck)
     (run_dir / ".spiceinit").write_text(SPICEINIT.format(trtol=trtol))
@@ -148,11 +159,16 @@ def records(run_dir, vdd):
     return columns, table, (v2p, v2n, vcm)
 
 
-def measure(run_dir, xin, vdd, params):
+def measure(run_dir, xin, vdd, params=None):
+    """Figures of the run; with params None the mean code and v2's common mode only."""
     columns, table, (v2p, v2n, vcm) = records(run_dir, vdd)
     codes, edges = table["code"], table["edge_s"]
     mean, error = mean_error(codes, xin, FIRST_CODE, CODE_COUNT)
     cm_error = common_mode_error(v2p[FIRST_CODE:], v2n[FIRST_CODE:], vcm[FIRST_CODE:])
+    figures = {"mean_code_fs": (mean, 6), "mean_error_fs": (error, 6),
+               "v2_cm_error_mv": (cm_error * 1e3, 3)}
+    if params is None:
+        return figures, codes.size
 
     # power over the codes that are judged, supply and reference pins alike;
     # ibias is a current source, so its pin voltage times 10 uA
@@ -185,9 +201,8 @@ def measure(run_dir, xin, vdd, params):
     agreement = compare(x, codes, table["v1_strobe_v"] / scale, table["v2_strobe_v"] / scale,
                         params, FIRST_CODE, CODE_COUNT)
 
-    figures = {
-        "mean_code_fs": (mean, 6), "mean_error_fs": (error, 6), "power_mw": (power * 1e3, 4),
-        "v2_cm_error_mv": (cm_error * 1e3, 3), "decimator_words": (len(expected), 0),
+    figures |= {
+        "power_mw": (power * 1e3, 4), "decimator_words": (len(expected), 0),
         "word_errors": (word_errors, 0), "model_mean_fs": (agreement.model_mean, 6),
         "model_error_fs": (agreement.model_error, 6), "state_error_fs": (agreement.state_error, 5),
         "v1_state_error_fs": (agreement.v1_error, 5), "input_mean_fs": (float(x[FIRST_CODE:].mean()), 6),
@@ -201,59 +216,78 @@ def main():
     xin = float(environment("SIGNOFF_XIN"))
     if not -1 <= xin <= 1:
         raise SystemExit(f"modulator: xin = {xin} is outside full scale")
+
+    # input common mode from vdd/2, 0 unless a run asks for another
+    text = os.environ.get("SIGNOFF_INPUT_CM_MV", "0")
+    try:
+        input_cm = float(text) * 1e-3
+    except ValueError:
+        raise SystemExit(f"modulator: SIGNOFF_INPUT_CM_MV = '{text}' is not a number")
+    if not abs(input_cm) <= 0.3:
+        raise SystemExit(f"modulator: input common mode {text} mV is beyond 300 mV of vdd/2")
+
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         source = Path(environment(name))
         target = run_dir / ("header.spice" if name == "SIGNOFF_HEADER" else "cells.spice")
         if source.resolve() != target.resolve():
             target.write_text(source.read_text())
 
-    # VENSIG_PERIODS shortens the run for CPU timing only; such a run prints
-    # no figure, so it can never stand in for the judged one
-    # VENSIG_REFERENCE runs the same deck with the reference time-step
-    # settings. Such runs, like shortened ones, print no figure, so they can
-    # never stand in for the judged one.
-    periods = int(os.environ.get("VENSIG_PERIODS", PERIODS))
+    # VENSIG_PERIODS shortens the run for CPU timing only, and VENSIG_REFERENCE
+    # runs the same deck with the reference time-step settings. Neither kind
+    # of run prints a figure, so it can never stand in for the judged one.
+    full = xin == FULL_INPUT
+    judged = PERIODS if full else MEAN_CODES - 1
+    periods = int(os.environ.get("VENSIG_PERIODS", judged))
     reference = os.environ.get("VENSIG_REFERENCE") == "1"
     trtol, max_step = (REFERENCE_TRTOL, REFERENCE_MAX_STEP) if reference else (TRTOL, MAX_STEP)
-    write_deck(run_dir, xin, periods, trtol, max_step)
+    write_deck(run_dir, xin, input_cm, periods, trtol, max_step)
     compile_decimator(run_dir)
-    if periods != PERIODS or reference:
+    if periods != judged or reference:
         seconds = simulate(run_dir)
         simulated = simulated_time(run_dir)
-        full = START_UP + (PERIODS + 1.5) * PERIOD
+        length = START_UP + (judged + 1.5) * PERIOD
         try:
             _, table, _ = records(run_dir, vdd)
         except MeasureError as failure:
             raise SystemExit(f"modulator: {failure}")
         print(f"modulator timing run: {periods} periods, trtol {trtol}, maximum step "
               f"{max_step}, {table['code'].size} codes, {simulated * 1e6:.2f} us simulated "
-              f"in {seconds:.1f} s of CPU; {seconds * full / simulated / 60:.1f} min "
-              f"extrapolated to {PERIODS} periods ({full * 1e6:.1f} us)")
+              f"in {seconds:.1f} s of CPU; {seconds * length / simulated / 60:.1f} min "
+              f"extrapolated to {judged} periods ({length * 1e6:.1f} us)")
         return 0
 
     # The model's block simulations run beside the transient, in their own
     # folders, so that no figure is taken from another bench.
-    folder = run_dir / "model"
-    folder.mkdir(exist_ok=True)
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        found = pool.submit(blocks, folder)
+    params = None
+    if full:
+        folder = run_dir / "model"
+        folder.mkdir(exist_ok=True)
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            found = pool.submit(blocks, folder)
+            seconds = simulate(run_dir)
+            try:
+                params, rows, _ = parameters(found.result(), float(environment("SIGNOFF_TEMP")),
+                                             BAND_HZ, mismatch_seed=None)
+            except (MeasureError, ValueError) as failure:
+                raise SystemExit(f"modulator: model parameters: {failure}")
+        params = replace(params, temperature=None, ota_thermal=None, ota_flicker=None)
+        write_parameters(folder / "parameters.txt", rows)
+    else:
         seconds = simulate(run_dir)
-        try:
-            params, rows, _ = parameters(found.result(), float(environment("SIGNOFF_TEMP")),
-                                         BAND_HZ, mismatch_seed=None)
-        except (MeasureError, ValueError) as failure:
-            raise SystemExit(f"modulator: model parameters: {failure}")
-    params = replace(params, temperature=None, ota_thermal=None, ota_flicker=None)
-    write_parameters(folder / "parameters.txt", rows)
 
     try:
         figures, count = measure(run_dir, xin, vdd, params)
     except MeasureError as failure:
         raise SystemExit(f"modulator: {failure}")
 
-    print(f"modulator at xin {xin:+.3f} FS: {count} codes, {seconds:.0f} s of CPU in the transient; "
-          "the model runs with its noise off on the sampled input, with parameters from "
-          f"its own block simulations in {folder}")
+    print(f"modulator at xin {xin:+.3f} FS, input common mode {input_cm * 1e3:+.0f} mV: "
+          f"{count} codes, {seconds:.0f} s of CPU in the transient")
+    if full:
+        print("modulator: the model runs with its noise off on the sampled input, with "
+              f"parameters from its own block simulations in {run_dir / 'model'}")
+    else:
+        print(f"modulator: the model, the decimator and the power are judged at "
+              f"{FULL_INPUT:+.2f} FS, so this run records the mean's codes alone")
     for name, (value, digits) in figures.items():
         print(f"{name} = {value:.{digits}f}")
 

@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from vensig import model, noise, spectrum
+from vensig.post.integrator_noise import BAND_LOW, SWITCHES
 from vensig.post.integrator_step import EXPECTED, checked
 from vensig.post.quantizer_threshold import measure as measure_thresholds
 from vensig.settling import long_phase_steps, worst
@@ -23,10 +24,8 @@ LEAVES = ["bias", "ota", "tgate", "comparator", "clock_generator", "dac_decoder"
 
 CODES = 65536
 OVERSAMPLING = 128
-BAND_LOW = 78.0
 INTEGRATE_WINDOW = 91e-9
 ROUTING = 20e-15                # summing-node wiring of the integrate network
-SWITCHES = ["rswtopp", "rswtopn", "rswdacp", "rswdacn", "rsw2p", "rsw2n", "rcs2top"]
 SWEEP = [-60, -40, -20, -12, -9, -6, -4, -3, -2, -1]
 MISMATCH_SEED = 130
 NOISE_SEED = 5120
