@@ -46,8 +46,8 @@ xhold_p     bottom_p vss  sky130_fd_pr__cap_mim_m3_1  w=8.66 l=8.66   $ 150 fF: 
 xhold_n     bottom_n vss  sky130_fd_pr__cap_mim_m3_1  w=8.66 l=8.66   $ matches xhold_p
 
 * gate reset
-xreset_p    gate_p   p2        vcm       vss  sky130_fd_pr__nfet_01v8_lvt  w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ smallest LVT, least charge on the gate
-xreset_n    gate_n   p2        vcm       vss  sky130_fd_pr__nfet_01v8_lvt  w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ matches xreset_p
+xgate_rst_p gate_p   p2        vcm       vss  sky130_fd_pr__nfet_01v8_lvt  w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ smallest LVT, least charge on the gate
+xgate_rst_n gate_n   p2        vcm       vss  sky130_fd_pr__nfet_01v8_lvt  w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ matches xgate_rst_p
 
 * input capacitors
 xcin_p      gate_p   bottom_p  sky130_fd_pr__cap_mim_m3_1  w=8.66 l=8.66   $ 150 fF: three times the pair's gate, offset about a third larger at the input
