@@ -235,22 +235,25 @@ vshift_plan  shift_plan  0  pwl(0 -0.02
 * Sample-and-hold capacitors keep the search's state from one period to
 * the next. While clk is high in phase 1, before the strobe, sampled takes
 * v2, drift takes how far v2 landed from the aim of a search move, and each
-* bracket takes its update from the last period. From the strobe to the
-* middle of phase 2, each update is formed from the brackets, sampled and
-* the decision: the bracket being searched takes sampled on its side, and
+* bracket takes its update from the last period. From the strobe's rise to
+* its fall, each update is formed from the brackets, sampled and the
+* decision: the bracket being searched takes sampled on its side, and
 * the bracket of a search about to start is set about its centre, which for
 * a later block is the middle of its last bracket. aim takes the middle of
 * the next bracket less the drift, and holds still before v1 is sampled.
 *
 * Nothing is formed from a value that moves in the same window, so the
 * wrong decision held before the latch settles is overwritten. The second
-* window ramps up over the first half of its length, so it moves little in
-* those first nanoseconds, and starts as the first has closed. Both windows
-* are pulse sources whose corners fall on clk's own edges, which adds no
-* time points. The 1 TOhm resistors only give the held nodes an operating
-* point.
+* window ramps up over the strobe's pulse, so it moves little in those first
+* nanoseconds, and starts as the first has closed. The strobe itself closes
+* it, so the search takes the decision as it stands at the strobe's fall,
+* as the bit register does, and a later change of the bits cannot steer it.
+* Both ramps are pulse sources whose corners fall on clk's own edges, which
+* adds no time points. The 1 TOhm resistors only give the held nodes an
+* operating point.
 vmeasure  measure  0  pulse(0 1 {first_fall - tclk/2} 1n 1n {tclk/2 - 1n} {period})
 vupdate   update   0  pulse(0 1 {first_fall + 1n} {tclk/2 - 1n} {tclk/2 - 1n} 1n {period})
+bwindow   window   0  v = v(update)*max(v(strobe), 0)/{vdd}
 
 ev2       v2        0  v2p v2n  1
 bdecided  decided   0  v = (v(high)*v(q_high) + v(low)*v(q_low))/{vdd}
@@ -274,11 +277,11 @@ bhold_floor_low     0  floor_low     i = {hold_g}*v(measure)*(v(next_floor_low) 
 bhold_ceiling_low   0  ceiling_low   i = {hold_g}*v(measure)*(v(next_ceiling_low) - v(ceiling_low))
 
 * from the strobe
-bform_floor_high    0  next_floor_high    i = {hold_g}*v(update)*(v(to_floor_high) - v(next_floor_high))
-bform_ceiling_high  0  next_ceiling_high  i = {hold_g}*v(update)*(v(to_ceiling_high) - v(next_ceiling_high))
-bform_floor_low     0  next_floor_low     i = {hold_g}*v(update)*(v(to_floor_low) - v(next_floor_low))
-bform_ceiling_low   0  next_ceiling_low   i = {hold_g}*v(update)*(v(to_ceiling_low) - v(next_ceiling_low))
-bform_aim           0  aim                i = {hold_g}*v(update)*(v(to_aim) - v(aim))
+bform_floor_high    0  next_floor_high    i = {hold_g}*v(window)*(v(to_floor_high) - v(next_floor_high))
+bform_ceiling_high  0  next_ceiling_high  i = {hold_g}*v(window)*(v(to_ceiling_high) - v(next_ceiling_high))
+bform_floor_low     0  next_floor_low     i = {hold_g}*v(window)*(v(to_floor_low) - v(next_floor_low))
+bform_ceiling_low   0  next_ceiling_low   i = {hold_g}*v(window)*(v(to_ceiling_low) - v(next_ceiling_low))
+bform_aim           0  aim                i = {hold_g}*v(window)*(v(to_aim) - v(aim))
 
 chold_sampled            sampled            0  1p
 chold_drift              drift              0  1p
@@ -423,15 +426,16 @@ cqdacz_b  qdacz_b  0  150f
 * Run
 * ---------------------------------------------------------------------------
 
-* The run ends about 30 ns after the strobe of the last decision falls,
-* which is at first_fall + (decisions - 1) periods + tclk/2, or 7.83 us. It
-* is typed out because control lines take no parameters.
+* The run ends about 20 ns after the phase 2 that follows the last
+* decision, which ends at first_fall + (decisions - 1) periods + 1.5 tclk,
+* or 7.93 us, so that a late change of its bits is seen. It is typed out
+* because control lines take no parameters.
 .control
 set wr_singlescale
 set wr_vecnames
-save strobe v2p v2n vcm vcm_ota refp refn q_high q_low
-tran 1n 7.86u 0 5n
-wrdata decisions.txt v(strobe) v(v2p) v(v2n) v(vcm) v(vcm_ota) v(refp) v(refn) v(q_high) v(q_low)
+save strobe p2 v2p v2n vcm vcm_ota refp refn q_high q_low
+tran 1n 7.95u 0 5n
+wrdata decisions.txt v(strobe) v(p2) v(v2p) v(v2n) v(vcm) v(vcm_ota) v(refp) v(refn) v(q_high) v(q_low)
 .endc
 
 .end

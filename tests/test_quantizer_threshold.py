@@ -77,6 +77,7 @@ def record(high, low, drift=0.0, gain=1.0):
     phase = np.mod(time, PERIOD)
     index = np.minimum(np.floor(time / PERIOD).astype(int), len(inputs) - 1)
     strobe = np.where((phase > 10e-9) & (phase < 25e-9), VDD, 0.0)
+    phase2 = np.where((phase > 26e-9) & (phase < 29e-9), VDD, 0.0)
 
     # bits change on the strobe and hold until the next one
     before = np.maximum(index - 1, 0)
@@ -89,6 +90,7 @@ def record(high, low, drift=0.0, gain=1.0):
     return {
         "time": time,
         "v(strobe)": strobe,
+        "v(p2)": phase2,
         "v(v2p)": VCM + 0.05 + v2 / 2,
         "v(v2n)": VCM + 0.05 - v2 / 2,
         "v(vcm)": vcm,
@@ -157,6 +159,37 @@ def test_wrong_full_range_decision_is_counted():
     assert errors == 1
 
 
+def test_first_code_held_at_level_0_is_not_judged():
+    table = record(flat(0.2), flat(-0.2))
+    first = table["time"] < PERIOD
+    # v2 far above q_high's threshold while the release holds level 0
+    table["v(v2p)"] = np.where(first, table["v(v2p)"] + 0.13, table["v(v2p)"])
+    table["v(v2n)"] = np.where(first, table["v(v2n)"] - 0.13, table["v(v2n)"])
+    results, errors = quantizer_threshold.measure(table)
+    assert errors == 0
+    assert results["lo", "q_high"][0] == pytest.approx(0.2, abs=1.6e-3)
+    assert results["lo", "q_high"][2] == 0
+
+
+@pytest.mark.parametrize("high_bit, low_bit", ((1, 1), (0, 0), (1, 0)))
+def test_first_code_other_than_level_0_is_an_error(high_bit, low_bit):
+    table = record(flat(0.2), flat(-0.2))
+    first = table["time"] < PERIOD
+    table["v(q_high)"] = np.where(first, VDD * high_bit, table["v(q_high)"])
+    table["v(q_low)"] = np.where(first, VDD * low_bit, table["v(q_low)"])
+    _, errors = quantizer_threshold.measure(table)
+    assert errors == 1
+
+
+def test_late_flip_is_counted():
+    table = record(flat(0.2), flat(-0.2))
+    assert quantizer_threshold.late_flips(table) == 0
+    time = table["time"]
+    late = (time > 7 * PERIOD + 27e-9) & (time < 7 * PERIOD + 28e-9)
+    table["v(q_low)"] = np.where(late, VDD - table["v(q_low)"], table["v(q_low)"])
+    assert quantizer_threshold.late_flips(table) == 1
+
+
 # ---------------------------------------------------------------------------
 # Bad records
 # ---------------------------------------------------------------------------
@@ -217,6 +250,17 @@ def test_figures_printed(tmp_path, monkeypatch, capsys):
     assert float(figures["thr_low_mv"]) == pytest.approx(-207.2, abs=1.6)
     assert 0 < float(figures["threshold_bracket_mv"]) <= 3.1
     assert figures["decision_errors"] == "0"
+    assert figures["late_flips"] == "0"
+
+
+def test_missing_phase_2_stops_the_figures(tmp_path, monkeypatch, capsys):
+    table = record(flat(0.2), flat(-0.2))
+    del table["v(p2)"]
+    write_decisions(tmp_path, table)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit, match="quantizer_threshold"):
+        quantizer_threshold.main()
+    assert capsys.readouterr().out == ""
 
 
 def test_unbracketed_search_stops_the_figures(tmp_path, monkeypatch, capsys):

@@ -208,3 +208,86 @@ def test_strobe_pulses_pair_each_rise_with_its_fall():
     rises, falls = threshold.strobe_pulses(time, strobe, 0.9)
     assert rises.size == falls.size == inputs.size
     assert np.allclose(falls - rises, 15e-9, atol=0.5e-9)
+
+
+# ---------------------------------------------------------------------------
+# Late flips
+# ---------------------------------------------------------------------------
+
+def phased_record(count=4, vdd=1.8, period=30e-9):
+    """Strobe high from 10 to 25 ns of each period and phase 2 from 26 to 29 ns."""
+    time = np.arange(0, count * period, 0.25e-9)
+    phase = np.mod(time, period)
+    strobe = np.where((phase > 10e-9) & (phase < 25e-9), vdd, 0.0)
+    phase2 = np.where((phase > 26e-9) & (phase < 29e-9), vdd, 0.0)
+    return time, phase, strobe, phase2
+
+
+def held_bit(time, phase, bits, vdd=1.8, period=30e-9):
+    index = np.floor(time / period).astype(int)
+    return vdd * np.where(phase > 12e-9, bits[index], np.concatenate(([0], bits))[index])
+
+
+def test_steady_bits_have_no_late_flips():
+    time, phase, strobe, phase2 = phased_record()
+    high = held_bit(time, phase, np.array([0, 1, 1, 0]))
+    low = held_bit(time, phase, np.array([1, 1, 0, 1]))
+    assert threshold.late_flips(time, strobe, 0.9, phase2, [high, low]) == 0
+
+
+def test_flip_in_phase_2_is_counted_in_either_bit():
+    time, phase, strobe, phase2 = phased_record()
+    high = held_bit(time, phase, np.array([0, 1, 1, 0]))
+    low = held_bit(time, phase, np.array([1, 1, 1, 1]))
+    late = (time > 1 * 30e-9 + 27e-9) & (time < 1 * 30e-9 + 28e-9)
+    flipped = np.where(late, 0.0, high)
+    assert threshold.late_flips(time, strobe, 0.9, phase2, [flipped, low]) == 1
+    assert threshold.late_flips(time, strobe, 0.9, phase2, [low, flipped]) == 1
+
+
+def test_flips_counted_once_a_decision():
+    time, phase, strobe, phase2 = phased_record()
+    high = held_bit(time, phase, np.array([1, 1, 1, 1]))
+    low = held_bit(time, phase, np.array([1, 1, 1, 1]))
+    first = (time > 26.5e-9) & (time < 27.5e-9)
+    third = (time > 2 * 30e-9 + 25.5e-9) & (time < 2 * 30e-9 + 26e-9)
+    high = np.where(first | third, 0.0, high)
+    low = np.where(first, 0.0, low)
+    assert threshold.late_flips(time, strobe, 0.9, phase2, [high, low]) == 2
+
+
+def test_bit_that_ends_changed_is_counted():
+    time, phase, strobe, phase2 = phased_record()
+    bits = np.array([0, 1, 1, 0])
+    high = held_bit(time, phase, bits)
+    index = np.floor(time / 30e-9).astype(int)
+    moved = (index == 2) & (phase > 28e-9)
+    high = np.where(moved, 0.0, high)
+    assert threshold.late_flips(time, strobe, 0.9, phase2, [high]) == 1
+
+
+def test_changes_outside_the_watch_are_not_flips():
+    time, phase, strobe, phase2 = phased_record()
+    high = held_bit(time, phase, np.array([0, 1, 1, 0]))
+    # before the strobe's fall, and after phase 2 ends
+    early = (time > 30e-9 + 20e-9) & (time < 30e-9 + 24e-9)
+    after = (time > 30e-9 + 29.5e-9) | ((time > 2 * 30e-9) & (time < 2 * 30e-9 + 5e-9))
+    high = np.where(early, 0.0, np.where(after, 0.0, high))
+    assert threshold.late_flips(time, strobe, 0.9, phase2, [high]) == 0
+
+
+def test_late_flips_without_phase_2_end_raises():
+    time, phase, strobe, phase2 = phased_record()
+    high = held_bit(time, phase, np.array([0, 1, 1, 0]))
+    last = time > 3 * 30e-9 + 25.5e-9
+    with pytest.raises(ValueError, match="no phase 2 ends"):
+        threshold.late_flips(time, strobe, 0.9, np.where(last, 1.8, phase2), [high])
+
+
+def test_late_flips_bad_bits_raise():
+    time, phase, strobe, phase2 = phased_record()
+    high = held_bit(time, phase, np.array([0, 1, 1, 0]))
+    with pytest.raises(ValueError):
+        threshold.late_flips(time, strobe, 0.9, phase2, [high[:-1]])
+    with pytest.raises(ValueError):
+        threshold.late_flips(time, strobe, 0.9, phase2, [])

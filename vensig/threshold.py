@@ -54,6 +54,35 @@ def decisions(time, strobe, level, inputs, bit, lead=0.0):
     return sampled_input, sampled_bit
 
 
+def late_flips(time, strobe, level, phase2, bits):
+    """Count of decisions whose bits change after the strobe's fall.
+
+    Each decision is watched from its strobe's fall to the end of the
+    phase 2 that follows, the first fall of phase2 after it. bits is a list
+    of bit waveforms, and a decision counts once however many of them change.
+    """
+    _, falls = strobe_pulses(time, strobe, level)
+    ends = crossings(time, phase2, level, -1)
+    following = np.searchsorted(ends, falls, side="right")
+    if np.any(following >= ends.size):
+        raise ValueError(f"no phase 2 ends after the strobe's fall at {falls[following >= ends.size][0]:.6g} s")
+    ends = ends[following]
+    if len(bits) == 0:
+        raise ValueError("no bits to watch")
+
+    flipped = np.zeros(falls.size, dtype=bool)
+    for bit in bits:
+        if bit.shape != time.shape:
+            raise ValueError("a bit and time differ in length")
+        held = np.interp(falls, time, bit) > level
+        high = bit > level
+        for index, (fall, end) in enumerate(zip(falls, ends)):
+            inside = (time > fall) & (time <= end)
+            ending = np.interp(end, time, bit) > level
+            flipped[index] |= np.any(high[inside] != held[index]) or ending != held[index]
+    return int(np.count_nonzero(flipped))
+
+
 def find_threshold(inputs, bits, resolution):
     """Threshold, toggle spread and bracket of a decision that rises with the input.
 

@@ -16,13 +16,23 @@ MARGIN = 0.04
 LEAD = 2e-9
 
 
-def measure(table):
-    """Threshold, nominal, spread and bracket at each common mode, and the count of wrong decisions."""
-    time = table["time"]
+def strobe_level(table):
     strobe = table["v(strobe)"]
     if strobe.max() - strobe.min() < 0.5:
         raise ValueError("strobe never switches")
-    level = 0.5 * strobe.max()
+    return 0.5 * strobe.max()
+
+
+def measure(table):
+    """Threshold, nominal, spread and bracket at each common mode, and the count of wrong decisions.
+
+    The first strobe follows the release, where the quantizer reads level 0
+    whatever v2 is. That decision is wrong unless it is level 0, and it
+    takes no part in the threshold searches.
+    """
+    time = table["time"]
+    strobe = table["v(strobe)"]
+    level = strobe_level(table)
 
     v2 = table["v(v2p)"] - table["v(v2n)"]
     shift = table["v(vcm_ota)"] - table["v(vcm)"]
@@ -31,6 +41,12 @@ def measure(table):
     inputs, high = threshold.decisions(time, strobe, level, v2, table["v(q_high)"], LEAD)
     _, low = threshold.decisions(time, strobe, level, v2, table["v(q_low)"], LEAD)
     shifts, _ = threshold.decisions(time, strobe, level, shift, table["v(q_high)"], LEAD)
+    if inputs.size < 2:
+        raise ValueError("no decision after the first")
+
+    # first code after the release
+    released_wrong = int(high[0] != 0 or low[0] != 1)
+    inputs, high, low, shifts = inputs[1:], high[1:], low[1:], shifts[1:]
 
     names = list(COMMON_MODES)
     group = threshold.nearest_group(shifts, list(COMMON_MODES.values()), CM_TOLERANCE)
@@ -48,8 +64,15 @@ def measure(table):
                 raise ValueError(f"{name} at common mode {mode}: {error}") from error
             results[mode, name] = (value, nominal, spread, bracket)
 
-    errors = threshold.decision_errors(inputs, high, low, quarter, MARGIN)
+    errors = released_wrong + threshold.decision_errors(inputs, high, low, quarter, MARGIN)
     return results, errors
+
+
+def late_flips(table):
+    """Decisions whose bits change between the strobe's fall and the end of the next phase 2."""
+    level = strobe_level(table)
+    bits = [table["v(q_high)"], table["v(q_low)"]]
+    return threshold.late_flips(table["time"], table["v(strobe)"], level, table["v(p2)"], bits)
 
 
 def main():
@@ -58,6 +81,7 @@ def main():
     try:
         table = threshold.read_table(path)
         results, errors = measure(table)
+        flips = late_flips(table)
     except (ValueError, KeyError) as error:
         raise SystemExit(f"quantizer_threshold: {error}")
 
@@ -72,6 +96,7 @@ def main():
     print(f"threshold_spread_mv = {1e3 * max(spreads):.3f}")
     print(f"threshold_bracket_mv = {1e3 * max(brackets):.3f}")
     print(f"decision_errors = {errors}")
+    print(f"late_flips = {flips}")
 
 
 if __name__ == "__main__":
