@@ -45,9 +45,14 @@ xtap_n      thn      bottom_n  p2d    p2d_b    vdd vss  tgate wn=1 wp=2 l=0.15  
 xhold_p     bottom_p vss  sky130_fd_pr__cap_mim_m3_1  w=8.66 l=8.66   $ 150 fF: equal to the input capacitor, holds the gates' common mode at the firing
 xhold_n     bottom_n vss  sky130_fd_pr__cap_mim_m3_1  w=8.66 l=8.66   $ matches xhold_p
 
+* The gate reset switches pass vcm, mid-rail, with the source 0.81 V above
+* the body, so at ss_cold they conduct barely above threshold. They are
+* sized to clear the last decision from the gates within phase 2, since
+* what is left there adds to the next decision's input.
+
 * gate reset
-xgate_rst_p gate_p   p2        vcm       vss  sky130_fd_pr__nfet_01v8_lvt  w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ smallest LVT, least charge on the gate
-xgate_rst_n gate_n   p2        vcm       vss  sky130_fd_pr__nfet_01v8_lvt  w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ matches xgate_rst_p
+xgate_rst_p gate_p   p2        vcm       vss  sky130_fd_pr__nfet_01v8_lvt  w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2 um: clears the gates to 0.1 mV in phase 2 at ss_cold
+xgate_rst_n gate_n   p2        vcm       vss  sky130_fd_pr__nfet_01v8_lvt  w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matches xgate_rst_p
 
 * input capacitors
 xcin_p      gate_p   bottom_p  sky130_fd_pr__cap_mim_m3_1  w=8.66 l=8.66   $ 150 fF: three times the pair's gate, offset about a third larger at the input
