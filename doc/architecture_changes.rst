@@ -179,3 +179,21 @@ extraction at tt, 0.00039 FS on the schematic and 0.036 FS on the
 schematic with Ci1 10% high, and the row state_agreement holds it to 0.015
 FS (design note 1.67). The model's mean code for the locked agreement row
 still runs free on the sampled input.
+
+8. Quantizer bit register
+=========================
+
+In the plan the comparators' set-reset latches drive the DAC decoder and
+the pins directly, and the decoder reads both bits through phase 2. A
+latch upset in phase 2 then reaches the DAC but not the code that the pins
+and the decimator took at the clk_bit edge (design note 1.68). Each bit
+now passes a latch in the quantizer that is open while the strobe is high
+and closed from the strobe's fall, at the end of phase 1, through phase 2
+to the next strobe. The DAC decoder, the pins and the decimator therefore
+take the one decision that stood at the strobe's fall. The latches are
+cleared to level 0 by the same hold as the comparators (section 4), so
+the first code after a release stays level 0 at the pins. The threshold
+bench closes its search window at the strobe's fall and counts the
+decisions whose bits change between the strobe's fall and the end of the
+next phase 2 (quantizer_threshold.late_flips), at every corner and in the
+30 mismatch samples at ss_cold (design note 1.91).

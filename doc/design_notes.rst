@@ -1016,3 +1016,121 @@ ff_cold_rc_high). A wider range needs a larger error-amplifier current
 (about twice the tail, 6.4 uA more an OTA) and a new check of the
 common-mode margins at the locked corners. It has not been tried, and
 the crossed figure stands in signoff/pending.
+
+1.90 First code after the release judged as a decision (quantizer_threshold, ss_cold, sample 30)
+------------------------------------------------------------------------------------------------
+
+In the sign-off run of f4a1c3a the threshold bench's 30th mismatch sample
+at ss_cold gave the thresholds row its worst figure, 29.97 mV against
+18.6 mV or less in the other samples, with one wrong decision and a spread
+of 58.5 mV (note 1.68). The sample was rerun on the circuit of c3663ac
+from the bench's own deck with that sample's seed and the quantizer's
+inner nodes saved (build/sim/old_sample30), and it gave the same figures
+(29.965 mV, 58.497 mV, one wrong decision).
+
+The wrong decision is decision 0, taken at the strobe that shares its clk
+edge with the release. Up to that edge integrator 2 is in reset, with its
+inputs on vcmi and its outputs shorted by a 2/4 transmission gate. OTA2's
+open-loop gain acts on its mismatch offset and drives its output stage
+against that gate, so v2 stood at +259.2 mV differential through the
+reset (-130.4 mV in sample 2) rather than at 0 V. The quantizer holds
+that code at level 0 by design: hold stayed high until the first phase 2
+rose, 6.3 ns after the strobe's fall, and q_high read 0 with v2 59 mV
+above the high threshold. The post-processing judged that code as a
+decision. It counted as the wrong decision, and it entered the high
+threshold's search at the low common mode as the highest v2 decided 0,
+so that threshold came out at the midpoint of 259.2 mV and 200.7 mV, with
+the spread of 58.5 mV. Every later decision of the run matches the ideal
+code, and no bit changed between a strobe's fall and the end of the next
+phase 2 in the 38 decisions whose phase 2 the run holds (counted on the
+saved p2). The comparators are therefore not at
+fault in this sample, and a late flip did not steer its search.
+
+The post-processing now takes the first code after the release as a
+check of the release alone: it counts as a wrong decision unless it is
+level 0, and it takes no part in the threshold searches. The same run
+then reads 13.52 mV with no wrong decision, and sample 2 reads 10.48 mV.
+The bit register and the search window closed at the strobe's fall, of
+note 1.91, leave this code as it was, at level 0. v2's offset through the
+reset is integrator 2's and only sets the loop's first state, since the
+first code of every release is level 0. On the circuit with the register
+and the gate reset of note 1.92, sample 30 reads 2.47 mV with no wrong
+decision and no late flip, and its first code is level 0 with v2 again at
+259.2 mV (build/sim/rst2_ss_cold_samples, folder
+spec/quantizer_threshold/ss_cold_sample_30).
+
+1.91 Bits registered once a period (quantizer_threshold, every corner)
+----------------------------------------------------------------------
+
+The quantizer's bits came straight from the comparators' set-reset
+latches, and the DAC decoder reads them through phase 2, so the upset of
+note 1.68 reached the DAC but not the code taken at the clk_bit edge. Each
+bit now passes a latch in the quantizer that is open while the strobe is
+high and closed from its fall through phase 2, and the DAC decoder, the
+pins and the decimator all read the latches. The hold that clears the
+comparators after a release also clears the latches, so the first code
+after a release stays level 0. No port was added, since the strobe is
+already one of the block's. At tt every change of a bit falls 2.0 to
+3.6 ns after the strobe's rise, about 45 ns before the latches close
+(build/sim/new_tt).
+
+The threshold bench's search formed its brackets from the bits from the
+strobe's rise to the middle of phase 2, so a bit that changed after the
+strobe's fall could steer the search while the code of that period was
+already taken. The strobe now closes that window, and the bench runs
+through the phase 2 that follows the last decision. The new figure
+quantizer_threshold.late_flips counts the decisions whose bits change
+between the strobe's fall and the end of the next phase 2, and the rows
+quantizer_late_flips (every corner), quantizer_late_flips_mismatch and
+quantizer_decisions_mismatch (30 samples at ss_cold) hold it and the wrong
+decisions to 0. The whole-modulator run was not repeated with the
+register, so state_agreement at ss_cold is not measured here.
+
+The table gives the bench's figures with the register, the closed window
+and the gate reset of note 1.92, from build/sim/rst2_corners and
+build/sim/rst2_ss_cold_samples.
+
+=====================  ===============  ===============  ==========
+Corner                 Threshold error  Wrong decisions  Late flips
+=====================  ===============  ===============  ==========
+tt                     7.25 mV          0                0
+ss_cold                3.08 mV          0                0
+ss_hot                 4.25 mV          0                0
+ff_cold                6.02 mV          0                0
+ss_cold, 30 samples    13.42 mV         0                0
+=====================  ===============  ===============  ==========
+
+The worst sample is now sample 17. Without the gate reset of note 1.92
+the same 30 samples gave 20.65 mV at worst, and again no wrong decision
+and no late flip (build/sim/new_ss_cold_samples).
+
+1.92 Last decision left on the comparator gates (quantizer_threshold, ss_cold)
+------------------------------------------------------------------------------
+
+With the bit register in place, samples 5 and 28 of the threshold bench at
+ss_cold rose to 20.65 mV and 19.59 mV (build/sim/new_ss_cold_samples),
+where the circuit of c3663ac gives 13.86 mV and 13.41 mV for the same
+seeds with the post-processing of note 1.90 (build/sim/old_sample5 and build/sim/old_sample28). In sample 5 the
+difference is one decision, the first of the high search at the middle
+common mode, taken after v2 jumped from -191.7 mV to +179.9 mV. The
+register's circuit decided 1 there, 6.6 mV below the high threshold that
+the other common modes give. The inner nodes (build/sim/old_sample5_inner
+and build/sim/new_sample5_inner) show the high comparator's gates 6.72 mV
+and 5.98 mV apart before the firing, on either side of that comparator's
+switching point, and still 8.8 mV and 9.5 mV apart at the end of the
+phase 2 before, when the gate reset should have left none. Over the run
+the high comparator's gates kept up to 45 mV (median 5 mV) at the end of
+phase 2, and the low comparator's up to 6.8 mV.
+
+The gate reset switches were nfet_01v8_lvt of 0.5/0.15. They pass vcm,
+0.81 V above their body at ss_cold, so they conduct barely above
+threshold, and the gates settled with a time constant of about 50 ns
+against a phase 2 of about 95 ns. What is left adds to the next
+decision's input, so each decision carried part of the last one's, most
+after a large jump of v2. The register and the closed window moved that
+remainder by under 1 mV, which was enough to turn that one decision.
+Switches of 2/0.15 leave 0.08 mV or less in sample 5 (build/sim/exp_rst2_s5),
+and that sample then reads 10.30 mV. The 30 samples with the wider
+switches read 13.42 mV at worst, where they read 20.65 mV before, and the
+sigma of the high and low thresholds falls from 5.87 mV and 5.26 mV to
+4.19 mV and 4.09 mV (build/sim/rst2_ss_cold_samples).
