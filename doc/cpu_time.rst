@@ -185,6 +185,27 @@ costs about 8% more, which is the search state's behavioural sources. The
 30 samples at ss_cold and the run with no mismatch took 6783 s of CPU in
 all, about 219 s a run, two at a time (build/sim/threshold_samples).
 
+The bit register (design note 1.91) adds 30 transistors and 154 circuit
+equations to the threshold bench, and the run now lasts 7.95 us, through
+the phase 2 after the last decision. The decks of commit c3663ac and of
+the registered circuit with the wider gate reset (design note 1.92), both
+at ss_cold with no mismatch, were run side by side twice on a machine
+that other jobs kept loaded (build/sim/cpu_old2 and build/sim/cpu_new2,
+then the same decks in build/sim/cpu_old2b and build/sim/cpu_new2b).
+
+==========================  =========  =========  ===========  ============
+Deck                        Equations  Simulated  Time points  CPU (s)
+==========================  =========  =========  ===========  ============
+c3663ac                     2937       7.86 us    10940        119.7, 108.6
+bit register                3091       7.95 us    11172        145.4, 128.4
+==========================  =========  =========  ===========  ============
+
+The time points and the Newton iterations (50265 and 51307) grow by about
+2%, and the CPU by 18% to 21%. Each iteration costs more than the 5% of
+added equations accounts for, and that cost was not split further. The
+bench is therefore slower than before, and no shorter run that measures
+the same has been found yet.
+
 
 7. Newton failures at ff_cold
 =============================

@@ -1100,6 +1100,12 @@ ff_cold                6.02 mV          0                0
 ss_cold, 30 samples    13.42 mV         0                0
 =====================  ===============  ===============  ==========
 
+The clock_phases bench, which holds the quantizer on the real strobe and
+reset, keeps its rows at the four corners with the register (sleep_errors
+and decode_errors 0, gaps 2.53 to 4.52 ns, build/sim/rst2_clock_phases).
+Its decoder truth table runs on its own code sources, which change after
+the strobe as the registered bits do, so it needed no change.
+
 The worst sample is now sample 17. Without the gate reset of note 1.92
 the same 30 samples gave 20.65 mV at worst, and again no wrong decision
 and no late flip (build/sim/new_ss_cold_samples).
