@@ -30,9 +30,10 @@ quantizer_threshold
 * ---------------------------------------------------------------------------
 
 * Integrator 2 moves v2 by 0.5 v1 - 0.4 V d in each period, where d is the
-* DAC level. Decision 0 reads v2 at 0 V after reset. Then the quantizer sees
-* three blocks, one at each shift of OTA2's CMFB reference (-20, 0 and
-* +20 mV), and each block searches +VREF/4 and then -VREF/4. After the
+* DAC level. Decision 0 is taken at the release, on v2 as the reset left
+* it, and the quantizer holds it at level 0. Then the quantizer sees three
+* blocks, one at each shift of OTA2's CMFB reference (-20, 0 and +20 mV),
+* and each block searches +VREF/4 and then -VREF/4. After the
 * middle block, a full-range part alternates a ramp from -0.7 V to +0.25 V
 * with the same ramp 0.45 V higher, so each of its decisions follows a jump
 * of about 0.45 V.
@@ -63,7 +64,7 @@ quantizer_threshold
 * The plan in decisions k, with the bench's parameters, is this.
 *
 *   k        decisions                         shift     from
-*   0        v2 at 0 V after reset             -20 mV
+*   0        held at level 0 after reset       -20 mV
 *   1-5      high search, reach 48 mV          -20 mV    nominal
 *   6-10     low search, reach 48 mV           -20 mV    nominal
 *   11-14    high search, reach 16 mV          0         last bracket
