@@ -194,6 +194,20 @@ def test_late_flip_is_counted():
 # Bad records
 # ---------------------------------------------------------------------------
 
+def test_middle_block_alone_for_the_model():
+    high = {-0.02: 0.2071, 0.0: 0.1952, 0.02: 0.2013}
+    low = {-0.02: -0.1911, 0.0: -0.2008, 0.02: -0.1966}
+    table = record(high, low)
+    end = np.flatnonzero(table["v(vcm_ota)"] - table["v(vcm)"] > 0.01)[0]
+    table = {name: values[:end] for name, values in table.items()}
+    results, _ = quantizer_threshold.measure(table, modes=("md",))
+    assert set(results) == {("md", "q_high"), ("md", "q_low")}
+    assert results["md", "q_high"][0] == pytest.approx(0.1952, abs=1.6e-3)
+    assert results["md", "q_low"][0] == pytest.approx(-0.2008, abs=1.6e-3)
+    with pytest.raises(ValueError, match="common mode hi"):
+        quantizer_threshold.measure(table)
+
+
 def test_missing_shift_raises():
     table = record(flat(0.2), flat(-0.2))
     shift = table["v(vcm_ota)"] - table["v(vcm)"]

@@ -40,3 +40,22 @@ def test_deck_drops_leaf_includes(tmp_path):
     assert text[:3] == ["title", ".include header.spice", ".include cells.spice"]
     assert not any("integrator1" in line for line in text)
     assert f".include {sndr.ROOT}/circuits/integrator2.spice" in text
+
+
+def test_threshold_run_ends_after_the_middle_block(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text(f".control\n{sndr.THRESHOLD_TRAN}\n.endc\n")
+    sndr.shorten_threshold_run(deck)
+    assert deck.read_text() == f".control\n{sndr.SHORT_THRESHOLD_TRAN}\n.endc\n"
+
+
+def test_threshold_run_without_its_tran_line_stops(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text(".control\ntran 1n 9u 0 5n\n.endc\n")
+    with pytest.raises(SystemExit, match="to shorten"):
+        sndr.shorten_threshold_run(deck)
+
+
+def test_committed_threshold_deck_holds_the_line():
+    deck = sndr.ROOT / "benches" / "quantizer_threshold.sp"
+    assert deck.read_text().count(sndr.THRESHOLD_TRAN) == 1

@@ -29,6 +29,8 @@ ROUTING = 20e-15                # summing-node wiring of the integrate network
 SWEEP = [-60, -40, -20, -12, -9, -6, -4, -3, -2, -1]
 MISMATCH_SEED = 130
 NOISE_SEED = 5120
+THRESHOLD_TRAN = "tran 1n 7.95u 0 5n"
+SHORT_THRESHOLD_TRAN = "tran 1n 4.05u 0 5n"
 MIM_MATCHING = "sky130A/libs.tech/combined/continuous/models_global.spice"
 
 SPICEINIT = """\
@@ -115,6 +117,18 @@ def kit_matching():
     return float(found[0])
 
 
+def shorten_threshold_run(deck):
+    """End the threshold search after its middle common-mode block.
+
+    The model reads the thresholds at the middle common mode alone, so the
+    search stops after decision 18, whose phase 2 ends at 4.02 us.
+    """
+    text = deck.read_text()
+    if text.count(THRESHOLD_TRAN) != 1:
+        fail(f"{deck}: no line '{THRESHOLD_TRAN}' to shorten")
+    deck.write_text(text.replace(THRESHOLD_TRAN, SHORT_THRESHOLD_TRAN))
+
+
 def blocks(run_dir):
     """Block figures at the corner, each from a simulation in run_dir."""
     header = Path(environment("SIGNOFF_HEADER")).read_text()
@@ -128,6 +142,7 @@ def blocks(run_dir):
     }
     for name, deck in names.items():
         compose(deck, run_dir / name, header, cells)
+    shorten_threshold_run(run_dir / "quantizer_threshold" / "run.sp")
 
     # the threshold search is the long run, so it runs beside the others
     quantizer = start(run_dir / "quantizer_threshold")
@@ -153,7 +168,8 @@ def blocks(run_dir):
         found[f"{kind}_settle_s"] = slowest.settle_time
 
     try:
-        results, _ = measure_thresholds(read_decisions(run_dir / "quantizer_threshold" / "decisions.txt"))
+        results, _ = measure_thresholds(read_decisions(run_dir / "quantizer_threshold" / "decisions.txt"),
+                                        modes=("md",))
     except (ValueError, KeyError) as error:
         raise MeasureError(f"quantizer_threshold: {error}") from error
     for name, key in (("threshold_high", "q_high"), ("threshold_low", "q_low")):

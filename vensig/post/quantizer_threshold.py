@@ -23,7 +23,7 @@ def strobe_level(table):
     return 0.5 * strobe.max()
 
 
-def measure(table):
+def measure(table, modes=tuple(COMMON_MODES)):
     """Threshold, nominal, spread and bracket at each common mode, and the count of wrong decisions.
 
     The first strobe follows the release, where the quantizer reads level 0
@@ -53,6 +53,8 @@ def measure(table):
 
     results = {}
     for index, mode in enumerate(names):
+        if mode not in modes:
+            continue
         mine = group == index
         if not np.any(mine):
             raise ValueError(f"no decision at common mode {mode}")
