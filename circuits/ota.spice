@@ -88,23 +88,38 @@ xcs1     sense  outp          sky130_fd_pr__cap_mim_m3_1  w=11.2 l=11.2
 xcs2     sense  outn          sky130_fd_pr__cap_mim_m3_1  w=11.2 l=11.2
 
 * Error amplifier. The pair runs in weak inversion, so its source sits only
-* about 0.6 V above vcm at ss_cold and leaves its tail 0.12 V above Vdsat.
-* xmesub takes the reference side's current back out of the diode, which
-* then carries a fixed 18 uA plus the pair's difference current. The balance
-* therefore does not depend on the error tail, and the loads can move by no
-* more than 35%, so the CMFB does not hold back a slewing output stage.
-xmetail  etail  sourcegate vdd  vdd    sky130_fd_pr__pfet_01v8_lvt w=114 l=8    ad=33.06 as=33.06 pd=228.58 ps=228.58  $ 6.4 uA: load range +-35%
-xmerr1   cmfb   sense  etail  etail  sky130_fd_pr__pfet_01v8_lvt w=160 l=1    ad=46.4  as=46.4  pd=320.58 ps=320.58  $ 160 um^2: offset, W/L kept for headroom
-xmerr2   edump  vcm    etail  etail  sky130_fd_pr__pfet_01v8_lvt w=160 l=1    ad=46.4  as=46.4  pd=320.58 ps=320.58  $ matches xmerr1
-xmfix    fixmid sourcegate vdd  vdd    sky130_fd_pr__pfet_01v8_lvt w=145 l=4    ad=42.05 as=42.05 pd=290.58 ps=290.58  $ 18 uA: diode current at balance
-xmfixc   cmfb   ib     fixmid vdd    sky130_fd_pr__pfet_01v8_lvt w=145 l=4    ad=42.05 as=42.05 pd=290.58 ps=290.58  $ cascode
+* about 0.6 V above vcm at ss_cold. Its drains stay off cmfb, whose diode Vgs
+* of about 0.88 V at fs, 85 C, 1.62 V left a drain there in triode: the
+* sensing side dumps into an LVT diode, and the reference side's current is
+* copied out of cmfb by an LVT mirror.
+xmetail  etail  sourcegate vdd  vdd    sky130_fd_pr__pfet_01v8_lvt w=228 l=8    ad=66.12 as=66.12 pd=456.58 ps=456.58  $ 12.8 uA
+xmerr1   esense sense  etail  etail  sky130_fd_pr__pfet_01v8_lvt w=320 l=1    ad=92.8  as=92.8  pd=640.58 ps=640.58  $ 320 um^2: offset, and weak inversion for headroom
+xmerr2   edump  vcm    etail  etail  sky130_fd_pr__pfet_01v8_lvt w=320 l=1    ad=92.8  as=92.8  pd=640.58 ps=640.58  $ matches xmerr1
+
+* 18 uA for the diode plus a copy of xmetail's 12.8 uA. The copy's drain is
+* held near etail by a device like an error device at vcm, so both work at
+* the same Vds at every corner.
+xmfix    fixmid sourcegate vdd  vdd    sky130_fd_pr__pfet_01v8_lvt w=145.5 l=4  ad=42.2  as=42.2  pd=292.08 ps=292.08  $ 18 uA: diode current at balance
+xmfixe   fixe   sourcegate vdd  vdd    sky130_fd_pr__pfet_01v8_lvt w=228 l=8    ad=66.12 as=66.12 pd=456.58 ps=456.58  $ 12.8 uA: matches xmetail
+xmfixr   cmfb   vcm    fixe   fixe   sky130_fd_pr__pfet_01v8_lvt w=320 l=1    ad=92.8  as=92.8  pd=640.58 ps=640.58  $ matches xmerr1
+xmfixc   cmfb   ib     fixmid vdd    sky130_fd_pr__pfet_01v8_lvt w=145.5 l=4  ad=42.2  as=42.2  pd=292.08 ps=292.08  $ cascode
+
 * The diode is two load units at twice the current. The long loads put
 * three times the gate area on cmfb, and with one unit its pole fell near
 * the CM loop's crossing.
 xmediode1 cmfb  cmfb   vss    vss    sky130_fd_pr__nfet_01v8     w=4   l=6    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 9 uA: load unit
 xmediode2 cmfb  cmfb   vss    vss    sky130_fd_pr__nfet_01v8     w=4   l=6    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 9 uA: load unit
-* reference side, copied out of the diode node
-xmedump  edump  edump  vss    vss    sky130_fd_pr__nfet_01v8     w=2   l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 3.2 uA
-xmesub   cmfb   edump  vss    vss    sky130_fd_pr__nfet_01v8     w=2   l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58   $ matches xmedump
+
+* The reference side is copied out of cmfb at twice its current below about
+* 0.12 MHz and at 0.75 of it above, through a 1.2 MOhm, 1 pF delay on part
+* of the copy. The CM loop's DC gain is then 2.7 times its gain at the
+* crossing, which halves the output common-mode error that the loads, the
+* diode and the fixed sources draw from mismatch.
+xmesense esense esense vss    vss    sky130_fd_pr__nfet_01v8_lvt w=4   l=4    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 6.4 uA: low Vgs, matches xmedump
+xmedump  edump  edump  vss    vss    sky130_fd_pr__nfet_01v8_lvt w=4   l=4    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 6.4 uA: low Vgs
+xmesub   cmfb   edump  vss    vss    sky130_fd_pr__nfet_01v8_lvt w=3   l=4    ad=0.87  as=0.87  pd=6.58  ps=6.58   $ 0.75 of xmedump
+xmeslow  cmfb   eslow  vss    vss    sky130_fd_pr__nfet_01v8_lvt w=5   l=4    ad=1.45  as=1.45  pd=10.58 ps=10.58  $ 1.25 of xmedump
+xrslow   edump  eslow  vss    sky130_fd_pr__res_high_po   w=0.35 l=1200 $ 1.2 MOhm
+xcslow   eslow  vss           sky130_fd_pr__cap_mim_m3_1  w=22.4 l=22.4  $ 1.0 pF
 
 .ends ota

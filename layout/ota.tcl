@@ -14,14 +14,16 @@ source [file join [file dirname [info script]] wiring.tcl]
 array set unit {
     source      {pfet_01v8_lvt  40    4     2}
     cascode     {pfet_01v8_lvt  40    4     2}
-    fixed       {pfet_01v8_lvt  36.25 4     4}
+    fixed       {pfet_01v8_lvt  36.375 4    4}
     error_tail  {pfet_01v8_lvt  38    8     3}
     power_down  {pfet_01v8      2     0.15  1}
     input       {pfet_01v8_lvt  16    1     2}
-    error       {pfet_01v8_lvt  40    1     2}
+    error       {pfet_01v8_lvt  80    1     2}
     load        {nfet_01v8      4     6     1}
     common      {nfet_01v8_lvt  3.5   8     1}
-    reference   {nfet_01v8      2     4     1}
+    reference   {nfet_01v8_lvt  4     4     1}
+    fast_copy   {nfet_01v8_lvt  3     4     1}
+    slow_copy   {nfet_01v8_lvt  5     4     1}
     driver      {nfet_01v8_lvt  30    1     2}
 }
 
@@ -32,12 +34,14 @@ array set snake {
     sensing     {64.69  4}
     zero        {3      1}
     cascode     {30     1}
+    slow        {151.15 8}
 }
 
 # MIM sides in um
 array set plate {
     miller      22.4
     sensing     11.2
+    slow        22.4
 }
 
 proc unit {key name drain gate source bulk} {
@@ -69,7 +73,7 @@ array unset channel_nets
 # Ports come first, in the order the parent meets them from the left.
 set ota_ports {vdd vss inp inn outp outn ib vcm en}
 set inner {tail tailmid biasmid sourcegate firstp firstn cmfb zerop zeron
-           sense etail edump fixmid}
+           sense etail edump esense eslow fixe fixmid}
 set x 0
 foreach net [concat $ota_ports $inner] {
     spine $net $x
@@ -83,7 +87,8 @@ set y [row [list \
     [plate miller    cc1  zerop  outp] \
     [plate sensing   cs1  sense  outp] \
     [plate sensing   cs2  sense  outn] \
-    [plate miller    cc2  zeron  outn]] $x_start 0]
+    [plate miller    cc2  zeron  outn] \
+    [plate slow      cslow eslow vss]] $x_start 0]
 
 # Sensing resistors in two halves each, ABBA about the cascode resistor
 set y [row [list \
@@ -93,7 +98,8 @@ set y [row [list \
     [segment cascode  rcasc  sourcegate   ib] \
     [segment sensing  rs2b   sense_mid_n  sense] \
     [segment sensing  rs1b   sense_mid_p  sense] \
-    [segment zero     rz2    firstn       zeron]] $x_start $y]
+    [segment zero     rz2    firstn       zeron] \
+    [segment slow     rslow  edump        eslow]] $x_start $y]
 
 # First-stage loads ABBA about the CMFB diode's two units, common-mode
 # loads and drivers mirrored outside them
@@ -110,8 +116,10 @@ set y [row [list \
     [unit common    mcmx2    firstn  firstp  vss  vss] \
     [unit common    mcmd2    firstn  firstn  vss  vss] \
     [unit driver    mdrv2    outn    firstn  vss  vss] \
+    [unit reference mesense  esense  esense  vss  vss] \
     [unit reference medump   edump   edump   vss  vss] \
-    [unit reference mesub    cmfb    edump   vss  vss]] $x_start $y]
+    [unit fast_copy mesub    cmfb    edump   vss  vss] \
+    [unit slow_copy meslow   cmfb    eslow   vss  vss]] $x_start $y]
 
 # Input pair and error pair, each ABBA in a well of its own, the input
 # pair's on tailmid
@@ -120,13 +128,18 @@ set y [row [list \
     [unit input min2a   firstn  inn    tail   tailmid] \
     [unit input min2b   firstn  inn    tail   tailmid] \
     [unit input min1b   firstp  inp    tail   tailmid] \
-    [unit error merr1a  cmfb    sense  etail  etail] \
+    [unit error merr1a  esense  sense  etail  etail] \
     [unit error merr2a  edump   vcm    etail  etail] \
     [unit error merr2b  edump   vcm    etail  etail] \
-    [unit error merr1b  cmfb    sense  etail  etail]] $x_start $y]
+    [unit error merr1b  esense  sense  etail  etail] \
+    [unit error mfixr_a cmfb    vcm    fixe   fixe] \
+    [unit error mfixr_b cmfb    vcm    fixe   fixe]] $x_start $y]
 
 set y [row [list \
-    [unit error_tail metail  etail   sourcegate  vdd     vdd] \
+    [unit error_tail metail_a etail  sourcegate  vdd     vdd] \
+    [unit error_tail metail_b etail  sourcegate  vdd     vdd] \
+    [unit error_tail mfixe_a fixe    sourcegate  vdd     vdd] \
+    [unit error_tail mfixe_b fixe    sourcegate  vdd     vdd] \
     [unit fixed      mfix    fixmid  sourcegate  vdd     vdd] \
     [unit fixed      mfixc   cmfb    ib          fixmid  vdd] \
     [unit power_down moff    ib      en          vdd     vdd]] $x_start $y]
