@@ -78,8 +78,12 @@ cwoutn   outn   0      30f
 * input and summing node through a large L: a DC path only, so offset cannot
 * rail the outputs. It carries no output common mode, which would close a
 * positive loop through the input pair.
-eservop  servop 0      vol='v(vcmi) + (v(outn) - v(outp)) / 2'
-eservon  servon 0      vol='v(vcmi) + (v(outp) - v(outn)) / 2'
+eservop  servop 0      vol='v(inputcm) + (v(outn) - v(outp)) / 2'
+eservon  servon 0      vol='v(inputcm) + (v(outp) - v(outn)) / 2'
+
+* The OTA's input common mode: vcmi, moved by the operating-point runs of
+* the input range below
+vinputcm inputcm vcmi  0
 lservop  servop inp    1e9
 lservon  servon inn    1e9
 lsump    servop sump   1e9
@@ -130,7 +134,13 @@ brcasc_d rcasc_d  0  v=v(xdut.tail)
 brcasc_g rcasc_g  0  v=v(ota1)
 xrcasc   rcasc_d rcasc_g rtail_d rvdd  sky130_fd_pr__pfet_01v8_lvt w=320 l=4 ad=92.8 as=92.8 pd=640.6 ps=640.6
 bretail  retail_d 0  v=v(xdut.etail)
-xretail  retail_d rgate rvdd rvdd  sky130_fd_pr__pfet_01v8_lvt w=114 l=8 ad=33.06 as=33.06 pd=228.58 ps=228.58
+xretail  retail_d rgate rvdd rvdd  sky130_fd_pr__pfet_01v8_lvt w=228 l=8 ad=66.12 as=66.12 pd=456.58 ps=456.58
+brerr1_d rerr1_d  0  v=v(xdut.esense)
+brerr1_g rerr1_g  0  v=v(xdut.sense)
+xrerr1   rerr1_d rerr1_g retail_d retail_d  sky130_fd_pr__pfet_01v8_lvt w=320 l=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+brerr2_d rerr2_d  0  v=v(xdut.edump)
+brerr2_g rerr2_g  0  v=v(vcm)
+xrerr2   rerr2_d rerr2_g retail_d retail_d  sky130_fd_pr__pfet_01v8_lvt w=320 l=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
 
 .control
 set wr_singlescale
@@ -156,6 +166,8 @@ let etailvds = abs(@m.xretail.msky130_fd_pr__pfet_01v8_lvt[vds])
 let etailvdsat = abs(@m.xretail.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let cmfb_tail_margin = 1000 * (etailvds - etailvdsat)
 let cm_error = 1000 * abs(outcm - v(vcm))
+let sense_margin = 1000 * (abs(@m.xrerr1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xrerr1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let reference_margin = 1000 * (abs(@m.xrerr2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xrerr2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let supply = -1e6 * i(vsupota)
 let cgate = @m.xrin.msky130_fd_pr__pfet_01v8_lvt[cgg]
 let opsane = (outcm gt 0.3) & (outcm lt vdd_now - 0.3) & (abs(v(outp) - v(outn)) lt 0.05)
@@ -165,6 +177,8 @@ if opsane
   echo tail_margin_mv = $&tail_margin
   echo cmfb_tail_margin_mv = $&cmfb_tail_margin
   echo cm_error_mv = $&cm_error
+  echo error_sense_margin_mv = $&sense_margin
+  echo error_reference_margin_mv = $&reference_margin
   echo ota_supply_ua = $&supply
   let ib1_ua = 1e6 * i(vib1)
   let ib2_ua = 1e6 * i(vib2)
@@ -174,6 +188,39 @@ else
   echo operating point off: output common mode $&outcm
   quit 1
 end
+
+* ---------------------------------------------------------------------------
+* Input common-mode range
+* ---------------------------------------------------------------------------
+
+* A modulator input common mode 100 mV below VCM moves OTA1's inputs up to
+* 100 mV above vcmi (all codes at +-1), and one 100 mV above moves them down
+* as far. Each end prints the smaller of the tail's and the input pair's
+* margins.
+set operating_plot = $curplot
+foreach shift 0.1 -0.1
+  alter vinputcm dc = $shift
+  op
+  let outcm = (v(outp) + v(outn)) / 2
+  let source_margin = abs(@m.xrtail.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xrtail.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let casc_margin = abs(@m.xrcasc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xrcasc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let pair_margin = abs(@m.xrin.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xrin.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let tail_least = (source_margin lt casc_margin) * source_margin + (source_margin ge casc_margin) * casc_margin
+  let range_margin = 1000 * ((tail_least lt pair_margin) * tail_least + (tail_least ge pair_margin) * pair_margin)
+  echo input shift $shift: tail source $&source_margin cascode $&casc_margin pair $&pair_margin
+  let range_sane = (outcm gt 0.3) & (outcm lt v(vddota) - 0.3) & (abs(v(outp) - v(outn)) lt 0.05)
+  if range_sane = 0
+    echo operating point off at input shift $shift: output common mode $&outcm
+    quit 1
+  end
+  if $shift gt 0
+    echo input_cm_low_mv = $&range_margin
+  else
+    echo input_cm_high_mv = $&range_margin
+  end
+end
+alter vinputcm dc = 0
+setplot $operating_plot
 
 * ---------------------------------------------------------------------------
 * Differential loop and open-loop gain
