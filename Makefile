@@ -61,7 +61,7 @@ check-step: env layout
 # Each block's shortest bench at the crossed corners, outside sign-off
 CROSSED := ss_cold_high,ff_hot_low,ss_cold_rc_low,ff_cold_rc_high,sf_cold_low,fs_hot_low
 crossed: env layout
-	signoff sim benches/crossed_corners.toml ota_loop tgate_ron integrator_step quantizer_threshold clock_phases power_down --corner $(CROSSED) --samples 0 --out build/sim/crossed
+	signoff sim benches/crossed_corners.toml ota_loop ota2_loop tgate_ron integrator_step integrator_release quantizer_threshold clock_phases power_down --corner $(CROSSED) --samples 0 --out build/sim/crossed
 
 # Integrator 1 with Ci1 10% high against the state agreement, on a copy of
 # the committed tree, schematic, tt. A modulator row costs a whole run a

@@ -9,6 +9,7 @@ integrator_large: integrator 1 settling of the largest in-loop step on the clock
 .include $ROOT/circuits/bias.spice
 .include $ROOT/circuits/clock_generator.spice
 .include $ROOT/circuits/dac_decoder.spice
+.include $ROOT/benches/integrator_long_phases.spice
 .include $ROOT/benches/integrator_fixture.spice
 
 * The input at 0.95 FS against the opposite DAC level, the largest step of

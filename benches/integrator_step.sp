@@ -9,6 +9,7 @@ integrator_step: integrator 1 settling of a 0.4 V step on the clock generator's 
 .include $ROOT/circuits/bias.spice
 .include $ROOT/circuits/clock_generator.spice
 .include $ROOT/circuits/dac_decoder.spice
+.include $ROOT/benches/integrator_long_phases.spice
 .include $ROOT/benches/integrator_fixture.spice
 
 * Level +1 in the first long phase 2 (step -0.4 V), level -1 in the second

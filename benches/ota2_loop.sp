@@ -213,6 +213,24 @@ let vsum_re = real(v(sump) - v(sumn))
 let vsum_im = imag(v(sump) - v(sumn))
 wrdata dm_loop.txt vin_re vin_im vsum_re vsum_im
 
+* hold: phase 1, Cs2 and Cff leave the summing nodes and sample
+alter vp1 dc = $&vdd_now
+alter vp1b dc = 0
+alter vp1d dc = $&vdd_now
+alter vp1db dc = 0
+alter vp2 dc = 0
+alter vp2b dc = $&vdd_now
+alter vp2d dc = 0
+alter vp2db dc = $&vdd_now
+alter vdacp dc = 0
+alter vdacpb dc = $&vdd_now
+ac dec 40 100 2g
+let vin_re = real(v(inn) - v(inp))
+let vin_im = imag(v(inn) - v(inp))
+let vsum_re = real(v(sump) - v(sumn))
+let vsum_im = imag(v(sump) - v(sumn))
+wrdata dm_hold.txt vin_re vin_im vsum_re vsum_im
+
 * ---------------------------------------------------------------------------
 * Common-mode loop, reloaded with the error amplifier's gate on its own net
 * ---------------------------------------------------------------------------
@@ -274,6 +292,34 @@ ac dec 40 100 2g
 let is_re = real(i(vcmsense))
 let is_im = imag(i(vcmsense))
 wrdata cm_level0_i.txt is_re is_im
+
+* reset: phase 1 held, the summing nodes on vcmi and the outputs shorted
+alter vp1 dc = $&vdd_now
+alter vp1b dc = 0
+alter vp1d dc = $&vdd_now
+alter vp1db dc = 0
+alter vp2 dc = 0
+alter vp2b dc = $&vdd_now
+alter vp2d dc = 0
+alter vp2db dc = $&vdd_now
+alter vdacz dc = 0
+alter vdaczb dc = $&vdd_now
+alter vrst dc = $&vdd_now
+alter vrstb dc = 0
+alter vcmsense acmag = 1
+alter icmsense acmag = 0
+ac dec 40 100 2g
+let vf_re = real(v(xdut.sensegate))
+let vf_im = imag(v(xdut.sensegate))
+let vr_re = real(v(xdut.sense))
+let vr_im = imag(v(xdut.sense))
+wrdata cm_reset_v.txt vf_re vf_im vr_re vr_im
+alter vcmsense acmag = 0
+alter icmsense acmag = 1
+ac dec 40 100 2g
+let is_re = real(i(vcmsense))
+let is_im = imag(i(vcmsense))
+wrdata cm_reset_i.txt is_re is_im
 .endc
 
 .end

@@ -112,38 +112,53 @@ def test_ota_loop_fails_on_a_garbled_record(tmp_path, monkeypatch):
 # ota2_loop
 # ---------------------------------------------------------------------------
 
+def ota2_loop_folder(folder, poles):
+    write_differential(folder, "loop", two_pole(1e7))
+    write_differential(folder, "hold", two_pole(3e7))
+    for network, pole in poles.items():
+        write_common_mode(folder, network, two_pole(pole))
+
+
 @pytest.mark.parametrize("poles, worst", [
-    ({"integrate": 2e7, "level0": 5e7}, "integrate"),
-    ({"integrate": 5e7, "level0": 2e7}, "level0"),
+    ({"integrate": 2e7, "level0": 5e7, "reset": 1.5e7}, "integrate"),
+    ({"integrate": 5e7, "level0": 2e7, "reset": 4e7}, "level0"),
 ])
 def test_ota2_loop_figures(tmp_path, monkeypatch, capsys, poles, worst):
-    write_differential(tmp_path, "loop", two_pole(1e7))
-    for network, pole in poles.items():
-        write_common_mode(tmp_path, network, two_pole(pole))
+    ota2_loop_folder(tmp_path, poles)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     ota2_loop.main()
     printed = figures(capsys)
 
     assert printed["pm_dm_deg"] == pytest.approx(51.89, abs=0.5)
+    assert printed["pm_dm_hold_deg"] == pytest.approx(margin(two_pole(3e7)), abs=0.05)
+    assert printed["pm_dm_hold_deg"] > printed["pm_dm_deg"] + 10
     assert printed["pm_cm_deg"] == pytest.approx(margin(two_pole(poles[worst])), abs=0.05)
     assert printed["ugf_cm_mhz"] == pytest.approx(crossover(FREQUENCY, two_pole(poles[worst]))[0] / 1e6,
                                                   rel=1e-3)
+    # the reset network has a row of its own and is never the integrate one
+    assert printed["pm_cm_reset_deg"] == pytest.approx(margin(two_pole(poles["reset"])), abs=0.05)
 
 
 def test_ota2_loop_fails_without_a_current_record(tmp_path, monkeypatch):
-    write_differential(tmp_path, "loop", two_pole(1e7))
-    write_common_mode(tmp_path, "integrate", two_pole(2e7))
-    write_common_mode(tmp_path, "level0", two_pole(5e7))
+    ota2_loop_folder(tmp_path, {"integrate": 2e7, "level0": 5e7, "reset": 1.5e7})
     (tmp_path / "cm_level0_i.txt").unlink()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SystemExit, match="ota2_loop"):
         ota2_loop.main()
 
 
+@pytest.mark.parametrize("record", ["dm_hold.txt", "cm_reset_v.txt"])
+def test_ota2_loop_fails_without_hold_or_reset(tmp_path, monkeypatch, record):
+    ota2_loop_folder(tmp_path, {"integrate": 2e7, "level0": 5e7, "reset": 1.5e7})
+    (tmp_path / record).unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit, match="ota2_loop"):
+        ota2_loop.main()
+
+
 def test_ota2_loop_refuses_positive_feedback(tmp_path, monkeypatch):
-    write_differential(tmp_path, "loop", two_pole(1e7))
+    ota2_loop_folder(tmp_path, {"level0": 5e7, "reset": 1.5e7})
     write_common_mode(tmp_path, "integrate", -two_pole(2e7))
-    write_common_mode(tmp_path, "level0", two_pole(5e7))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SystemExit, match="not positive"):
         ota2_loop.main()
