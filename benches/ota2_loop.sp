@@ -188,6 +188,7 @@ option numdgt=9
 
 op
 let vdd_now = v(vddota)
+set supply = $&vdd_now
 let outcm = (v(outp) + v(outn)) / 2
 let cgate = @m.xrin.msky130_fd_pr__pfet_01v8_lvt[cgg]
 let opsane = (outcm gt 0.3) & (outcm lt vdd_now - 0.3) & (abs(v(outp) - v(outn)) lt 0.05)
@@ -214,16 +215,16 @@ let vsum_im = imag(v(sump) - v(sumn))
 wrdata dm_loop.txt vin_re vin_im vsum_re vsum_im
 
 * hold: phase 1, Cs2 and Cff leave the summing nodes and sample
-alter vp1 dc = $&vdd_now
+alter vp1 dc = $supply
 alter vp1b dc = 0
-alter vp1d dc = $&vdd_now
+alter vp1d dc = $supply
 alter vp1db dc = 0
 alter vp2 dc = 0
-alter vp2b dc = $&vdd_now
+alter vp2b dc = $supply
 alter vp2d dc = 0
-alter vp2db dc = $&vdd_now
+alter vp2db dc = $supply
 alter vdacp dc = 0
-alter vdacpb dc = $&vdd_now
+alter vdacpb dc = $supply
 ac dec 40 100 2g
 let vin_re = real(v(inn) - v(inp))
 let vin_im = imag(v(inn) - v(inp))
@@ -294,17 +295,17 @@ let is_im = imag(i(vcmsense))
 wrdata cm_level0_i.txt is_re is_im
 
 * reset: phase 1 held, the summing nodes on vcmi and the outputs shorted
-alter vp1 dc = $&vdd_now
+alter vp1 dc = $supply
 alter vp1b dc = 0
-alter vp1d dc = $&vdd_now
+alter vp1d dc = $supply
 alter vp1db dc = 0
 alter vp2 dc = 0
-alter vp2b dc = $&vdd_now
+alter vp2b dc = $supply
 alter vp2d dc = 0
-alter vp2db dc = $&vdd_now
+alter vp2db dc = $supply
 alter vdacz dc = 0
-alter vdaczb dc = $&vdd_now
-alter vrst dc = $&vdd_now
+alter vdaczb dc = $supply
+alter vrst dc = $supply
 alter vrstb dc = 0
 alter vcmsense acmag = 1
 alter icmsense acmag = 0
