@@ -38,6 +38,11 @@ def test_release_at_the_falling_edge():
     assert release_time(TIME, reset_line()) == pytest.approx(RELEASE, abs=1e-9)
 
 
+def test_reset_rising_with_the_supply():
+    reset = np.where(TIME < 100e-9, 0.0, reset_line())
+    assert release_time(TIME, reset) == pytest.approx(RELEASE, abs=1e-9)
+
+
 def test_exponential_from_the_release(tmp_path):
     decay = np.where(TIME >= RELEASE, -0.12 * np.exp(-(TIME - RELEASE) / 50e-9), -0.12)
     v1, v2 = release_excursions(write_record(tmp_path / "release.txt", decay, 0.5 * decay))
@@ -112,16 +117,23 @@ def test_no_release(tmp_path):
         release_excursions(path)
 
 
-def test_run_not_started_in_reset(tmp_path):
+def test_reset_never_released(tmp_path):
     path = write_record(tmp_path / "release.txt", 0 * TIME, 0 * TIME, reset=1.8 - reset_line())
-    with pytest.raises(MeasureError, match="does not start in reset"):
+    with pytest.raises(MeasureError, match="0 releases"):
         release_excursions(path)
 
 
 def test_second_reset(tmp_path):
     reset = reset_line() + np.where((TIME > RELEASE + PERIOD) & (TIME < RELEASE + 2 * PERIOD), 1.8, 0.0)
     path = write_record(tmp_path / "release.txt", 0 * TIME, 0 * TIME, reset=reset)
-    with pytest.raises(MeasureError, match="one release expected"):
+    with pytest.raises(MeasureError, match="one expected"):
+        release_excursions(path)
+
+
+def test_reset_asserted_again(tmp_path):
+    reset = np.where(TIME > RELEASE + PERIOD, 1.8, reset_line())
+    path = write_record(tmp_path / "release.txt", 0 * TIME, 0 * TIME, reset=reset)
+    with pytest.raises(MeasureError, match="asserted again"):
         release_excursions(path)
 
 

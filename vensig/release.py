@@ -13,16 +13,20 @@ PERIODS = 20
 
 
 def release_time(time, reset):
-    """The one falling edge of the reset line, at its 50% level."""
+    """The one falling edge of the reset line, at its 50% level.
+
+    The line may rise with the supply at start-up, but never after the
+    release.
+    """
     low, high = reset.min(), reset.max()
     if high - low <= 0:
         raise MeasureError("the reset line never switches")
-    if reset[0] < (low + high) / 2:
-        raise MeasureError("the run does not start in reset")
     falls = crossings(time, reset, (low + high) / 2, rising=False)
     rises = crossings(time, reset, (low + high) / 2, rising=True)
-    if len(falls) != 1 or len(rises) != 0:
-        raise MeasureError(f"{len(falls)} releases and {len(rises)} returns to reset, one release expected")
+    if len(falls) != 1:
+        raise MeasureError(f"{len(falls)} releases of reset, one expected")
+    if np.any(rises > falls[0]):
+        raise MeasureError("reset asserted again after the release")
     return falls[0]
 
 
