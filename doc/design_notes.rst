@@ -1016,3 +1016,137 @@ ff_cold_rc_high). A wider range needs a larger error-amplifier current
 (about twice the tail, 6.4 uA more an OTA) and a new check of the
 common-mode margins at the locked corners. It has not been tried, and
 the crossed figure stands in signoff/pending.
+
+1.100 CMFB error device in triode at fs_hot_low (ota_loop, fs_hot_low)
+----------------------------------------------------------------------
+
+The sensing device of the error pair had its drain on cmfb, which sits at
+the Vgs of the standard 4/6 load diode (0.88 to 0.91 V at fs, 85 C,
+1.62 V), while its source sits at vcm plus the Vsg of a fast LVT PMOS
+(about 0.97 V). With less than 0.1 V across it the device left weak
+saturation and the output common mode settled 46.9 mV low on the
+schematic (build/sim/cmfb_base_fs). Both error drains now go to LVT diodes
+of 4/4 (0.66 to 0.69 V): the sensing side's current is dumped, and the
+reference side's current is copied out of cmfb. Because one side now sets
+the loads, the error tail is 12.8 uA and the pair 320/1, which keeps the
+loop's gain and the tail's headroom (118 mV above Vdsat at ss_cold, 71 mV
+at sf_cold_low). On the extraction at fs_hot_low the two error devices
+stand 184.8 and 187.0 mV above Vdsat and the output common mode is
+0.96 mV from vcm (build/sim/cmfb_lxc_fs_hot_low).
+
+1.101 Common-mode error of a one-sided error current (ota_loop, every corner and ss_cold samples)
+-------------------------------------------------------------------------------------------------
+
+With the reference side alone in the balance, the fixed source must carry
+18 uA plus exactly the reference side's share of the error tail, and any
+error in that share moves the output common mode by the error over half
+the pair's gm. A copy of the error tail on fixmid worked at about 0.2 V of
+Vds against the error tail's 0.2 to 0.65 V, and the output common mode
+read -6.7 mV at tt, +0.6 mV at ss_cold and -9.3 mV at fs_hot_low on the
+schematic (build/sim/cmfb_d_CORNER), and -10.8 mV at ff_hot_low on the
+extraction (build/sim/cmfb_ixc_ff_hot_low). The copy's drain is now held
+near etail by xmfixr, a device like an error device with its gate on vcm,
+and every corner, crossed ones included, reads within 3.6 mV on the
+extraction (build/sim/cmfb_lx_CORNER and build/sim/cmfb_lxc_CORNER).
+
+Thirty mismatch samples at ss_cold on the extraction then read up to
+10.14 mV and 11.59 mV in two layouts that differed only in the fixed
+source's width (build/sim/cmfb_x_mc and build/sim/cmfb_y_mc), against the
+10 mV of cm_error_mismatch. The spread comes from the currents of the
+loads, the diode, the tail and the fixed sources, so it falls with the
+loop's DC gain. A mirror of twice the current outright took phase_margin_cm
+to 40.4 deg at tt (build/sim/cmfb_f_tt), and mirror devices of 8/8 in place
+of 4/4 changed the spread by nothing and cost 12 deg (build/sim/var88_mc).
+The copy out of cmfb is now split into a direct part of 0.75 and a part of
+1.25 behind 1.2 MOhm and 1 pF. The loop's DC gain is 2.7 times its gain at
+the crossing, the spread on the schematic fell from sigma 2.07 mV to
+1.46 mV (build/sim/var44_mc and build/sim/var_h_mc), and on the extraction
+the 30 samples read 7.12 mV at most, with 71.6 dB of gain and 115.1 mV of
+error-tail margin or more (build/sim/cmfb_l_mc).
+
+The table gives the extracted OTA at the locked corners
+(build/sim/cmfb_lx_CORNER). Each OTA draws about 19 uA more than before.
+
+=========  ========  =========  =========  =========  ==========  ==========  =========
+Corner     CM error  pm_cm      pm_dm      Hold       Error tail  Error pair  Supply
+=========  ========  =========  =========  =========  ==========  ==========  =========
+tt         1.34 mV   59.2 deg   86.6 deg   79.0 deg   397 mV      557 mV      259 uA
+ss_cold    0.82 mV   65.8 deg   92.2 deg   61.0 deg   118 mV      672 mV      253 uA
+ss_hot     1.40 mV   60.3 deg   88.7 deg   81.8 deg   318 mV      423 mV      256 uA
+ff_cold    0.96 mV   58.6 deg   84.2 deg   72.5 deg   453 mV      717 mV      263 uA
+=========  ========  =========  =========  =========  ==========  ==========  =========
+
+The error pair column is the smaller of the two devices' margins. The
+drawn integrator 1 passes DRC and LVS, and its step settles in 59.9 ns in
+30 samples at ss_cold (build/sim/int1_signoff_l).
+
+1.102 Input common-mode range of OTA1 (ota_loop, every corner)
+--------------------------------------------------------------
+
+The modulator's input common mode reaches OTA1 only through the charge
+that Cs1 carries. In phase 1 Cs1 holds vcmi - Vin,cm. In phase 2 at DAC
+level +-1 its bottom plates move to the references, whose common mode is
+VCM, and the summing node settles where Cs1 holds V - VCM, so each such
+period pulls the summing node's common mode a share Cs1/(Cs1 + Ci1 + Cp)
+of the way towards vcmi + (VCM - Vin,cm). At level 0 the bottom plates are
+shorted and keep the input's common mode, which pulls it towards vcmi. The
+summing node therefore settles at vcmi + p (VCM - Vin,cm), where p is the
+share of +-1 codes, and OTA1's inputs move by up to the full input offset
+from VCM, in the opposite sense. Integrator 2 samples v1, whose common
+mode is vcm, and its Cff plates are shorted in phase 2, so OTA2's inputs
+stay at vcmi.
+
+ota_loop now moves OTA1's inputs 100 mV above and below vcmi and prints the
+smaller of the tail's and the input pair's margins at each end (rows
+input_cm_low and input_cm_high, for the modulator input at VCM - 100 mV
+and VCM + 100 mV). On the extraction the low end reads 108.9, -18.5, 94.3
+and 92.2 mV and the high end 109.6, 142.2, 128.7 and 92.8 mV at tt,
+ss_cold, ss_hot and ff_cold (build/sim/cmfb_lx_CORNER). At the crossed
+corners the low end reads -37.3 mV at sf_cold_low and 33.3 mV at
+ss_cold_rc_low, and the high end 45.3 mV at fs_hot_low
+(build/sim/cmfb_lxc_CORNER). The low end is limited by the tail's cascode,
+which keeps only 61 mV at ss_cold with the inputs on vcmi, because the
+input pair's well on tailmid raises its Vsg at the cold corners (note
+1.51). The high end at fs_hot_low is limited by the input pair itself.
+The range is not met at ss_cold; no fix has been tried.
+
+1.103 Output common mode at the supply after power-up (integrator_release, every corner)
+----------------------------------------------------------------------------------------
+
+integrator_release follows the modulator's start-up: the supply ramps
+over 1 us, en rises at 1.5 us and rst_n 2.06 us later. With the CMFB of
+notes 1.100 and 1.101 the largest output common-mode excursion from the
+release through 20 periods reads 904.9, 818.1, 810.8 and 996.7 mV at tt,
+ss_cold, ss_hot and ff_cold on the extraction (build/sim/rel_l_CORNER),
+against the 100 mV of release_cm. Both integrators' outputs reach the
+supply while still in reset and stay there for about 2.5 us. The OTA of
+note 1.83 gives 84.2 mV at tt on the schematic, where the new one gives
+904.3 mV (build/sim/rel_base_tt and build/sim/rel_ls_tt).
+
+Two of the trial runs below were repeated with the inner nodes saved
+(build/probe/pn and build/probe/po, tt, schematic), and they show three
+causes. From power-down the
+10 uA at ib alone slews ib and sourcegate from vdd into about 20 pF and
+90 pF of PMOS gates, so one microsecond after en sourcegate is still at
+1.51 V and the OTA is unbiased. While the CMFB is not yet working the
+output common mode moves, Ci carries the move into the summing nodes, and
+in reset those are tied to vcmi, whose divider has about 90 kOhm, so
+vcmi rose to 0.70 V at 3.0 us instead of 0.45 V. The input pair's tail
+then loses its headroom, the first stage falls, and the outputs rise
+further: the positive loop of note 1.23 closes at DC through vcmi. The
+delayed part of the CMFB mirror (note 1.101) adds to it, because its
+1.2 MOhm and 1 pF hold xmeslow off for over a microsecond after start-up,
+so the loads run at the top of their range and push the outputs up.
+
+Three changes were simulated on the schematic at tt and not kept. A
+switch across the first stage's outputs in reset, for the differential
+mode that reset leaves free, gave 904.3 mV (build/sim/rel_n_tt). A
+0.25 pF start-up kick on en's rising edge, pulling ib and sourcegate down
+for about 0.3 us, brought the bias up 0.5 us sooner and gave 905.6 mV
+(build/sim/rel_o_tt). A reset switch across the mirror's delay gave
+511.1 mV but left 17.4 deg of common-mode phase margin in the reset
+network (build/sim/rel_p_tt and build/sim/cmfb_p_tt). The release is not
+fixed. A fix must keep vcmi from following the outputs in reset (a lower
+impedance or more decoupling on vcmi, or summing nodes held by a path
+that carries no output common mode) and start the delayed mirror with the
+bias.
