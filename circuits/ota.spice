@@ -69,9 +69,10 @@ xmdrv2   outn   firstn vss    vss    sky130_fd_pr__nfet_01v8_lvt w=60  l=1    ad
 * Miller compensation
 * ---------------------------------------------------------------------------
 
-* about 1/gm2 plus the load share: zero near the output pole
-xrz1     firstp zerop  vss    sky130_fd_pr__res_high_po   w=0.35 l=3
-xrz2     firstn zeron  vss    sky130_fd_pr__res_high_po   w=0.35 l=3
+* Zero near the output pole. At 3 um the hold phase kept only 57 deg at
+* ff_cold_rc_high, where the resistor is high and the feedback near 1.
+xrz1     firstp zerop  vss    sky130_fd_pr__res_high_po   w=0.35 l=2.5
+xrz2     firstn zeron  vss    sky130_fd_pr__res_high_po   w=0.35 l=2.5
 * 1.0 pF: thermal noise and GBW
 xcc1     zerop  outp          sky130_fd_pr__cap_mim_m3_1  w=22.4 l=22.4
 xcc2     zeron  outn          sky130_fd_pr__cap_mim_m3_1  w=22.4 l=22.4

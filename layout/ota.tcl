@@ -32,7 +32,7 @@ array set unit {
 # and each half extracts to 255 um.
 array set snake {
     sensing     {64.69  4}
-    zero        {3      1}
+    zero        {2.5    1}
     cascode     {30     1}
     slow        {151.15 8}
 }
