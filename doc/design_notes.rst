@@ -1064,21 +1064,24 @@ the crossing, the spread on the schematic fell from sigma 2.07 mV to
 the 30 samples read 7.12 mV at most, with 71.6 dB of gain and 115.1 mV of
 error-tail margin or more (build/sim/cmfb_l_mc).
 
-The table gives the extracted OTA at the locked corners
-(build/sim/cmfb_lx_CORNER). Each OTA draws about 19 uA more than before.
+The table gives the extracted OTA at the locked corners with the zero
+resistors of note 1.104 (build/sim/cmfb_qx_CORNER). Each OTA draws about
+19 uA more than before.
 
 =========  ========  =========  =========  =========  ==========  ==========  =========
 Corner     CM error  pm_cm      pm_dm      Hold       Error tail  Error pair  Supply
 =========  ========  =========  =========  =========  ==========  ==========  =========
-tt         1.34 mV   59.2 deg   86.6 deg   79.0 deg   397 mV      557 mV      259 uA
-ss_cold    0.82 mV   65.8 deg   92.2 deg   61.0 deg   118 mV      672 mV      253 uA
-ss_hot     1.40 mV   60.3 deg   88.7 deg   81.8 deg   318 mV      423 mV      256 uA
-ff_cold    0.96 mV   58.6 deg   84.2 deg   72.5 deg   453 mV      717 mV      263 uA
+tt         1.34 mV   58.7 deg   83.9 deg   83.9 deg   397 mV      557 mV      259 uA
+ss_cold    0.82 mV   65.1 deg   90.8 deg   74.0 deg   118 mV      672 mV      253 uA
+ss_hot     1.40 mV   59.7 deg   85.8 deg   87.3 deg   318 mV      423 mV      256 uA
+ff_cold    0.96 mV   58.1 deg   81.9 deg   78.5 deg   453 mV      717 mV      263 uA
 =========  ========  =========  =========  =========  ==========  ==========  =========
 
-The error pair column is the smaller of the two devices' margins. The
-drawn integrator 1 passes DRC and LVS, and its step settles in 59.9 ns in
-30 samples at ss_cold (build/sim/int1_signoff_l).
+The error pair column is the smaller of the two devices' margins, and
+Hold is OTA1's differential margin in the hold phase. The mismatch
+samples above were run before the change of note 1.104, which moves no
+DC figure. The drawn integrator 1 passes DRC and LVS, and its step settles
+in 54.2 ns in 30 samples at ss_cold (build/sim/int1_signoff_q).
 
 1.102 Input common-mode range of OTA1 (ota_loop, every corner)
 --------------------------------------------------------------
@@ -1150,3 +1153,24 @@ fixed. A fix must keep vcmi from following the outputs in reset (a lower
 impedance or more decoupling on vcmi, or summing nodes held by a path
 that carries no output common mode) and start the delayed mirror with the
 bias.
+
+1.104 OTA1 hold margin at ff_cold_rc_high (ota_loop, crossed)
+-------------------------------------------------------------
+
+OTA1's differential margin in the hold phase read 53.36 deg on the
+extraction at ff_cold_rc_high (fast devices, high resistors and
+capacitors, -40 C, 1.98 V; build/sim/cmfb_lxc_ff_cold_rc_high), 54.71 deg
+before the CMFB change, against the 55 deg that phase_margin_hold asks at
+the locked corners. In hold the feedback factor is near 1 and the loop
+crosses near 100 MHz, and there the margin falls fast as the Miller zero
+resistor grows, which it does at that corner. On the schematic the
+margin there read 57.1 deg with 3 um resistors, 71.3 deg with 2.5 um
+and 40.8 deg with 4 um (build/sim/rz_L_ff_cold_rc_high). The resistors
+are now 2.5 um. On the extraction the hold margin reads 65.3 deg at
+ff_cold_rc_high and 74.0 deg or more at the locked corners, the
+integrate-phase margin 77.6 deg or more at every corner, and the steps
+settle faster: the largest step in 36.9, 44.9, 58.3 and 34.1 ns and the
+0.4 V step in 42.7, 52.6, 57.5 and 30.2 ns at tt, ss_cold, ss_hot and
+ff_cold (build/sim/cmfb_qx_CORNER, build/sim/cmfb_qxc_CORNER and
+build/sim/large_q_CORNER). DRC, LVS and the 30-sample settling of
+integrator 1 pass (build/sim/int1_signoff_q).
