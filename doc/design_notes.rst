@@ -1060,9 +1060,9 @@ of 4/4 changed the spread by nothing and cost 12 deg (build/sim/var88_mc).
 The copy out of cmfb is now split into a direct part of 0.75 and a part of
 1.25 behind 1.2 MOhm and 1 pF. The loop's DC gain is 2.7 times its gain at
 the crossing, the spread on the schematic fell from sigma 2.07 mV to
-1.46 mV (build/sim/var44_mc and build/sim/var_h_mc), and on the extraction
-the 30 samples read 7.12 mV at most, with 71.6 dB of gain and 115.1 mV of
-error-tail margin or more (build/sim/cmfb_l_mc).
+1.46 mV (build/sim/var44_mc and build/sim/var_h_mc). On the extraction
+of the final layout the 30 samples read 5.83 mV at most, with 71.7 dB of
+gain and 113.8 mV of error-tail margin or more (build/sim/cmfb_q_mc).
 
 The table gives the extracted OTA at the locked corners with the zero
 resistors of note 1.104 (build/sim/cmfb_qx_CORNER). Each OTA draws about
@@ -1078,9 +1078,7 @@ ff_cold    0.96 mV   58.1 deg   81.9 deg   78.5 deg   453 mV      717 mV      26
 =========  ========  =========  =========  =========  ==========  ==========  =========
 
 The error pair column is the smaller of the two devices' margins, and
-Hold is OTA1's differential margin in the hold phase. The mismatch
-samples above were run before the change of note 1.104, which moves no
-DC figure. The drawn integrator 1 passes DRC and LVS, and its step settles
+Hold is OTA1's differential margin in the hold phase. The drawn integrator 1 passes DRC and LVS, and its step settles
 in 54.2 ns in 30 samples at ss_cold (build/sim/int1_signoff_q).
 
 1.102 Input common-mode range of OTA1 (ota_loop, every corner)
