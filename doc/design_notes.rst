@@ -1078,8 +1078,9 @@ ff_cold    0.96 mV   58.1 deg   81.9 deg   78.5 deg   453 mV      717 mV      26
 =========  ========  =========  =========  =========  ==========  ==========  =========
 
 The error pair column is the smaller of the two devices' margins, and
-Hold is OTA1's differential margin in the hold phase. The drawn integrator 1 passes DRC and LVS, and its step settles
-in 54.2 ns in 30 samples at ss_cold (build/sim/int1_signoff_q).
+Hold is OTA1's differential margin in the hold phase. The drawn
+integrator 1 passes DRC and LVS, and its step settles in 54.2 ns in 30
+samples at ss_cold (build/sim/int1_signoff_q).
 
 1.102 Input common-mode range of OTA1 (ota_loop, every corner)
 --------------------------------------------------------------
@@ -1126,10 +1127,9 @@ note 1.83 gives 84.2 mV at tt on the schematic, where the new one gives
 
 Two of the trial runs below were repeated with the inner nodes saved
 (build/probe/pn and build/probe/po, tt, schematic), and they show three
-causes. From power-down the
-10 uA at ib alone slews ib and sourcegate from vdd into about 20 pF and
-90 pF of PMOS gates, so one microsecond after en sourcegate is still at
-1.51 V and the OTA is unbiased. While the CMFB is not yet working the
+causes. From power-down the 10 uA at ib alone slews ib and sourcegate
+from vdd into about 20 pF and 90 pF of PMOS gates, so one microsecond
+after en sourcegate is still at 1.51 V and the OTA is unbiased. While the CMFB is not yet working the
 output common mode moves, Ci carries the move into the summing nodes, and
 in reset those are tied to vcmi, whose divider has about 90 kOhm, so
 vcmi rose to 0.70 V at 3.0 us instead of 0.45 V. The input pair's tail
