@@ -1126,31 +1126,29 @@ note 1.83 gives 84.2 mV at tt on the schematic, where the new one gives
 904.3 mV (build/sim/rel_base_tt and build/sim/rel_ls_tt).
 
 Two of the trial runs below were repeated with the inner nodes saved
-(build/probe/pn and build/probe/po, tt, schematic), and they show three
-causes. From power-down the 10 uA at ib alone slews ib and sourcegate
-from vdd into about 20 pF and 90 pF of PMOS gates, so one microsecond
-after en sourcegate is still at 1.51 V and the OTA is unbiased. While the CMFB is not yet working the
-output common mode moves, Ci carries the move into the summing nodes, and
-in reset those are tied to vcmi, whose divider has about 90 kOhm, so
-vcmi rose to 0.70 V at 3.0 us instead of 0.45 V. The input pair's tail
-then loses its headroom, the first stage falls, and the outputs rise
-further: the positive loop of note 1.23 closes at DC through vcmi. The
-delayed part of the CMFB mirror (note 1.101) adds to it, because its
-1.2 MOhm and 1 pF hold xmeslow off for over a microsecond after start-up,
-so the loads run at the top of their range and push the outputs up.
+(build/probe/pn and build/probe/po, tt, schematic). From power-down the
+10 uA at ib alone slews ib and sourcegate from vdd into about 20 pF and
+90 pF of PMOS gates, so one microsecond after en sourcegate is still at
+1.51 V and the OTA is unbiased. While the CMFB is not yet working the
+output common mode moves, Ci carries the move into the summing nodes,
+and in reset those are tied to vcmi, whose divider has about 90 kOhm:
+vcmi rose to 0.70 V at 3.0 us instead of 0.45 V, and the outputs went to
+the supply before the release.
 
-Three changes were simulated on the schematic at tt and not kept. A
+Five changes were simulated on the schematic at tt and none is kept. A
 switch across the first stage's outputs in reset, for the differential
 mode that reset leaves free, gave 904.3 mV (build/sim/rel_n_tt). A
 0.25 pF start-up kick on en's rising edge, pulling ib and sourcegate down
 for about 0.3 us, brought the bias up 0.5 us sooner and gave 905.6 mV
-(build/sim/rel_o_tt). A reset switch across the mirror's delay gave
-511.1 mV but left 17.4 deg of common-mode phase margin in the reset
-network (build/sim/rel_p_tt and build/sim/cmfb_p_tt). The release is not
-fixed. A fix must keep vcmi from following the outputs in reset (a lower
-impedance or more decoupling on vcmi, or summing nodes held by a path
-that carries no output common mode) and start the delayed mirror with the
-bias.
+(build/sim/rel_o_tt). A vcmi divider of a tenth the resistance gave
+904.3 mV (build/sim/rel_r_tt), so vcmi's impedance alone is not the
+cause. The delayed part of the CMFB mirror does take part: with its
+resistor shorted the figure is 503.6 mV (build/sim/rel_s_tt), and a
+reset switch across it gave 511.1 mV but left 17.4 deg of common-mode
+phase margin in the reset network (build/sim/rel_p_tt and
+build/sim/cmfb_p_tt). What holds the outputs at the supply in the rest of
+the difference from the OTA of note 1.83 has not been found, and the
+release is not fixed.
 
 1.104 OTA1 hold margin at ff_cold_rc_high (ota_loop, crossed)
 -------------------------------------------------------------
