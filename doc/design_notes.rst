@@ -1146,9 +1146,15 @@ cause. The delayed part of the CMFB mirror does take part: with its
 resistor shorted the figure is 503.6 mV (build/sim/rel_s_tt), and a
 reset switch across it gave 511.1 mV but left 17.4 deg of common-mode
 phase margin in the reset network (build/sim/rel_p_tt and
-build/sim/cmfb_p_tt). What holds the outputs at the supply in the rest of
-the difference from the OTA of note 1.83 has not been found, and the
-release is not fixed.
+build/sim/cmfb_p_tt). The run without the delay, repeated with the inner
+nodes saved (build/probe/ps), shows the rest. As the bias comes up, the
+copy of the error tail starts to flow into cmfb through xmfixr as soon as
+fixe clears vcm, about 0.4 us before the reference side's mirror has
+charged edump, so for that time the diode carries close to 31 uA, the
+loads pull the first stage down and the outputs run up to the supply
+(3.0 to 3.5 us at tt). The OTA of note 1.83 has no such copy. The release
+is not fixed. The copy and the mirror must start together, for example by
+taking the copy through a node that charges with edump.
 
 1.104 OTA1 hold margin at ff_cold_rc_high (ota_loop, crossed)
 -------------------------------------------------------------
