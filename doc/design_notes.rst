@@ -1176,3 +1176,95 @@ settle faster: the largest step in 36.9, 44.9, 58.3 and 34.1 ns and the
 ff_cold (build/sim/cmfb_qx_CORNER, build/sim/cmfb_qxc_CORNER and
 build/sim/large_q_CORNER). DRC, LVS and the 30-sample settling of
 integrator 1 pass (build/sim/int1_signoff_q).
+
+1.105 Start-up of the CMFB's copy and delayed mirror (integrator_release, every corner)
+--------------------------------------------------------------------------------------
+
+The runs behind this note were made on the schematic, from the deck of
+build/sim/rel_t150_tt with the OTA's netlist edited, and most of them
+saved the inner nodes of OTA1 or OTA2 (build/probe/NAME). They show two
+causes of the excursion of note 1.103.
+
+The copy of the error tail and the reference side start at different
+times. etail carries the sources and wells of both error devices and fixe
+those of xmfixr alone, so with equal tail currents fixe rises about twice
+as fast as etail. The copy also starts only when fixe clears vcm, while the
+error tail's current flows to the sensing side as soon as etail clears the
+sense node. Either one can lead, and while the other lags the diode
+carries too much or too little current and the outputs run to a rail.
+
+The delayed part of the mirror starts late. After power-down eslow starts
+from 0 V, and the delayed part carries next to nothing until eslow is
+within about 0.1 V of edump, which takes 1.5 to 2.5 us at tt. Until then
+only the direct part, 0.75 of the reference side's current, takes current
+out of cmfb. With the whole 12.8 uA error tail on the reference side it
+takes out 9.6 uA against the copy's 12.8 uA, so the loop stays at its
+limit and the outputs stay at vdd. The direct part must be the larger one,
+whatever the start-up order.
+
+The table gives release_cm at tt for each trial. The copy's gate resistor
+works against the gate of xmfixe, about 10 pF. A mirror split of 1.25 and
+0.75 means the direct and the delayed part, as a share of the reference
+side's current.
+
+=============================================================  ===========  ======================
+Change                                                         release_cm   Run
+=============================================================  ===========  ======================
+Copy's gate through 150 kOhm from sourcegate                   439.8 mV     build/sim/rel_t150_tt
+Copy's gate through 250 kOhm                                   507.2 mV     build/sim/rel_t250_tt
+Copy's gate through 400 kOhm                                   575.6 mV     build/sim/rel_t400_tt
+150 kOhm, mirror split 1.0 and 1.0                             506.8 mV     build/sim/rel_ta_tt
+150 kOhm, mirror split 1.25 and 0.75                           562.4 mV     build/sim/rel_tb_tt
+LVT 1/1 from edump to eslow, gate on cmfb                      898.3 mV     build/probe/clamp
+Delay capacitor to cmfb in place of vss                        661.3 mV     build/probe/capc
+Same, with the 150 kOhm gate resistor                          943.0 mV     build/probe/capc150
+Delay capacitor half to cmfb, half to vss                      867.0 mV     build/probe/capsplit
+Delay resistor 400 kOhm                                        899.9 mV     build/probe/s400
+Same, with the 150 kOhm gate resistor                          424.5 mV     build/probe/s400f
+Mirror split 1.25 and 0.75                                     271.4 mV     build/probe/f1
+xmfixr two error devices wide                                  904.1 mV     build/probe/r2
+Two wide, mirror split 1.0 and 1.0                             383.4 mV     build/probe/r2e
+Two wide, split 1.0 and 1.0, delay resistor 400 kOhm           433.4 mV     build/probe/r2e4
+Two wide, mirror split 1.25 and 0.75                           187.0 mV     build/probe/r2f
+Two wide, split 1.25 and 0.75, delay resistor 400 kOhm         242.5 mV     build/probe/r2f400
+Two wide, split 1.25 and 0.75, delay resistor 600 kOhm         216.4 mV     build/probe/r2f600
+One and a half wide, mirror split 1.25 and 0.75                105.6 mV     build/probe/r15f
+=============================================================  ===========  ======================
+
+The last change, xmfixr at 480/1 with the mirror split 1.25 and 0.75, was
+run through the sign-off command on the schematic at the four locked
+corners (build/sim/rel_u_CORNER). release_cm reads 107.9, 509.5, 102.9 and
+139.9 mV at tt, ss_cold, ss_hot and ff_cold, against 904.3 mV at tt before.
+The split raises the CM loop's gain at its crossing by 1.67 times, and
+pm_cm reads 59.2 and 52.9 deg at ss_cold and ss_hot with that change
+(build/sim/ol_u_CORNER), and to 52.5 and 53.2 deg at tt and ff_cold with
+xmfixr at 640/1 (build/sim/ol_r2f_CORNER), all on the schematic. OTA2's CM
+margin in the reset network reads 52.0 deg at tt (build/sim/o2_u_tt). At
+ff_cold the extraction has read 2.4 deg less pm_cm than the schematic
+(build/sim/ol_base_ff_cold and build/sim/cmfb_qx_ff_cold), which would
+leave about 50 deg against the 50 deg of phase_margin_cm. The change meets
+release_cm at no corner, so it was not kept, and the OTA is as in notes
+1.100 to 1.104. The start-up order of the copy depends on the width of
+xmfixr, and the width that suits tt does not suit ss_cold (note 1.106),
+so a fix that rests on that order alone is not robust.
+
+1.106 OTA bias not up at the release at ss_cold (integrator_release, ss_cold)
+-----------------------------------------------------------------------------
+
+At ss_cold the release of reset comes before the OTAs' bias is up. With
+the change of note 1.105 and OTA1's inner nodes saved (build/probe/u_ss,
+schematic), sourcegate is still falling at the release (0.93 V at 3.5 us,
+0.84 V at 4.5 us), edump reads only 0.12 V at 3.5 us, and the error tail
+carries its current from about 3.75 us on. At the release OTA1's outputs
+sit 150 mV above vcm and OTA2's 470 mV below it, and the largest
+excursion, 509.5 mV, comes about 0.5 us after the release
+(build/sim/rel_u_ss_cold). The OTA of note 1.83, without the copy and the
+delayed mirror, reads 263.7 mV at ss_cold and 80.4 mV at ff_cold in the
+same bench on the schematic (build/sim/rel_main_CORNER). Its OTA1 outputs
+are 330 mV above vcm at the release and 264 mV below it 0.2 us later, so
+release_cm is missed at ss_cold by the earlier CMFB as well. The 2.06 us
+from en to the release do not cover the bias start-up of note 1.103 at
+ss_cold, and a change to the CMFB alone is not expected to meet
+release_cm there. The bias must come up sooner from power-down, or the
+modulator must hold its reset until the bias is up. Neither has been
+tried.
