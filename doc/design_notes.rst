@@ -1261,10 +1261,28 @@ excursion, 509.5 mV, comes about 0.5 us after the release
 (build/sim/rel_u_ss_cold). The OTA of note 1.83, without the copy and the
 delayed mirror, reads 263.7 mV at ss_cold and 80.4 mV at ff_cold in the
 same bench on the schematic (build/sim/rel_main_CORNER). Its OTA1 outputs
-are 330 mV above vcm at the release and 264 mV below it 0.2 us later, so
+swing from about 300 mV above vcm around the release to 264 mV below it
+0.2 us later, so
 release_cm is missed at ss_cold by the earlier CMFB as well. The 2.06 us
 from en to the release do not cover the bias start-up of note 1.103 at
 ss_cold, and a change to the CMFB alone is not expected to meet
 release_cm there. The bias must come up sooner from power-down, or the
 modulator must hold its reset until the bias is up. Neither has been
 tried.
+
+1.107 Cascode gate step against the input range at ss_cold (ota_loop, locked corners)
+-------------------------------------------------------------------------------------
+
+input_cm_low misses at ss_cold (note 1.102) because the tail's cascode
+has too little Vds there, while the tail's source device keeps 153 mV
+above Vdsat with the inputs on vcmi (build/sim/icm_r30_ss_cold,
+schematic). A shorter cascode resistor xrcasc moves headroom from the
+source device to the cascode. At ss_cold on the schematic the low end
+reads 22.2 mV with 24 kOhm, 48.7 mV with 20 kOhm and 55.3 mV with 19 kOhm
+(build/sim/icm_rR_ss_cold). With 19 kOhm the source device keeps only
+21.6, 29.7 and 16.3 mV above Vdsat at tt, ss_hot and ff_cold
+(build/sim/icm_r19_CORNER), against the 50 mV of tail_headroom, because
+the IR step does not follow the PMOS threshold across corners. The change
+was not kept. A cascode gate step that follows the threshold, for example
+one taken from a diode-connected PMOS, or a lower Vsg of the input pair at
+the cold corners may share the headroom better. Neither has been tried.
