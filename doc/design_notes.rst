@@ -1178,7 +1178,7 @@ build/sim/large_q_CORNER). DRC, LVS and the 30-sample settling of
 integrator 1 pass (build/sim/int1_signoff_q).
 
 1.105 Start-up of the CMFB's copy and delayed mirror (integrator_release, every corner)
---------------------------------------------------------------------------------------
+---------------------------------------------------------------------------------------
 
 The runs behind this note were made on the schematic, from the deck of
 build/sim/rel_t150_tt with the OTA's netlist edited, and most of them
