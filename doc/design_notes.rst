@@ -1268,8 +1268,8 @@ from en to the release do not cover the bias start-up of note 1.103 at
 ss_cold, and a change to the CMFB alone is not expected to meet
 release_cm there. As a diagnostic, and not as a bench, the same deck with
 the release 1 us later reads 218.4 mV with the change of note 1.105 and
-820.3 mV with the extracted OTA of notes 1.100 to 1.104 (build/probe/late_u_ss
-and build/probe/late_l_ss). With the change, OTA1's outputs then fall
+820.3 mV with the extracted OTA of notes 1.100 to 1.104
+(build/probe/late_u_ss and build/probe/late_l_ss). With the change, OTA1's outputs then fall
 218 mV below vcm 0.14 us after the release and stay about 65 mV above it
 for the next microsecond, while eslow catches up. Meeting release_cm at
 ss_cold therefore needs a bias that comes up sooner from power-down, or a
