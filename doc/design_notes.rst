@@ -1140,3 +1140,313 @@ and that sample then reads 10.30 mV. The 30 samples with the wider
 switches read 13.42 mV at worst, where they read 20.65 mV before, and the
 sigma of the high and low thresholds falls from 5.87 mV and 5.26 mV to
 4.19 mV and 4.09 mV (build/sim/rst2_ss_cold_samples).
+
+1.100 CMFB error device in triode at fs_hot_low (ota_loop, fs_hot_low)
+----------------------------------------------------------------------
+
+The CMFB change of notes 1.100, 1.101 and 1.104 was built, drawn and
+run, and then not kept, because it drives the outputs to the supply
+before every release (notes 1.103 and 1.108). The OTA stays as in note
+1.83.
+
+The sensing device of the error pair had its drain on cmfb, which sits at
+the Vgs of the standard 4/6 load diode (0.88 to 0.91 V at fs, 85 C,
+1.62 V), while its source sits at vcm plus the Vsg of a fast LVT PMOS
+(about 0.97 V). With less than 0.1 V across it the device left weak
+saturation and the output common mode settled 46.9 mV low on the
+schematic (build/sim/cmfb_base_fs). Both error drains now go to LVT diodes
+of 4/4 (0.66 to 0.69 V): the sensing side's current is dumped, and the
+reference side's current is copied out of cmfb. Because one side now sets
+the loads, the error tail is 12.8 uA and the pair 320/1, which keeps the
+loop's gain and the tail's headroom (118 mV above Vdsat at ss_cold, 71 mV
+at sf_cold_low). On the extraction at fs_hot_low the two error devices
+stand 184.8 and 187.0 mV above Vdsat and the output common mode is
+0.96 mV from vcm (build/sim/cmfb_lxc_fs_hot_low).
+
+1.101 Common-mode error of a one-sided error current (ota_loop, every corner and ss_cold samples)
+-------------------------------------------------------------------------------------------------
+
+With the reference side alone in the balance, the fixed source must carry
+18 uA plus exactly the reference side's share of the error tail, and any
+error in that share moves the output common mode by the error over half
+the pair's gm. A copy of the error tail on fixmid worked at about 0.2 V of
+Vds against the error tail's 0.2 to 0.65 V, and the output common mode
+read -6.7 mV at tt, +0.6 mV at ss_cold and -9.3 mV at fs_hot_low on the
+schematic (build/sim/cmfb_d_CORNER), and -10.8 mV at ff_hot_low on the
+extraction (build/sim/cmfb_ixc_ff_hot_low). The copy's drain is now held
+near etail by xmfixr, a device like an error device with its gate on vcm,
+and every corner, crossed ones included, reads within 3.6 mV on the
+extraction (build/sim/cmfb_lx_CORNER and build/sim/cmfb_lxc_CORNER).
+
+Thirty mismatch samples at ss_cold on the extraction then read up to
+10.14 mV and 11.59 mV in two layouts that differed only in the fixed
+source's width (build/sim/cmfb_x_mc and build/sim/cmfb_y_mc), against the
+10 mV of cm_error_mismatch. The spread comes from the currents of the
+loads, the diode, the tail and the fixed sources, so it falls with the
+loop's DC gain. A mirror of twice the current outright took phase_margin_cm
+to 40.4 deg at tt (build/sim/cmfb_f_tt), and mirror devices of 8/8 in place
+of 4/4 changed the spread by nothing and cost 12 deg (build/sim/var88_mc).
+The copy out of cmfb is now split into a direct part of 0.75 and a part of
+1.25 behind 1.2 MOhm and 1 pF. The loop's DC gain is 2.7 times its gain at
+the crossing, the spread on the schematic fell from sigma 2.07 mV to
+1.46 mV (build/sim/var44_mc and build/sim/var_h_mc). On the extraction
+of the final layout the 30 samples read 5.83 mV at most, with 71.7 dB of
+gain and 113.8 mV of error-tail margin or more (build/sim/cmfb_q_mc).
+
+The table gives the extracted OTA at the locked corners with the zero
+resistors of note 1.104 (build/sim/cmfb_qx_CORNER). Each OTA draws about
+19 uA more than before.
+
+=========  ========  =========  =========  =========  ==========  ==========  =========
+Corner     CM error  pm_cm      pm_dm      Hold       Error tail  Error pair  Supply
+=========  ========  =========  =========  =========  ==========  ==========  =========
+tt         1.34 mV   58.7 deg   83.9 deg   83.9 deg   397 mV      557 mV      259 uA
+ss_cold    0.82 mV   65.1 deg   90.8 deg   74.0 deg   118 mV      672 mV      253 uA
+ss_hot     1.40 mV   59.7 deg   85.8 deg   87.3 deg   318 mV      423 mV      256 uA
+ff_cold    0.96 mV   58.1 deg   81.9 deg   78.5 deg   453 mV      717 mV      263 uA
+=========  ========  =========  =========  =========  ==========  ==========  =========
+
+The error pair column is the smaller of the two devices' margins, and
+Hold is OTA1's differential margin in the hold phase. The drawn
+integrator 1 passes DRC and LVS, and its step settles in 54.2 ns in 30
+samples at ss_cold (build/sim/int1_signoff_q).
+
+1.102 Input common-mode range of OTA1 (ota_loop, every corner)
+--------------------------------------------------------------
+
+The modulator's input common mode reaches OTA1 only through the charge
+that Cs1 carries. In phase 1 Cs1 holds vcmi - Vin,cm. In phase 2 at DAC
+level +-1 its bottom plates move to the references, whose common mode is
+VCM, and the summing node settles where Cs1 holds V - VCM, so each such
+period pulls the summing node's common mode a share Cs1/(Cs1 + Ci1 + Cp)
+of the way towards vcmi + (VCM - Vin,cm). At level 0 the bottom plates are
+shorted and keep the input's common mode, which pulls it towards vcmi. The
+summing node therefore settles at vcmi + p (VCM - Vin,cm), where p is the
+share of +-1 codes, and OTA1's inputs move by up to the full input offset
+from VCM, in the opposite sense. Integrator 2 samples v1, whose common
+mode is vcm, and its Cff plates are shorted in phase 2, so OTA2's inputs
+stay at vcmi.
+
+ota_loop now moves OTA1's inputs 100 mV above and below vcmi and prints the
+smaller of the tail's and the input pair's margins at each end (rows
+input_cm_low and input_cm_high, for the modulator input at VCM - 100 mV
+and VCM + 100 mV). On the extraction the low end reads 108.9, -18.5, 94.3
+and 92.2 mV and the high end 109.6, 142.2, 128.7 and 92.8 mV at tt,
+ss_cold, ss_hot and ff_cold (build/sim/cmfb_lx_CORNER). At the crossed
+corners the low end reads -37.3 mV at sf_cold_low and 33.3 mV at
+ss_cold_rc_low, and the high end 45.3 mV at fs_hot_low
+(build/sim/cmfb_lxc_CORNER). The low end is limited by the tail's cascode,
+which keeps only 61 mV at ss_cold with the inputs on vcmi, because the
+input pair's well on tailmid raises its Vsg at the cold corners (note
+1.51). The high end at fs_hot_low is limited by the input pair itself.
+The range is not met at ss_cold; no fix has been tried. The OTA of note
+1.83, which is the one kept, gives the same figures at the locked corners
+within 0.1 mV (build/sim/merge_ota).
+
+1.103 Output common mode at the supply after power-up (integrator_release, every corner)
+----------------------------------------------------------------------------------------
+
+integrator_release follows the modulator's start-up: the supply ramps
+over 1 us, en rises at 1.5 us and rst_n 2.06 us later. With the CMFB of
+notes 1.100 and 1.101 the largest output common-mode excursion from the
+release through 20 periods reads 904.9, 818.1, 810.8 and 996.7 mV at tt,
+ss_cold, ss_hot and ff_cold on the extraction (build/sim/rel_l_CORNER),
+against the 100 mV of release_cm. Both integrators' outputs reach the
+supply while still in reset and stay there for about 2.5 us. The OTA of
+note 1.83 gives 84.2 mV at tt on the schematic, where the new one gives
+904.3 mV (build/sim/rel_base_tt and build/sim/rel_ls_tt).
+
+Two of the trial runs below were repeated with the inner nodes saved
+(build/probe/pn and build/probe/po, tt, schematic). From power-down the
+10 uA at ib alone slews ib and sourcegate from vdd into about 20 pF and
+90 pF of PMOS gates, so one microsecond after en sourcegate is still at
+1.51 V and the OTA is unbiased. While the CMFB is not yet working the
+output common mode moves, Ci carries the move into the summing nodes,
+and in reset those are tied to vcmi, whose divider has about 90 kOhm:
+vcmi rose to 0.70 V at 3.0 us instead of 0.45 V, and the outputs went to
+the supply before the release.
+
+Five changes were simulated on the schematic at tt and none is kept. A
+switch across the first stage's outputs in reset, for the differential
+mode that reset leaves free, gave 904.3 mV (build/sim/rel_n_tt). A
+0.25 pF start-up kick on en's rising edge, pulling ib and sourcegate down
+for about 0.3 us, brought the bias up 0.5 us sooner and gave 905.6 mV
+(build/sim/rel_o_tt). A vcmi divider of a tenth the resistance gave
+904.3 mV (build/sim/rel_r_tt), so vcmi's impedance alone is not the
+cause. The delayed part of the CMFB mirror does take part: with its
+resistor shorted the figure is 503.6 mV (build/sim/rel_s_tt), and a
+reset switch across it gave 511.1 mV but left 17.4 deg of common-mode
+phase margin in the reset network (build/sim/rel_p_tt and
+build/sim/cmfb_p_tt). The run without the delay, repeated with the inner
+nodes saved (build/probe/ps), shows the rest. As the bias comes up, the
+copy of the error tail starts to flow into cmfb through xmfixr as soon as
+fixe clears vcm, about 0.4 us before the reference side's mirror has
+charged edump, so for that time the diode carries close to 31 uA, the
+loads pull the first stage down and the outputs run up to the supply
+(3.0 to 3.5 us at tt). The OTA of note 1.83 has no such copy. The release
+is not fixed. The copy and the mirror must start together, for example by
+taking the copy through a node that charges with edump.
+
+1.104 OTA1 hold margin at ff_cold_rc_high (ota_loop, crossed)
+-------------------------------------------------------------
+
+The resistors of this note went with the CMFB change, which was not kept
+(note 1.108), and were not tried on the OTA of note 1.83.
+
+OTA1's differential margin in the hold phase read 53.36 deg on the
+extraction at ff_cold_rc_high (fast devices, high resistors and
+capacitors, -40 C, 1.98 V; build/sim/cmfb_lxc_ff_cold_rc_high), 54.71 deg
+before the CMFB change, against the 55 deg that phase_margin_hold asks at
+the locked corners. In hold the feedback factor is near 1 and the loop
+crosses near 100 MHz, and there the margin falls fast as the Miller zero
+resistor grows, which it does at that corner. On the schematic the
+margin there read 57.1 deg with 3 um resistors, 71.3 deg with 2.5 um
+and 40.8 deg with 4 um (build/sim/rz_L_ff_cold_rc_high). The resistors
+are now 2.5 um. On the extraction the hold margin reads 65.3 deg at
+ff_cold_rc_high and 74.0 deg or more at the locked corners, the
+integrate-phase margin 77.6 deg or more at every corner, and the steps
+settle faster: the largest step in 36.9, 44.9, 58.3 and 34.1 ns and the
+0.4 V step in 42.7, 52.6, 57.5 and 30.2 ns at tt, ss_cold, ss_hot and
+ff_cold (build/sim/cmfb_qx_CORNER, build/sim/cmfb_qxc_CORNER and
+build/sim/large_q_CORNER). DRC, LVS and the 30-sample settling of
+integrator 1 pass (build/sim/int1_signoff_q).
+
+1.105 Start-up of the CMFB's copy and delayed mirror (integrator_release, every corner)
+---------------------------------------------------------------------------------------
+
+The runs behind this note were made on the schematic, from the deck of
+build/sim/rel_t150_tt with the OTA's netlist edited, and most of them
+saved the inner nodes of OTA1 or OTA2 (build/probe/NAME). They show two
+causes of the excursion of note 1.103.
+
+The copy of the error tail and the reference side start at different
+times. etail carries the sources and wells of both error devices and fixe
+those of xmfixr alone, so with equal tail currents fixe rises about twice
+as fast as etail. The copy also starts only when fixe clears vcm, while the
+error tail's current flows to the sensing side as soon as etail clears the
+sense node. Either one can lead, and while the other lags the diode
+carries too much or too little current and the outputs run to a rail.
+
+The delayed part of the mirror starts late. After power-down eslow starts
+from 0 V, and the delayed part carries next to nothing until eslow is
+within about 0.1 V of edump, which takes 1.5 to 2.5 us at tt. Until then
+only the direct part, 0.75 of the reference side's current, takes current
+out of cmfb. With the whole 12.8 uA error tail on the reference side it
+takes out 9.6 uA against the copy's 12.8 uA, so the loop stays at its
+limit and the outputs stay at vdd. The direct part must be the larger one,
+whatever the start-up order.
+
+The table gives release_cm at tt for each trial. The copy's gate resistor
+works against the gate of xmfixe, about 10 pF. A mirror split of 1.25 and
+0.75 means the direct and the delayed part, as a share of the reference
+side's current.
+
+=============================================================  ===========  ======================
+Change                                                         release_cm   Run
+=============================================================  ===========  ======================
+Copy's gate through 150 kOhm from sourcegate                   439.8 mV     build/sim/rel_t150_tt
+Copy's gate through 250 kOhm                                   507.2 mV     build/sim/rel_t250_tt
+Copy's gate through 400 kOhm                                   575.6 mV     build/sim/rel_t400_tt
+150 kOhm, mirror split 1.0 and 1.0                             506.8 mV     build/sim/rel_ta_tt
+150 kOhm, mirror split 1.25 and 0.75                           562.4 mV     build/sim/rel_tb_tt
+LVT 1/1 from edump to eslow, gate on cmfb                      898.3 mV     build/probe/clamp
+Delay capacitor to cmfb in place of vss                        661.3 mV     build/probe/capc
+Same, with the 150 kOhm gate resistor                          943.0 mV     build/probe/capc150
+Delay capacitor half to cmfb, half to vss                      867.0 mV     build/probe/capsplit
+Delay resistor 400 kOhm                                        899.9 mV     build/probe/s400
+Same, with the 150 kOhm gate resistor                          424.5 mV     build/probe/s400f
+Mirror split 1.25 and 0.75                                     271.4 mV     build/probe/f1
+xmfixr two error devices wide                                  904.1 mV     build/probe/r2
+Two wide, mirror split 1.0 and 1.0                             383.4 mV     build/probe/r2e
+Two wide, split 1.0 and 1.0, delay resistor 400 kOhm           433.4 mV     build/probe/r2e4
+Two wide, mirror split 1.25 and 0.75                           187.0 mV     build/probe/r2f
+Two wide, split 1.25 and 0.75, delay resistor 400 kOhm         242.5 mV     build/probe/r2f400
+Two wide, split 1.25 and 0.75, delay resistor 600 kOhm         216.4 mV     build/probe/r2f600
+One and a half wide, mirror split 1.25 and 0.75                105.6 mV     build/probe/r15f
+=============================================================  ===========  ======================
+
+The last change, xmfixr at 480/1 with the mirror split 1.25 and 0.75, was
+run through the sign-off command on the schematic at the four locked
+corners (build/sim/rel_u_CORNER). release_cm reads 107.9, 509.5, 102.9 and
+139.9 mV at tt, ss_cold, ss_hot and ff_cold, against 904.3 mV at tt before.
+The split raises the CM loop's gain at its crossing by 1.67 times, and
+pm_cm reads 59.2 and 52.9 deg at ss_cold and ss_hot with that change
+(build/sim/ol_u_CORNER), and to 52.5 and 53.2 deg at tt and ff_cold with
+xmfixr at 640/1 (build/sim/ol_r2f_CORNER), all on the schematic. OTA2's CM
+margin in the reset network reads 52.0 deg at tt (build/sim/o2_u_tt). At
+ff_cold the extraction has read 2.4 deg less pm_cm than the schematic
+(build/sim/ol_base_ff_cold and build/sim/cmfb_qx_ff_cold), which would
+leave about 50 deg against the 50 deg of phase_margin_cm. The change meets
+release_cm at no corner, so it was not kept, and the OTA is as in notes
+1.100 to 1.104. The start-up order of the copy depends on the width of
+xmfixr, and the width that suits tt does not suit ss_cold (note 1.106),
+so a fix that rests on that order alone is not robust.
+
+1.106 OTA bias not up at the release at ss_cold (integrator_release, ss_cold)
+-----------------------------------------------------------------------------
+
+At ss_cold the release of reset comes before the OTAs' bias is up. With
+the change of note 1.105 and OTA1's inner nodes saved (build/probe/u_ss,
+schematic), sourcegate is still falling at the release (0.93 V at 3.5 us,
+0.84 V at 4.5 us), edump reads only 0.12 V at 3.5 us, and the error tail
+carries its current from about 3.75 us on. At the release OTA1's outputs
+sit 150 mV above vcm and OTA2's 470 mV below it, and the largest
+excursion, 509.5 mV, comes about 0.5 us after the release
+(build/sim/rel_u_ss_cold). The OTA of note 1.83, without the copy and the
+delayed mirror, reads 263.7 mV at ss_cold and 80.4 mV at ff_cold in the
+same bench on the schematic (build/sim/rel_main_CORNER). Its OTA1 outputs
+swing from about 300 mV above vcm around the release to 264 mV below it
+0.2 us later, so
+release_cm is missed at ss_cold by the earlier CMFB as well. The 2.06 us
+from en to the release do not cover the bias start-up of note 1.103 at
+ss_cold, and a change to the CMFB alone is not expected to meet
+release_cm there. As a diagnostic, and not as a bench, the same deck with
+the release 1 us later reads 218.4 mV with the change of note 1.105 and
+820.3 mV with the extracted OTA of notes 1.100 to 1.104
+(build/probe/late_u_ss and build/probe/late_l_ss). With the change, OTA1's outputs then fall
+218 mV below vcm 0.14 us after the release and stay about 65 mV above it
+for the next microsecond, while eslow catches up. Meeting release_cm at
+ss_cold therefore needs a bias that comes up sooner from power-down, or a
+reset that the modulator holds until the bias is up, as well as a CMFB
+that starts with it. None of these has been tried.
+
+1.107 Cascode gate step against the input range at ss_cold (ota_loop, locked corners)
+-------------------------------------------------------------------------------------
+
+input_cm_low misses at ss_cold (note 1.102) because the tail's cascode
+has too little Vds there, while the tail's source device keeps 153 mV
+above Vdsat with the inputs on vcmi (build/sim/icm_r30_ss_cold,
+schematic). A shorter cascode resistor xrcasc moves headroom from the
+source device to the cascode. At ss_cold on the schematic the low end
+reads 22.2 mV with 24 kOhm, 48.7 mV with 20 kOhm and 55.3 mV with 19 kOhm
+(build/sim/icm_rR_ss_cold). With 19 kOhm the source device keeps only
+21.6, 29.7 and 16.3 mV above Vdsat at tt, ss_hot and ff_cold
+(build/sim/icm_r19_CORNER), against the 50 mV of tail_headroom, because
+the IR step does not follow the PMOS threshold across corners. The change
+was not kept. A cascode gate step that follows the threshold, for example
+one taken from a diode-connected PMOS, or a lower Vsg of the input pair at
+the cold corners may share the headroom better. Neither has been tried.
+
+1.108 CMFB with its error drains off cmfb not kept (integrator_release, ota_loop, every corner)
+-----------------------------------------------------------------------------------------------
+
+The error pair with its drains on LVT diodes, the copy of the error tail
+and the delayed mirror (notes 1.100 and 1.101), with the 2.5 um Miller
+zero resistors of note 1.104, met every OTA row on the extraction at the
+locked corners and mended the common-mode error at fs_hot_low (0.96 mV)
+and the hold margin at ff_cold_rc_high (65.3 deg). Its start-up drove
+both integrators' outputs to the supply in reset at every corner, and
+release_cm read 810 to 997 mV against 84.2 mV at tt for the OTA of note
+1.83 (note 1.103). The trials of note 1.105 brought tt to 105.6 mV at
+best, with the CM margins near their 50 deg limit and ss_cold still at
+509.5 mV. A start-up that is worse at every locked corner weighs more
+than the crossed corners it mends, so the OTA of note 1.83 is kept, drawn
+as before. The common-mode error at fs_hot_low, the hold margin at
+ff_cold_rc_high and the release at ss_cold stand in signoff/pending. The
+benches of these notes (the error devices' margins and the input range in
+ota_loop, OTA2's hold and reset margins in ota2_loop, and
+integrator_release) are kept and read the OTA of note 1.83. ota_loop's
+replicas of the error devices now take the drains of that OTA, cmfb and
+edump, and on it the sensing device stands 348, 480, 207 and 518 mV
+above Vdsat at tt, ss_cold, ss_hot and ff_cold (build/sim/merge_ota).
+
