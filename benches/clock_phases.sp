@@ -37,18 +37,16 @@ cen     en     0  2p
 * Clock generator and its loads
 * ---------------------------------------------------------------------------
 
-xclock  vdd_clock 0 clk rst_n en p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b strobe rst rst_b clk_bit  clock_generator
+xclock  vdd_clock 0 clk rst_n en p1 p1d p1d_b p2 p2d p2d_b strobe rst rst_b clk_bit  clock_generator
 
 * Switch gates on each line, from the kit's cgg at the operating point
 * (tt): nfet_01v8_lvt 10/0.15 8.7 fF, 4/0.15 3.4 fF; pfet_01v8_lvt 40/0.35
 * 103 fF, 10/0.35 26 fF; plus about 20 fF of wire a line. p1d_b carries the
 * PMOS of both integrators' sampling gates (two 40 um and four 10 um).
 cload_p1     p1     0  30f
-cload_p1_b   p1_b   0  20f
 cload_p1d    p1d    0  55f
 cload_p1d_b  p1d_b  0  330f
 cload_p2     p2     0  30f
-cload_p2_b   p2_b   0  20f
 cload_p2d    p2d    0  30f
 cload_p2d_b  p2d_b  0  50f
 cload_rst    rst    0  40f
@@ -111,7 +109,7 @@ ctz_b    tz_b  0  150f
 * ---------------------------------------------------------------------------
 
 .control
-save p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b strobe clk_bit q_high q_low vdd_clock i(vclock)
+save p1 p1d p1d_b p2 p2d p2d_b strobe clk_bit q_high q_low vdd_clock i(vclock)
 +    dacp dacp_b dacn dacn_b dacz dacz_b tp tp_b tn tn_b tz tz_b
 tran 0.2n 7u
 
@@ -143,40 +141,30 @@ while k < 6
   end
   let window = t_anchor - 5e-9
   let t_a = -1
-  let t_b = -1
   let t_c = -1
   let t_d = -1
   meas tran t_a when v(p1d)=$&half fall=1 from=$&window > /dev/null
-  meas tran t_b when v(p1_b)=$&half rise=1 from=$&window > /dev/null
   meas tran t_c when v(p1d_b)=$&half rise=1 from=$&window > /dev/null
   let t_end = t_anchor
   if t_a > t_end
     let t_end = t_a
-  end
-  if t_b > t_end
-    let t_end = t_b
   end
   if t_c > t_end
     let t_end = t_c
   end
   let t_e = -1
   let t_f = -1
-  let t_g = -1
   let t_h = -1
   meas tran t_e when v(p2)=$&half rise=1 from=$&window > /dev/null
   meas tran t_f when v(p2d)=$&half rise=1 from=$&window > /dev/null
-  meas tran t_g when v(p2_b)=$&half fall=1 from=$&window > /dev/null
   meas tran t_h when v(p2d_b)=$&half fall=1 from=$&window > /dev/null
-  if t_a < 0 or t_b < 0 or t_c < 0 or t_e < 0 or t_f < 0 or t_g < 0 or t_h < 0
+  if t_a < 0 or t_c < 0 or t_e < 0 or t_f < 0 or t_h < 0
     let failed = failed + 1
     break
   end
   let t_start = t_e
   if t_f < t_start
     let t_start = t_f
-  end
-  if t_g < t_start
-    let t_start = t_g
   end
   if t_h < t_start
     let t_start = t_h
@@ -231,17 +219,12 @@ while k < 6
   end
   let window = t_anchor - 5e-9
   let t_a = -1
-  let t_b = -1
   let t_c = -1
   meas tran t_a when v(p2d)=$&half fall=1 from=$&window > /dev/null
-  meas tran t_b when v(p2_b)=$&half rise=1 from=$&window > /dev/null
   meas tran t_c when v(p2d_b)=$&half rise=1 from=$&window > /dev/null
   let t_end = t_anchor
   if t_a > t_end
     let t_end = t_a
-  end
-  if t_b > t_end
-    let t_end = t_b
   end
   if t_c > t_end
     let t_end = t_c
@@ -271,22 +254,17 @@ while k < 6
   end
   let t_e = -1
   let t_f = -1
-  let t_g = -1
   let t_h = -1
   meas tran t_e when v(p1)=$&half rise=1 from=$&window > /dev/null
   meas tran t_f when v(p1d)=$&half rise=1 from=$&window > /dev/null
-  meas tran t_g when v(p1_b)=$&half fall=1 from=$&window > /dev/null
   meas tran t_h when v(p1d_b)=$&half fall=1 from=$&window > /dev/null
-  if t_a < 0 or t_b < 0 or t_c < 0 or t_e < 0 or t_f < 0 or t_g < 0 or t_h < 0
+  if t_a < 0 or t_c < 0 or t_e < 0 or t_f < 0 or t_h < 0
     let failed = failed + 1
     break
   end
   let t_start = t_e
   if t_f < t_start
     let t_start = t_f
-  end
-  if t_g < t_start
-    let t_start = t_g
   end
   if t_h < t_start
     let t_start = t_h
@@ -354,7 +332,7 @@ while w < 2
       let errors = errors + 1
     end
   end
-  foreach line p1_b p1d_b p2_b p2d_b q_low
+  foreach line p1d_b p2d_b q_low
     let level = 0
     meas tran level min v($line) from=$&t_from to=$&t_to > /dev/null
     if level < half

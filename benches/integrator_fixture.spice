@@ -92,7 +92,7 @@ cclk      clk         0      2p
 rrst      rst_src     rst_n  50
 crst      rst_n       0      2p
 
-xclock    vdd vss clk rst_n en p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b strobe rst rst_b clk_bit
+xclock    vdd vss clk rst_n en p1 p1d p1d_b p2 p2d p2d_b strobe rst rst_b clk_bit
 +         clock_generator
 cbit      clk_bit     0      20f
 
@@ -110,11 +110,11 @@ xdac      vdd vss q_high q_low p2d dacp dacp_b dacn dacn_b dacz dacz_b  dac_deco
 * ---------------------------------------------------------------------------
 
 xint1  vdd vss inp inn refp refn v1p v1n vcm vcmi ib1 en
-+      p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dacp dacp_b dacn dacn_b dacz dacz_b rst rst_b
++      p1 p1d p1d_b p2 p2d p2d_b dacp dacp_b dacn dacn_b dacz dacz_b rst rst_b
 +      integrator1
 
 xint2  vdd vss v1p v1n inp inn refp refn v2p v2n vcm vcmi ib2 en
-+      p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dacp dacp_b dacn dacn_b dacz dacz_b rst rst_b
++      p1 p1d p1d_b p2 p2d p2d_b dacp dacp_b dacn dacn_b dacz dacz_b rst rst_b
 +      integrator2
 
 * Comparator inputs of the quantizer, an estimate
@@ -123,11 +123,9 @@ cv2n   v2n   0  20f
 
 * Phase and DAC lines between the blocks, as in the modulator
 cw_p1       p1      0 20f
-cw_p1_b     p1_b    0 20f
 cw_p1d      p1d     0 20f
 cw_p1d_b    p1d_b   0 20f
 cw_p2       p2      0 20f
-cw_p2_b     p2_b    0 20f
 cw_p2d      p2d     0 20f
 cw_p2d_b    p2d_b   0 20f
 cw_dacp     dacp    0 20f

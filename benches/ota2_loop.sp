@@ -50,11 +50,9 @@ rinput   input_src input 1k
 * Integrate phase at DAC level +1: p2, p2d and dacp asserted. The control
 * section moves these levels for the other networks.
 vp1      p1     0      0
-vp1b     p1_b   0      {vdd}
 vp1d     p1d    0      0
 vp1db    p1d_b  0      {vdd}
 vp2      p2     0      {vdd}
-vp2b     p2_b   0      0
 vp2d     p2d    0      {vdd}
 vp2db    p2d_b  0      0
 vdacp    dacp   0      {vdd}

@@ -338,16 +338,14 @@ cpinn    refn  0  5p
 * Clock generator
 * ---------------------------------------------------------------------------
 
-xclock   vdd 0 clk rst_n en p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b strobe rst rst_b clk_bit  clock_generator
+xclock   vdd 0 clk rst_n en p1 p1d p1d_b p2 p2d p2d_b strobe rst rst_b clk_bit  clock_generator
 
 * Integrator 1's part of the phase-line loads: the clock_phases bench's
 * totals less integrator 2's own switches, which are in this deck.
 cload_p1     p1      0  25f
-cload_p1_b   p1_b    0  20f
 cload_p1d    p1d     0  40f
 cload_p1d_b  p1d_b   0  225f
 cload_p2     p2      0  25f
-cload_p2_b   p2_b    0  20f
 cload_p2d    p2d     0  25f
 cload_p2d_b  p2d_b   0  25f
 cload_rst    rst     0  35f
@@ -382,7 +380,7 @@ cinn     inn  0  5p
 bshift   vcm_ota  vcm  v = v(shift_plan)
 
 xint2    vdd 0 v1p v1n inp inn refp refn v2p v2n vcm_ota vcmi ib2 en
-+        p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dacp dacp_b dacn dacn_b dacz dacz_b rst rst_b
++        p1 p1d p1d_b p2 p2d p2d_b dacp dacp_b dacn dacn_b dacz dacz_b rst rst_b
 +        integrator2
 
 * ---------------------------------------------------------------------------

@@ -2,7 +2,7 @@
 * clock_generator.spice    Divider, non-overlapping phases and strobe
 * ---------------------------------------------------------------------------
 
-.subckt clock_generator vdd vss clk rst_n en p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b strobe rst rst_b clk_bit
+.subckt clock_generator vdd vss clk rst_n en p1 p1d p1d_b p2 p2d p2d_b strobe rst rst_b clk_bit
 
 * ---------------------------------------------------------------------------
 * Inputs
@@ -161,41 +161,31 @@ xstrobe_drv_p strobe    strobe_b  vdd       vdd  sky130_fd_pr__pfet_01v8  w=6   
 * ff_cold and ss_hot, where a charging RC read by a standard inverter spread
 * it by 2.4 and left no room for the DAC lines' later end.
 
-* phase 1 request
-xreq1_na    req1_b    div       req1_mid  vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum logic
-xreq1_nb    req1_mid  en        vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ two in series
-xreq1_pa    req1_b    div       vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ single pull-up
-xreq1_pb    req1_b    en        vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ single pull-up
-xnor1_na    n1        req1_b    vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum logic
-xnor1_nb    n1        fb2       vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ single pull-down
-xnor1_pa    nor1_mid  req1_b    vdd       vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two in series
-xnor1_pb    n1        fb2       nor1_mid  vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two in series
+* The reader's output is an input of the next family's NAND, so two gates
+* stand between the RC and each phase line. Every gate of such a cascade is
+* a point where a long time step can fail to converge.
 
-* p1 and p1_b drivers
-xpre1_n     pre1      n1        vss       vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pre-driver, fan-out of about 4
-xpre1_p     pre1      n1        vdd       vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as the NMOS, 2x for hole mobility
-xdrv1_n     p1        pre1      vss       vss  sky130_fd_pr__nfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 100 fF of switch gates in 0.3 ns
-xdrv1_p     p1        pre1      vdd       vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as the NMOS, 2x for hole mobility
-xpreb1_n    preb1     pre1      vss       vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pre-driver, fan-out of about 4
-xpreb1_p    preb1     pre1      vdd       vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as the NMOS, 2x for hole mobility
-xdrvb1_n    p1_b      preb1     vss       vss  sky130_fd_pr__nfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 100 fF of switch gates in 0.3 ns
-xdrvb1_p    p1_b      preb1     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as the NMOS, 2x for hole mobility
+* phase 1, a three-input NAND of div, en and the other family's gap reader
+xpre1_na    pre1      div       pre1_m1   vss  sky130_fd_pr__nfet_01v8     w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ three in series, as a 1 um pull-down
+xpre1_nb    pre1_m1   en        pre1_m2   vss  sky130_fd_pr__nfet_01v8     w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ three in series, as a 1 um pull-down
+xpre1_nc    pre1_m2   gap2_d    vss       vss  sky130_fd_pr__nfet_01v8     w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ three in series, as a 1 um pull-down
+xpre1_pa    pre1      div       vdd       vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ single pull-up, fan-out of about 4
+xpre1_pb    pre1      en        vdd       vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ single pull-up, fan-out of about 4
+xpre1_pc    pre1      gap2_d    vdd       vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ single pull-up, fan-out of about 4
+xdrv1_n     p1        pre1      vss       vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 100 fF of switch gates in 0.3 ns
+xdrv1_p     p1        pre1      vdd       vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as the NMOS, 2x for hole mobility
 
 * p1d delay, about 1 ns
-xdelay1_1_n delay1_1  pre1      vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.5  ad=0.14 as=0.14 pd=1.58 ps=1.58  $ long channel for delay
-xdelay1_1_p delay1_1  pre1      vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long channel for delay
-xdelay1_2_n delay1_2  delay1_1  vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.5  ad=0.14 as=0.14 pd=1.58 ps=1.58  $ long channel for delay
-xdelay1_2_p delay1_2  delay1_1  vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long channel for delay
-xdelay1_3_n delay1_3  delay1_2  vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.5  ad=0.14 as=0.14 pd=1.58 ps=1.58  $ long channel for delay
-xdelay1_3_p delay1_3  delay1_2  vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long channel for delay
-xdelay1_4_n delay1_4  delay1_3  vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.5  ad=0.14 as=0.14 pd=1.58 ps=1.58  $ long channel for delay
-xdelay1_4_p delay1_4  delay1_3  vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long channel for delay
-xdrvd1_n    p1d       delay1_4  vss       vss  sky130_fd_pr__nfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 100 fF of switch gates in 0.3 ns
-xdrvd1_p    p1d       delay1_4  vdd       vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as the NMOS, 2x for hole mobility
-xpred1_n    pred1     delay1_4  vss       vss  sky130_fd_pr__nfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ pre-driver, fan-out of about 4
-xpred1_p    pred1     delay1_4  vdd       vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as the NMOS, 2x for hole mobility
-xdrvdb1_n   p1d_b     pred1     vss       vss  sky130_fd_pr__nfet_01v8  w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 330 fF: the sampling gates' PMOS of both integrators
-xdrvdb1_p   p1d_b     pred1     vdd       vdd  sky130_fd_pr__pfet_01v8  w=12   l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ as the NMOS, 2x for hole mobility
+xdelay1_1_n delay1_1  pre1      vss       vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.7  ad=0.14 as=0.14 pd=1.58 ps=1.58  $ long channel for delay, half of it
+xdelay1_1_p delay1_1  pre1      vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.7  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long channel for delay, half of it
+xdelay1_2_n delay1_2  delay1_1  vss       vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.7  ad=0.14 as=0.14 pd=1.58 ps=1.58  $ long channel for delay, half of it
+xdelay1_2_p delay1_2  delay1_1  vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.7  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long channel for delay, half of it
+xdrvd1_n    p1d       delay1_2  vss       vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 100 fF of switch gates in 0.3 ns
+xdrvd1_p    p1d       delay1_2  vdd       vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as the NMOS, 2x for hole mobility
+xpred1_n    pred1     delay1_2  vss       vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ pre-driver, fan-out of about 4
+xpred1_p    pred1     delay1_2  vdd       vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as the NMOS, 2x for hole mobility
+xdrvdb1_n   p1d_b     pred1     vss       vss  sky130_fd_pr__nfet_01v8     w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 330 fF: the sampling gates' PMOS of both integrators
+xdrvdb1_p   p1d_b     pred1     vdd       vdd  sky130_fd_pr__pfet_01v8     w=12   l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ as the NMOS, 2x for hole mobility
 
 * gap delay after p1d_b
 xgap1_a_n   gap1_a    p1d_b     vss       vss  sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the RC
@@ -204,44 +194,29 @@ xgap1_r     gap1_a    gap1_rc   vss  sky130_fd_pr__res_high_po  w=1    l=51     
 xgap1_c     gap1_rc   vss   sky130_fd_pr__cap_mim_m3_1  w=10   l=10     $ 0.2 pF, bottom plate on vss
 xgap1_d_n   gap1_d    gap1_rc   vss       vss  sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ low threshold: the gap spreads less over the corners
 xgap1_d_p   gap1_d    gap1_rc   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ low threshold, shortest pfet_01v8_lvt
-xgap1_b_n   fb1       gap1_d    vss       vss  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum logic
-xgap1_b_p   fb1       gap1_d    vdd       vdd  sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as the NMOS, 2x for hole mobility
 
-* phase 2 request
-xreq2_na    req2_b    div_b     req2_mid  vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum logic
-xreq2_nb    req2_mid  en        vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ two in series
-xreq2_pa    req2_b    div_b     vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ single pull-up
-xreq2_pb    req2_b    en        vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ single pull-up
-xnor2_na    n2        req2_b    vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum logic
-xnor2_nb    n2        fb1       vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ single pull-down
-xnor2_pa    nor2_mid  req2_b    vdd       vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two in series
-xnor2_pb    n2        fb1       nor2_mid  vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two in series
 
-* p2 and p2_b drivers
-xpre2_n     pre2      n2        vss       vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pre-driver, fan-out of about 4
-xpre2_p     pre2      n2        vdd       vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as the NMOS, 2x for hole mobility
-xdrv2_n     p2        pre2      vss       vss  sky130_fd_pr__nfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 100 fF of switch gates in 0.3 ns
-xdrv2_p     p2        pre2      vdd       vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as the NMOS, 2x for hole mobility
-xpreb2_n    preb2     pre2      vss       vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pre-driver, fan-out of about 4
-xpreb2_p    preb2     pre2      vdd       vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as the NMOS, 2x for hole mobility
-xdrvb2_n    p2_b      preb2     vss       vss  sky130_fd_pr__nfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 100 fF of switch gates in 0.3 ns
-xdrvb2_p    p2_b      preb2     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as the NMOS, 2x for hole mobility
+* phase 2, a three-input NAND of div_b, en and the other family's gap reader
+xpre2_na    pre2      div_b     pre2_m1   vss  sky130_fd_pr__nfet_01v8     w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ three in series, as a 1 um pull-down
+xpre2_nb    pre2_m1   en        pre2_m2   vss  sky130_fd_pr__nfet_01v8     w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ three in series, as a 1 um pull-down
+xpre2_nc    pre2_m2   gap1_d    vss       vss  sky130_fd_pr__nfet_01v8     w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ three in series, as a 1 um pull-down
+xpre2_pa    pre2      div_b     vdd       vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ single pull-up, fan-out of about 4
+xpre2_pb    pre2      en        vdd       vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ single pull-up, fan-out of about 4
+xpre2_pc    pre2      gap1_d    vdd       vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ single pull-up, fan-out of about 4
+xdrv2_n     p2        pre2      vss       vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 100 fF of switch gates in 0.3 ns
+xdrv2_p     p2        pre2      vdd       vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as the NMOS, 2x for hole mobility
 
 * p2d delay, about 1 ns
-xdelay2_1_n delay2_1  pre2      vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.5  ad=0.14 as=0.14 pd=1.58 ps=1.58  $ long channel for delay
-xdelay2_1_p delay2_1  pre2      vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long channel for delay
-xdelay2_2_n delay2_2  delay2_1  vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.5  ad=0.14 as=0.14 pd=1.58 ps=1.58  $ long channel for delay
-xdelay2_2_p delay2_2  delay2_1  vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long channel for delay
-xdelay2_3_n delay2_3  delay2_2  vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.5  ad=0.14 as=0.14 pd=1.58 ps=1.58  $ long channel for delay
-xdelay2_3_p delay2_3  delay2_2  vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long channel for delay
-xdelay2_4_n delay2_4  delay2_3  vss       vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.5  ad=0.14 as=0.14 pd=1.58 ps=1.58  $ long channel for delay
-xdelay2_4_p delay2_4  delay2_3  vdd       vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long channel for delay
-xdrvd2_n    p2d       delay2_4  vss       vss  sky130_fd_pr__nfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 100 fF of switch gates in 0.3 ns
-xdrvd2_p    p2d       delay2_4  vdd       vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as the NMOS, 2x for hole mobility
-xpred2_n    pred2     delay2_4  vss       vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pre-driver, fan-out of about 4
-xpred2_p    pred2     delay2_4  vdd       vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as the NMOS, 2x for hole mobility
-xdrvdb2_n   p2d_b     pred2     vss       vss  sky130_fd_pr__nfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 100 fF of switch gates in 0.3 ns
-xdrvdb2_p   p2d_b     pred2     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as the NMOS, 2x for hole mobility
+xdelay2_1_n delay2_1  pre2      vss       vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.7  ad=0.14 as=0.14 pd=1.58 ps=1.58  $ long channel for delay, half of it
+xdelay2_1_p delay2_1  pre2      vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.7  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long channel for delay, half of it
+xdelay2_2_n delay2_2  delay2_1  vss       vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.7  ad=0.14 as=0.14 pd=1.58 ps=1.58  $ long channel for delay, half of it
+xdelay2_2_p delay2_2  delay2_1  vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.7  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long channel for delay, half of it
+xdrvd2_n    p2d       delay2_2  vss       vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 100 fF of switch gates in 0.3 ns
+xdrvd2_p    p2d       delay2_2  vdd       vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as the NMOS, 2x for hole mobility
+xpred2_n    pred2     delay2_2  vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pre-driver, fan-out of about 4
+xpred2_p    pred2     delay2_2  vdd       vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as the NMOS, 2x for hole mobility
+xdrvdb2_n   p2d_b     pred2     vss       vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 100 fF of switch gates in 0.3 ns
+xdrvdb2_p   p2d_b     pred2     vdd       vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as the NMOS, 2x for hole mobility
 
 * gap delay after p2d_b
 xgap2_a_n   gap2_a    p2d_b     vss       vss  sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the RC
@@ -250,8 +225,6 @@ xgap2_r     gap2_a    gap2_rc   vss  sky130_fd_pr__res_high_po  w=1    l=58     
 xgap2_c     gap2_rc   vss   sky130_fd_pr__cap_mim_m3_1  w=10   l=10     $ 0.2 pF, bottom plate on vss
 xgap2_d_n   gap2_d    gap2_rc   vss       vss  sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ low threshold: the gap spreads less over the corners
 xgap2_d_p   gap2_d    gap2_rc   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ low threshold, shortest pfet_01v8_lvt
-xgap2_b_n   fb2       gap2_d    vss       vss  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58  $ minimum logic
-xgap2_b_p   fb2       gap2_d    vdd       vdd  sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as the NMOS, 2x for hole mobility
 
 
 * ---------------------------------------------------------------------------
@@ -259,11 +232,9 @@ xgap2_b_p   fb2       gap2_d    vdd       vdd  sky130_fd_pr__pfet_01v8      w=1 
 * ---------------------------------------------------------------------------
 
 cw_p1       p1       vss  10f   $ estimate, route to the integrators
-cw_p1_b     p1_b     vss  10f   $ estimate, route to the integrators
 cw_p1d      p1d      vss  10f   $ estimate, route to the integrators
 cw_p1d_b    p1d_b    vss  10f   $ estimate, route to the integrators
 cw_p2       p2       vss  10f   $ estimate, route to the integrators
-cw_p2_b     p2_b     vss  10f   $ estimate, route to the integrators
 cw_p2d      p2d      vss  10f   $ estimate, route to the integrators
 cw_p2d_b    p2d_b    vss  10f   $ estimate, route to the integrators
 cw_strobe   strobe   vss  10f   $ estimate, route to the integrators

@@ -3,7 +3,7 @@
 * ---------------------------------------------------------------------------
 
 .subckt integrator1 vdd vss inp inn refp refn outp outn vcm vcmi ib en
-+ p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dacp dacp_b dacn dacn_b dacz dacz_b rst rst_b
++ p1 p1d p1d_b p2 p2d p2d_b dacp dacp_b dacn dacn_b dacz dacz_b rst rst_b
 
 * ---------------------------------------------------------------------------
 * Bottom plates: input sampling and DAC levels

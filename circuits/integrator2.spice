@@ -3,7 +3,7 @@
 * ---------------------------------------------------------------------------
 
 .subckt integrator2 vdd vss v1p v1n inp inn refp refn outp outn vcm vcmi ib en
-+ p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dacp dacp_b dacn dacn_b dacz dacz_b rst rst_b
++ p1 p1d p1d_b p2 p2d p2d_b dacp dacp_b dacn dacn_b dacz dacz_b rst rst_b
 
 * ---------------------------------------------------------------------------
 * Cs2 bottom plates: v1 sampling and DAC levels

@@ -10,7 +10,7 @@
 
 xbias   vdd vss ibias en ib1 ib2 vcmi bias
 
-xclock  vdd vss clk rst_n en p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b strobe rst clear_n
+xclock  vdd vss clk rst_n en p1 p1d p1d_b p2 p2d p2d_b strobe rst clear_n
 +       clk_bit clock_generator
 
 * ---------------------------------------------------------------------------
@@ -18,11 +18,11 @@ xclock  vdd vss clk rst_n en p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b strobe rst clea
 * ---------------------------------------------------------------------------
 
 xint1   vdd vss inp inn refp refn v1p v1n vcm vcmi ib1 en
-+       p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dacp dacp_b dacn dacn_b dacz dacz_b rst clear_n
++       p1 p1d p1d_b p2 p2d p2d_b dacp dacp_b dacn dacn_b dacz dacz_b rst clear_n
 +       integrator1
 
 xint2   vdd vss v1p v1n inp inn refp refn v2p v2n vcm vcmi ib2 en
-+       p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dacp dacp_b dacn dacn_b dacz dacz_b rst clear_n
++       p1 p1d p1d_b p2 p2d p2d_b dacp dacp_b dacn dacn_b dacz dacz_b rst clear_n
 +       integrator2
 
 xquant  vdd vss v2p v2n refp refn p1 p2 p2d p2d_b strobe rst q_high q_low vcm quantizer
@@ -47,11 +47,9 @@ cw_qlow   q_low  vss 10f
 
 * Phase lines run to both integrators, about 200 um each
 cw_p1       p1      vss 20f
-cw_p1_b     p1_b    vss 20f
 cw_p1d      p1d     vss 20f
 cw_p1d_b    p1d_b   vss 20f
 cw_p2       p2      vss 20f
-cw_p2_b     p2_b    vss 20f
 cw_p2d      p2d     vss 20f
 cw_p2d_b    p2d_b   vss 20f
 cw_dacp     dacp    vss 20f

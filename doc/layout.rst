@@ -149,9 +149,9 @@ cascode resistors are single straight segments of 3 um and 30 um.
 
 Every port of the schematic is labelled on metal in the top cell: the phase
 lines, references, inputs, vcmi, vdd and vss on their met3 tracks, outp and
-outn on their met4 spines, and ib, vcm and en on met4 above the OTA. p1_b,
-p2_b, p2d and p2d_b are in the port list but drive nothing in integrator 1,
-so they are labelled on short met3 pieces of their own.
+outn on their met4 spines, and ib, vcm and en on met4 above the OTA. p2d
+and p2d_b are in the port list but drive nothing in integrator 1, so they
+are labelled on short met3 pieces of their own.
 
 5. Results
 ==========

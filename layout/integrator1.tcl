@@ -241,7 +241,7 @@ foreach port {ib vcm en} {
 
 # Phases that integrator 1 takes in its port list but does not use
 set y $switch_base
-foreach net {p1_b p2_b p2d p2d_b} {
+foreach net {p2d p2d_b} {
     set x [expr {$array_left - 40.0}]
     rect met3 $x $y [expr {$x + 2.0}] [expr {$y + 0.4}]
     pin $net met3 [expr {$x + 1.0}] [expr {$y + 0.2}]
