@@ -226,3 +226,90 @@ def test_word_differences_count_missing_and_extra():
     assert codes.word_differences([1, 2], [1, 2, 3]) == 1
     assert codes.word_differences([1, 2, 3], [1, 2]) == 1
     assert codes.word_differences([], [4]) == 1
+
+
+# ---------------------------------------------------------------------------
+# Late flips
+# ---------------------------------------------------------------------------
+
+def decided(pattern, toggles=((), ())):
+    """Strobe at a quarter period, decisions 5 ns later, code edges at half.
+
+    toggles holds, for q_high and q_low, times after which the bit is inverted.
+    """
+    time = np.linspace(0, len(pattern) * PERIOD, len(pattern) * 2000 + 1)
+    phase = (time / PERIOD) % 1
+    strobe = np.where((phase >= 0.25) & (phase < 0.5), VDD, 0.0)
+    index = np.clip(((time - 0.25 * PERIOD - 5e-9) / PERIOD).astype(int), 0, len(pattern) - 1)
+    code = np.asarray(pattern)[index]
+    q_high = np.where(code == 1, VDD, 0.0)
+    q_low = np.where(code >= 0, VDD, 0.0)
+    for trace, times in zip((q_high, q_low), toggles):
+        for moment in times:
+            trace[time >= moment] = VDD - trace[time >= moment]
+    edges = (np.arange(len(pattern)) + 0.5) * PERIOD
+    return time, edges, strobe, [q_high, q_low]
+
+
+def test_decisions_at_the_strobe_are_not_flips():
+    time, edges, strobe, bits = decided([1, -1, 0, 1, -1, 1])
+    assert codes.late_flips(time, edges, strobe, bits, VDD / 2) == 0
+
+
+def test_flips_count_each_change_of_either_bit():
+    glitch = (2.6 * PERIOD, 2.7 * PERIOD)
+    late = (4.9 * PERIOD,)
+    time, edges, strobe, bits = decided([1, 1, 1, 0, 0, 0], (glitch, late))
+    assert codes.late_flips(time, edges, strobe, bits, VDD / 2) == 3
+    time, edges, strobe, bits = decided([1, 1, 1, 0, 0, 0], (late, glitch))
+    assert codes.late_flips(time, edges, strobe, bits, VDD / 2) == 3
+    time, edges, strobe, bits = decided([1, 1, 1, 0, 0, 0], ((), glitch))
+    assert codes.late_flips(time, edges, strobe, bits, VDD / 2) == 2
+
+
+def test_window_opens_at_the_code_edge():
+    edge = 2.5 * PERIOD
+    time, edges, strobe, bits = decided([0, 0, 0, 0], ((edge + 1e-9,), ()))
+    assert codes.late_flips(time, edges, strobe, bits, VDD / 2) == 1
+    time, edges, strobe, bits = decided([0, 0, 0, 0], ((edge - 1e-9,), ()))
+    assert codes.late_flips(time, edges, strobe, bits, VDD / 2) == 0
+
+
+def test_window_closes_at_the_next_strobe():
+    strobe_rise = 3.25 * PERIOD
+    time, edges, strobe, bits = decided([0, 0, 0, 0, 0], ((), (strobe_rise - 1e-9,)))
+    assert codes.late_flips(time, edges, strobe, bits, VDD / 2) == 1
+    time, edges, strobe, bits = decided([0, 0, 0, 0, 0], ((), (strobe_rise + 1e-9,)))
+    assert codes.late_flips(time, edges, strobe, bits, VDD / 2) == 0
+
+
+def test_last_window_runs_to_the_end_of_the_trace():
+    time, edges, strobe, bits = decided([1, 0, 1], ((2.9 * PERIOD,), ()))
+    assert codes.late_flips(time, edges, strobe, bits, VDD / 2) == 1
+
+
+def test_repeated_time_points_are_read():
+    time, edges, strobe, bits = decided([1, 0, 0], ((1.7 * PERIOD,), ()))
+    time = np.insert(time, 900, time[900])
+    strobe = np.insert(strobe, 900, strobe[900])
+    bits = [np.insert(bit, 900, bit[900]) for bit in bits]
+    assert codes.late_flips(time, edges, strobe, bits, VDD / 2) == 1
+
+
+@pytest.mark.parametrize("garble", ["short", "nan", "time", "no_edges", "no_bits", "edge_order"])
+def test_garbled_traces_fail(garble):
+    time, edges, strobe, bits = decided([1, 0, -1, 0])
+    if garble == "short":
+        bits[1] = bits[1][:-5]
+    elif garble == "nan":
+        strobe[100] = np.nan
+    elif garble == "time":
+        time[10] = time[9] - 1e-12
+    elif garble == "no_edges":
+        edges = edges[:0]
+    elif garble == "no_bits":
+        bits = []
+    elif garble == "edge_order":
+        edges = edges[::-1]
+    with pytest.raises(MeasureError):
+        codes.late_flips(time, edges, strobe, bits, VDD / 2)

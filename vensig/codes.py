@@ -71,6 +71,49 @@ def before_strobe(time, strobe, edges, signals, threshold, lead=1e-9):
     return [np.interp(taken - lead, time, signal) for signal in signals]
 
 
+def crossings(time, signal, threshold):
+    """Times where signal passes threshold either way, by linear interpolation."""
+    above = signal > threshold
+    index = np.nonzero(above[:-1] != above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = signal[index], signal[index + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def late_flips(time, edges, strobe, bits, threshold):
+    """Changes of any bit after each code edge and before the next strobe rise.
+
+    A bit is taken at its code edge, and only the next strobe may change it.
+    The last edge's window runs to the end of the trace.
+    """
+    time = np.asarray(time, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    traces = [np.asarray(trace, dtype=float) for trace in [strobe, *bits]]
+    # ngspice may write a breakpoint's time twice, so equal times are kept
+    if time.size < 2 or np.any(np.diff(time) < 0) or not np.all(np.isfinite(time)):
+        raise MeasureError("time runs backwards or is not a trace")
+    if not bits:
+        raise MeasureError("no bit trace")
+    for trace in traces:
+        if trace.shape != time.shape or not np.all(np.isfinite(trace)):
+            raise MeasureError("a trace differs from time in length or holds a non-number")
+    if edges.size == 0:
+        raise MeasureError("no code edge")
+    if np.any(edges < time[0]) or np.any(edges > time[-1]) or np.any(np.diff(edges) <= 0):
+        raise MeasureError("code edges outside the trace or out of order")
+
+    rises = rising_edges(time, traces[0], threshold)
+    following = np.searchsorted(rises, edges, side="right")
+    closes = np.where(following < rises.size, rises[np.minimum(following, rises.size - 1)],
+                      time[-1])
+    count = 0
+    for trace in traces[1:]:
+        changes = crossings(time, trace, threshold)
+        for start, stop in zip(edges, closes):
+            count += int(np.count_nonzero((changes > start) & (changes < stop)))
+    return count
+
+
 def common_mode_error(positive, negative, reference):
     """Largest |(positive + negative) / 2 - reference|."""
     values = 0.5 * (np.asarray(positive) + np.asarray(negative)) - np.asarray(reference)

@@ -14,7 +14,7 @@ import numpy as np
 from vensig.agreement import compare
 from vensig.bench.sndr import blocks, parameters, write_parameters
 from vensig.codes import (average_power, before_strobe, common_mode_error, decimator_words,
-                          mean_error, rising_edges, sample_codes, word_differences)
+                          late_flips, mean_error, rising_edges, sample_codes, word_differences)
 from vensig.sinc3 import sinc3
 from vensig.wrdata import MeasureError, read_columns
 
@@ -185,12 +185,16 @@ def measure(run_dir, xin, vdd, params):
     agreement = compare(x, codes, table["v1_strobe_v"] / scale, table["v2_strobe_v"] / scale,
                         params, FIRST_CODE, CODE_COUNT)
 
+    flips = late_flips(t, edges, columns["v(xdut.strobe)"],
+                       [columns["v(q_high)"], columns["v(q_low)"]], vdd / 2)
+
     figures = {
         "mean_code_fs": (mean, 6), "mean_error_fs": (error, 6), "power_mw": (power * 1e3, 4),
         "v2_cm_error_mv": (cm_error * 1e3, 3), "decimator_words": (len(expected), 0),
         "word_errors": (word_errors, 0), "model_mean_fs": (agreement.model_mean, 6),
         "model_error_fs": (agreement.model_error, 6), "state_error_fs": (agreement.state_error, 5),
         "v1_state_error_fs": (agreement.v1_error, 5), "input_mean_fs": (float(x[FIRST_CODE:].mean()), 6),
+        "late_flips": (flips, 0),
     }
     return figures, codes.size
 
@@ -212,12 +216,17 @@ def main():
     # VENSIG_REFERENCE runs the same deck with the reference time-step
     # settings. Such runs, like shortened ones, print no figure, so they can
     # never stand in for the judged one.
+    # VENSIG_CODES=1 runs the transient alone, for the codes of the whole
+    # run, and VENSIG_TRTOL sets the bound alone; such runs print no figure
+    # either.
     periods = int(os.environ.get("VENSIG_PERIODS", PERIODS))
     reference = os.environ.get("VENSIG_REFERENCE") == "1"
     trtol, max_step = (REFERENCE_TRTOL, REFERENCE_MAX_STEP) if reference else (TRTOL, MAX_STEP)
+    trtol = int(os.environ.get("VENSIG_TRTOL", trtol))
+    codes_only = os.environ.get("VENSIG_CODES") == "1" or "VENSIG_TRTOL" in os.environ
     write_deck(run_dir, xin, periods, trtol, max_step)
     compile_decimator(run_dir)
-    if periods != PERIODS or reference:
+    if periods != PERIODS or reference or codes_only:
         seconds = simulate(run_dir)
         simulated = simulated_time(run_dir)
         full = START_UP + (PERIODS + 1.5) * PERIOD
