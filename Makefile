@@ -11,7 +11,7 @@ PYTHON  := $(VENV)/bin/python
 # Benches start their scripts as python3, so the environment's comes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all env test modulator bench signoff time-modulator check-step crossed fault-state layout layout-image datasheet clean
+.PHONY: all env test modulator bench signoff time-modulator check-step check-codes crossed fault-state layout layout-image datasheet clean
 
 all: test
 
@@ -57,6 +57,16 @@ check-step: env layout
 	-VENSIG_PERIODS=20 signoff sim $(CONFIG) modulator --corner $(CORNER) --at xin=$(XIN) --out $(STEP_RUN)/run
 	-VENSIG_PERIODS=20 VENSIG_REFERENCE=1 signoff sim $(CONFIG) modulator --corner $(CORNER) --at xin=$(XIN) --out $(STEP_RUN)/reference
 	$(PYTHON) -m vensig.step_check $(STEP_RUN)/run/spec/modulator/$(CORNER)_xin_$(XIN)/codes.txt $(STEP_RUN)/reference/spec/modulator/$(CORNER)_xin_$(XIN)/codes.txt
+
+# The whole run's codes with the bench's time steps against trtol=1, both
+# runs at once on one thread each; at ss_cold the pair takes about an hour
+CODES_RUN := build/sim/check_codes_$(CORNER)
+check-codes: env layout
+	mkdir -p build/sim
+	-VENSIG_CODES=1 signoff sim $(CONFIG) modulator --corner $(CORNER) --at xin=$(XIN) --samples 0 --out $(CODES_RUN)/run > $(CODES_RUN).run.log 2>&1 & \
+	VENSIG_TRTOL=1 signoff sim $(CONFIG) modulator --corner $(CORNER) --at xin=$(XIN) --samples 0 --out $(CODES_RUN)/reference > $(CODES_RUN).reference.log 2>&1; \
+	wait
+	$(PYTHON) -m vensig.step_check --codes $(CODES_RUN)/run/spec/modulator/$(CORNER)_xin_$(XIN)/codes.txt $(CODES_RUN)/reference/spec/modulator/$(CORNER)_xin_$(XIN)/codes.txt
 
 # Each block's shortest bench at the crossed corners, outside sign-off
 CROSSED := ss_cold_high,ff_hot_low,ss_cold_rc_low,ff_cold_rc_high,sf_cold_low,fs_hot_low

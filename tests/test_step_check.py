@@ -79,3 +79,23 @@ def test_missing_and_garbled_files_fail(tmp_path):
         step_check.main([str(first), str(garbled)])
     with pytest.raises(MeasureError):
         step_check.read_codes(garbled)
+
+
+def test_codes_mode_judges_the_codes_alone(tmp_path, capsys):
+    codes = np.ones(COUNT, dtype=int)
+    first = write_codes(tmp_path / "a.txt", codes)
+    drifted = write_codes(tmp_path / "b.txt", codes, v2_shift=2e-3)
+    assert step_check.main(["--codes", str(first), str(drifted)]) == 0
+    assert "v2_strobe_difference_mv = 2.0000" in capsys.readouterr().out
+    codes[20] = -1
+    flipped = write_codes(tmp_path / "c.txt", codes)
+    assert step_check.main(["--codes", str(first), str(flipped)]) == 1
+    assert step_check.main(["--codes", str(flipped), str(first)]) == 1
+
+
+def test_codes_mode_still_needs_two_readable_files(tmp_path):
+    first = write_codes(tmp_path / "a.txt")
+    with pytest.raises(SystemExit, match="usage"):
+        step_check.main(["--codes", str(first)])
+    with pytest.raises(SystemExit, match="cannot read"):
+        step_check.main(["--codes", str(first), str(tmp_path / "none.txt")])

@@ -42,15 +42,24 @@ def compare(run, reference):
 
 
 def main(arguments):
-    if len(arguments) != 2:
-        raise SystemExit("usage: python3 -m vensig.step_check RUN/codes.txt REFERENCE/codes.txt")
+    # --codes judges the codes alone: over a whole run the integrators'
+    # differences grow past the short check's limit, and are only printed
+    codes_only = arguments[:1] == ["--codes"]
+    files = arguments[1:] if codes_only else arguments
+    if len(files) != 2:
+        raise SystemExit("usage: python3 -m vensig.step_check [--codes] RUN/codes.txt REFERENCE/codes.txt")
     try:
-        differing, largest = compare(read_codes(arguments[0]), read_codes(arguments[1]))
+        differing, largest = compare(read_codes(files[0]), read_codes(files[1]))
     except MeasureError as error:
         raise SystemExit(f"step_check: {error}")
     print(f"codes_differing = {differing}")
     for name, value in largest.items():
         print(f"{name.removesuffix('_v')}_difference_mv = {value * 1e3:.4f}")
+    if codes_only:
+        if differing:
+            print("step_check: the runs' codes differ")
+            return 1
+        return 0
     if differing or max(largest.values()) > LIMIT_V:
         print(f"step_check: the runs differ (limit {LIMIT_V * 1e3:.1f} mV and no code)")
         return 1
