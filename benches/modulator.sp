@@ -68,6 +68,21 @@ rrst     rst_src  rst_n    50
 crst     rst_n    0        2p
 
 * ---------------------------------------------------------------------------
+* Time-step marks
+* ---------------------------------------------------------------------------
+
+* This source drives nothing. Its corners are breakpoints from 3.5 to 9.5 ns
+* after every rising clk edge, where the phases start at every corner, which
+* keeps the steps across the phase edges to about 0.3 ns. A step of 1.15 ns
+* across p2's edge once landed a quantizer latch in its other state with
+* none of its inputs acting.
+vmarks   marks    0        pwl(0 0 {tclkon} 0
++                             {tclkon + 3.5n} 0 {tclkon + 4.5n} 0 {tclkon + 5.5n} 0
++                             {tclkon + 6.5n} 0 {tclkon + 7.5n} 0 {tclkon + 8.5n} 0
++                             {tclkon + 9.5n} 0 {tclkon + tclk} 0) r={tclkon}
+rmarks   marks    0        1k
+
+* ---------------------------------------------------------------------------
 * Modulator and output loads
 * ---------------------------------------------------------------------------
 
@@ -115,6 +130,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 run
+rusage traniter accept rejected trantime
 wrdata modulator.dat v(vdd) i(vsupply) v(refp) i(vrefp) v(refn) i(vrefn) v(ibias)
 + v(rst_n) v(clk_bit) v(q_high) v(q_low) v(xdut.strobe) v(xdut.vcm)
 + v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
