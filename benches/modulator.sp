@@ -72,10 +72,10 @@ crst     rst_n    0        2p
 * ---------------------------------------------------------------------------
 
 * This source drives nothing. Its corners are breakpoints from 3.5 to 9.5 ns
-* after every rising clk edge, where the phases start at every corner, which
-* keeps the steps across the phase edges to about 0.3 ns. A step of 1.15 ns
-* across p2's edge once landed a quantizer latch in its other state with
-* none of its inputs acting.
+* after every rising clk edge, where the phases start at tt, ss_cold, ss_hot
+* and ff_cold, which keeps the steps across the phase edges to about 0.3 ns.
+* A step of 1.15 ns across p2's edge once landed a quantizer latch in its
+* other state with none of its inputs acting.
 vmarks   marks    0        pwl(0 0 {tclkon} 0
 +                             {tclkon + 3.5n} 0 {tclkon + 4.5n} 0 {tclkon + 5.5n} 0
 +                             {tclkon + 6.5n} 0 {tclkon + 7.5n} 0 {tclkon + 8.5n} 0
