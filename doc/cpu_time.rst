@@ -362,3 +362,77 @@ The time-outs of the modulator and sndr benches were raised after this run
 to three times its longest runs. The whole run took 110 minutes, set by
 the ff_cold modulator run, against the 30 minutes asked of it; this stands
 in signoff/pending.
+
+10. Time-step marks and the lean clock generator
+================================================
+
+The clock generator now holds 148 MOSFETs in place of 176 (design note
+1.111), and the modulator bench marks the window in which the phases start
+with breakpoints from a source outside the circuit (design note 1.110).
+Each setting below was run for 20 periods at tt and ff_cold side by side,
+one thread each, on a machine that other simulations shared. The first two
+rows are the bench's own runs, the previous generator's from a copy of the
+previous commit. The others are copies of the lean generator's decks in
+build/exp, with the phase lines and the quantizer latches' nodes saved, and
+the last row is the bench as committed, from the runs of its time-step
+check. The figures are ngspice's own statistics of the transient.
+
+==============================================  =======  ==========  ========  ========  ============
+Circuit and settings                            Corner   Iterations  Accepted  Rejected  Analysis (s)
+==============================================  =======  ==========  ========  ========  ============
+previous generator, trtol 7, 5 ns               tt       30135       5675      1228      56.8
+(t_base_tt, t_base_ff)                          ff_cold  61548       7085      1630      115.5
+lean generator, trtol 7, 5 ns                   tt       29588       5593      1264      79.6
+(t_lean_tt, t_lean_ff_cold)                     ff_cold  66239       6948      1568      135.1
+Gear integration (x1)                           tt       47877       8617      2790      110.2
+                                                ff_cold  81311       9824      3041      176.8
+marks every 0.5 ns, 0.5-10 ns after each        tt       54382       15761     1259      107.0
+rising clk edge and 0.2-7.2 ns after each       ff_cold  72281       16303     1292      131.9
+falling one (e1)
+marks every 1 ns, 2-9 ns after each rising      tt       39844       9680      1251      89.5
+clk edge and 0.7-4.7 ns after each falling      ff_cold  61958       10218     1580      128.7
+one (x2)
+marks every 1 ns, 3.5-8.5 ns (x4)               tt       34932       7587      1353      69.1
+                                                ff_cold  59491       8306      1428      122.2
+as x4 with a 10 ns maximum step (x5)            tt       33525       6947      1302      67.2
+                                                ff_cold  62485       7886      1552      126.6
+marks every 1 ns, 3.5-9.5 ns, as committed      tt       35379       7841      1326      57.5
+(step_check_tt, step_check_ff_cold)             ff_cold  58464       8533      1414      88.8
+==============================================  =======  ==========  ========  ========  ============
+
+A breakpoint costs about nine time points, since ngspice cuts the step
+after it to a tenth and starts again at first order. Marks every 0.5 ns
+remove the failed Newton solves at ff_cold, whose rejected points fall to
+those of tt, but double the points. Gear integration keeps every step
+across a phase edge under 0.37 ns, but costs 35% more iterations than the
+marks kept at tt and 39% more at ff_cold. A 10 ns maximum step saves 4%
+at tt and costs 5% at ff_cold.
+
+The bench as committed was then timed beside the previous commit's bench,
+one corner at a time, two runs side by side (build/sim/s_base_tt and
+s_marks_tt, then s_base_ff_cold and s_marks_ff_cold). The table gives the
+CPU time that the bench prints.
+
+=========  =====================  ==================  ======================
+Corner     Previous commit (s)    As committed (s)    Iterations, committed
+                                                      against previous
+=========  =====================  ==================  ======================
+tt         64.8                   72.9                35379 against 30135
+ff_cold    112.0                  101.3               58464 against 61548
+=========  =====================  ==================  ======================
+
+The tt run costs 12% more CPU than before, so the whole tt run is dearer
+than it was, and ff_cold costs 10% less. ff_cold takes 1.39 times the CPU
+of tt and 1.65 times its iterations, against 1.73 and 2.04 before, so the
+aim of 1.25 is missed.
+
+The time-step check (`make check-step`) of the bench as committed found no
+code differing from the reference at tt or ff_cold. v1 and v2 before the
+strobe differ by 0.730 mV and 0.769 mV at tt (build/sim/step_check_tt) and
+by 0.630 mV and 0.350 mV at ff_cold (build/sim/step_check_ff_cold). The
+previous generator under the same check at tt, run from the copy of the
+previous commit (build/sim/t_base_tt against build/sim/t_base_ref_tt),
+gave 0.712 mV and 0.384 mV. v1 differs most in the period after each code
++1 and comes back within a few periods, while v2's difference grows by
+about 0.04 mV a period, twice as fast as with the previous generator. The
+0.1 mV of the check is missed, as it was before.

@@ -182,3 +182,35 @@ phase_margin_cm 59.8 deg, phase_margin_cm_hold 59.8 deg, cmfb_tail_margin
 66.5 mV and settling_largest 62.1 ns at worst). clock_phases, tgate_ron,
 power_down and integrator_step were not run again at the crossed corners,
 nor quantizer_threshold at the other five.
+
+5. Lean clock generator
+=======================
+
+The clock generator was then rebuilt with each phase a three-input NAND on
+its gap reader and two-stage delays to p1d and p2d, without p1_b and p2_b
+(design note 1.111). clock_phases was run on it at the four locked corners
+and at the six crossed ones, with no mismatch, one corner in each run
+folder build/sim/cp1_CORNER. The table gives each corner's figures.
+
+===============  =======  =======  ============  ======  ======
+Corner           Gap min  Gap max  Clock supply  Sleep   Decode
+                                                 errors  errors
+===============  =======  =======  ============  ======  ======
+tt               3.55 ns  3.65 ns  14.8 uA       0       0
+ss_cold          4.14 ns  4.35 ns  12.4 uA       0       0
+ss_hot           4.50 ns  4.51 ns  13.4 uA       0       0
+ff_cold          2.69 ns  2.81 ns  16.5 uA       0       0
+ss_cold_high     4.32 ns  4.47 ns  16.4 uA       0       0
+ff_hot_low       2.87 ns  2.93 ns  15.0 uA       0       0
+ss_cold_rc_low   2.46 ns  2.83 ns  11.4 uA       0       0
+ff_cold_rc_high  4.47 ns  4.81 ns  19.3 uA       0       0
+sf_cold_low      3.69 ns  3.91 ns  12.0 uA       0       0
+fs_hot_low       3.21 ns  3.28 ns  14.9 uA       0       0
+===============  =======  =======  ============  ======  ======
+
+Every gap lies between 2.46 and 4.81 ns, inside the rows' 2 to 5 ns, and
+no corner has a sleep or decoder error. The gaps moved by 0.18 ns at most,
+most of them up, as the phase NAND loads the gap reader more than the
+inverter that it replaces, so the upper end at ff_cold_rc_high keeps
+0.19 ns where it kept 0.32 ns. The clock supply falls by 1.0 to 1.2 uA at the locked corners
+against design note 1.55.

@@ -1016,3 +1016,64 @@ ff_cold_rc_high). A wider range needs a larger error-amplifier current
 (about twice the tail, 6.4 uA more an OTA) and a new check of the
 common-mode margins at the locked corners. It has not been tried, and
 the crossed figure stands in signoff/pending.
+
+1.110 A phase edge crossed in one time step (modulator, tt and ff_cold)
+-----------------------------------------------------------------------
+
+In the ss_cold run of design note 1.68 one accepted step of 1.15 ns
+crossed p2's rising edge, and in that step the high comparator's set-reset
+latch went to its other state with its set, reset and hold inputs at 0 V.
+The step control (trtol = 7, a 5 ns maximum step) lets the step grow while
+the gap RC discharges smoothly, and the reader, the phase NAND and the
+phase driver then switch inside one step. The 20-period runs of the lean
+clock generator at tt (build/exp/e_base_tt, a copy of the bench's deck
+with the phase lines and the latches' nodes saved) show the same: the
+longest accepted step across p2's mid-rail crossing is 1.150 ns, and
+across p1's 0.988 ns. At ff_cold the longest is 0.395 ns
+(build/exp/e_base_ff).
+
+The bench now has a source of its own, on a node that drives nothing,
+whose corners are breakpoints every nanosecond from 3.5 to 9.5 ns after
+each rising clk edge, the window in which the phases start. Copies of the
+committed deck with the same nodes saved (build/exp/m_tt, m_ff, m_ss_cold
+and m_ss_hot) put the phase starts, p1d and p2d included, 4.1 to 5.5 ns
+after the clk edge at ff_cold, 5.6 to 7.1 ns at tt, 6.9 to 8.9 ns at
+ss_cold and 7.0 to 9.4 ns at ss_hot. The crossed corners were not run. The
+longest step across a mid-rail crossing of any phase line is 0.337 ns at
+tt, 0.339 ns at ff_cold, 0.316 ns at ss_cold and 0.331 ns at ss_hot, and
+none of the four runs has a late flip. At ss_cold the comparators' own
+decisions still take steps of up to 0.95 ns, 3 to 8 ns after the falling
+clk edge, while their inputs act on them. Breakpoints cost about nine time
+points each, so the window is kept to the phase starts: the phases end,
+the strobe rises and the comparators decide within a few nanoseconds of a
+clk edge, which the pin source already marks. The settings measured, with
+their cost, are in the CPU time note, section 10.
+
+1.111 Shorter cascades left the Newton failures at ff_cold (modulator, ff_cold)
+-------------------------------------------------------------------------------
+
+The lean clock generator (148 MOSFETs, each phase a three-input NAND on
+its gap reader, two-stage delays to p1d and p2d, no p1_b or p2_b) did not
+remove the extra Newton iterations at ff_cold. In 20-period runs side by
+side it took 66239 iterations at ff_cold against 29588 at tt
+(build/sim/t_lean_ff_cold and t_lean_tt), where the previous generator
+took 61548 and 30135 (build/sim/t_base_ff and t_base_tt, run from a copy
+of the previous commit). Breakpoints every 0.5 ns over the phase windows
+and after the strobe (build/exp/e1_tt and e1_ff) brought the rejected
+points at ff_cold down to those of tt (1292 against 1259), so the failed
+solves are gone there, but ff_cold still took 4.4 iterations a point
+against 3.5, and at tt the marks took 1.8 times the iterations of the
+bench's settings (54382 against 29588). The aim of ff_cold within 1.25
+times tt is not met. With the stepping kept (note 1.110) ff_cold takes
+1.65 times the iterations of tt and 1.39 times its CPU (CPU time note,
+section 10).
+
+1.112 A breakpoint's time written twice (modulator, ff_cold)
+------------------------------------------------------------
+
+The first late-flip count stopped on the traces of build/exp/e1_ff with
+"time is not a strictly increasing trace". Right after a breakpoint the
+step is cut to a tenth and can be under 0.1 ps, and wrdata writes the time
+to eight significant digits, 0.1 ps at 4 us, so two points carry one time.
+The count now accepts equal times and fails only where time runs
+backwards.
