@@ -400,10 +400,10 @@ marks every 1 ns, 3.5-9.5 ns, as committed      tt       35379       7841      1
 (step_check_tt, step_check_ff_cold)             ff_cold  58464       8533      1414      88.8
 ==============================================  =======  ==========  ========  ========  ============
 
-A breakpoint costs about nine time points, since ngspice cuts the step
+A breakpoint costs about five time points, since ngspice cuts the step
 after it to a tenth and starts again at first order. Marks every 0.5 ns
 remove the failed Newton solves at ff_cold, whose rejected points fall to
-those of tt, but double the points. Gear integration keeps every step
+those of tt, but nearly triple the points. Gear integration keeps every step
 across a phase edge under 0.37 ns, but costs 35% more iterations than the
 marks kept at tt and 39% more at ff_cold. A 10 ns maximum step saves 4%
 at tt and costs 5% at ff_cold.

@@ -1043,7 +1043,7 @@ longest step across a mid-rail crossing of any phase line is 0.337 ns at
 tt, 0.339 ns at ff_cold, 0.316 ns at ss_cold and 0.331 ns at ss_hot, and
 none of the four runs has a late flip. At ss_cold the comparators' own
 decisions still take steps of up to 0.95 ns, 3 to 8 ns after the falling
-clk edge, while their inputs act on them. Breakpoints cost about nine time
+clk edge, while their inputs act on them. Breakpoints cost about five time
 points each, so the window is kept to the phase starts: the phases end,
 the strobe rises and the comparators decide within a few nanoseconds of a
 clk edge, which the pin source already marks. The settings measured, with
