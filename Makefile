@@ -59,7 +59,7 @@ check-step: env layout
 	$(PYTHON) -m vensig.step_check $(STEP_RUN)/run/spec/modulator/$(CORNER)_xin_$(XIN)/codes.txt $(STEP_RUN)/reference/spec/modulator/$(CORNER)_xin_$(XIN)/codes.txt
 
 # The whole run's codes with the bench's time steps against trtol=1, both
-# runs at once on one thread each; at ss_cold the pair takes about an hour
+# runs at once on one thread each; at ss_cold the pair took 40 minutes
 CODES_RUN := build/sim/check_codes_$(CORNER)
 check-codes: env layout
 	mkdir -p build/sim

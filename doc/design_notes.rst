@@ -1077,3 +1077,22 @@ step is cut to a tenth and can be under 0.1 ps, and wrdata writes the time
 to eight significant digits, 0.1 ps at 4 us, so two points carry one time.
 The count now accepts equal times and fails only where time runs
 backwards.
+
+1.113 Codes of the whole run part from the trtol = 1 run (modulator, ss_cold)
+-----------------------------------------------------------------------------
+
+`make check-codes CORNER=ss_cold` (build/sim/check_codes_ss_cold) ran the
+400-period modulator with the bench's steps and with trtol = 1. The codes
+agree up to code 81 and differ at 94 of the 401 codes from code 82 on.
+Up to there v1 of the two runs parts steadily, by about 0.01 mV a period
+and 1.17 mV at code 82, and v2, which integrates it, by 14.6 mV. At code
+82 v2 before the strobe read 0.1818 V in the bench's run and 0.1964 V in
+the reference, on either side of q_high's threshold, so the two runs took
+different decisions from then on. No bit changed after its code edge in
+the bench's run (late_flips 0 over 401 codes), so the first difference
+comes from the integrators' step error and not from a latch. The check
+as written asks for equal codes over the whole run, which a loop whose
+states part by a millivolt cannot give, and it stays failed. Comparing
+only the codes before the first decision that falls within the two runs'
+difference of v2 would test the latches alone; it has not been written.
+The bench's run took 1084 s of CPU and the reference 2374 s, side by side.
