@@ -50,11 +50,9 @@ rinput   input_src input 1k
 * Integrate phase at DAC level +1: p2, p2d and dacp asserted. The control
 * section moves these levels for the other networks.
 vp1      p1     0      0
-vp1b     p1_b   0      {vdd}
 vp1d     p1d    0      0
 vp1db    p1d_b  0      {vdd}
 vp2      p2     0      {vdd}
-vp2b     p2_b   0      0
 vp2d     p2d    0      {vdd}
 vp2db    p2d_b  0      0
 vdacp    dacp   0      {vdd}
@@ -216,11 +214,9 @@ wrdata dm_loop.txt vin_re vin_im vsum_re vsum_im
 
 * hold: phase 1, Cs2 and Cff leave the summing nodes and sample
 alter vp1 dc = $supply
-alter vp1b dc = 0
 alter vp1d dc = $supply
 alter vp1db dc = 0
 alter vp2 dc = 0
-alter vp2b dc = $supply
 alter vp2d dc = 0
 alter vp2db dc = $supply
 alter vdacp dc = 0
@@ -296,11 +292,9 @@ wrdata cm_level0_i.txt is_re is_im
 
 * reset: phase 1 held, the summing nodes on vcmi and the outputs shorted
 alter vp1 dc = $supply
-alter vp1b dc = 0
 alter vp1d dc = $supply
 alter vp1db dc = 0
 alter vp2 dc = 0
-alter vp2b dc = $supply
 alter vp2d dc = 0
 alter vp2db dc = $supply
 alter vdacz dc = 0

@@ -14,7 +14,7 @@ import numpy as np
 from vensig.agreement import compare
 from vensig.bench.sndr import blocks, parameters, write_parameters
 from vensig.codes import (average_power, before_strobe, common_mode_error, decimator_words,
-                          mean_error, rising_edges, sample_codes, word_differences)
+                          late_flips, mean_error, rising_edges, sample_codes, word_differences)
 from vensig.sinc3 import FIRST_WORD, RATIO, sinc3
 from vensig.wrdata import MeasureError, read_columns
 
@@ -201,11 +201,15 @@ def measure(run_dir, xin, vdd, params=None):
     agreement = compare(x, codes, table["v1_strobe_v"] / scale, table["v2_strobe_v"] / scale,
                         params, FIRST_CODE, CODE_COUNT)
 
+    flips = late_flips(t, edges, columns["v(xdut.strobe)"],
+                       [columns["v(q_high)"], columns["v(q_low)"]], vdd / 2)
+
     figures |= {
         "power_mw": (power * 1e3, 4), "decimator_words": (len(expected), 0),
         "word_errors": (word_errors, 0), "model_mean_fs": (agreement.model_mean, 6),
         "model_error_fs": (agreement.model_error, 6), "state_error_fs": (agreement.state_error, 5),
         "v1_state_error_fs": (agreement.v1_error, 5), "input_mean_fs": (float(x[FIRST_CODE:].mean()), 6),
+        "late_flips": (flips, 0),
     }
     return figures, codes.size
 
@@ -232,17 +236,21 @@ def main():
         if source.resolve() != target.resolve():
             target.write_text(source.read_text())
 
-    # VENSIG_PERIODS shortens the run for CPU timing only, and VENSIG_REFERENCE
-    # runs the same deck with the reference time-step settings. Neither kind
-    # of run prints a figure, so it can never stand in for the judged one.
+    # VENSIG_PERIODS shortens the run for CPU timing only, VENSIG_REFERENCE
+    # runs the same deck with the reference time-step settings, VENSIG_CODES=1
+    # runs the transient alone for the codes of the whole run, and
+    # VENSIG_TRTOL sets the bound alone. None of these runs prints a figure,
+    # so none can stand in for the judged one.
     full = xin == FULL_INPUT
     judged = PERIODS if full else MEAN_CODES - 1
     periods = int(os.environ.get("VENSIG_PERIODS", judged))
     reference = os.environ.get("VENSIG_REFERENCE") == "1"
     trtol, max_step = (REFERENCE_TRTOL, REFERENCE_MAX_STEP) if reference else (TRTOL, MAX_STEP)
+    trtol = int(os.environ.get("VENSIG_TRTOL", trtol))
+    codes_only = os.environ.get("VENSIG_CODES") == "1" or "VENSIG_TRTOL" in os.environ
     write_deck(run_dir, xin, input_cm, periods, trtol, max_step)
     compile_decimator(run_dir)
-    if periods != judged or reference:
+    if periods != judged or reference or codes_only:
         seconds = simulate(run_dir)
         simulated = simulated_time(run_dir)
         length = START_UP + (judged + 1.5) * PERIOD
