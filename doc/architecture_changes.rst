@@ -197,3 +197,16 @@ bench closes its search window at the strobe's fall and counts the
 decisions whose bits change between the strobe's fall and the end of the
 next phase 2 (quantizer_threshold.late_flips), at every corner and in the
 30 mismatch samples at ss_cold (design note 1.91).
+
+9. Clock generator without unused drivers
+=========================================
+
+The plan gives each phase its complement, and the first circuit drove
+p1_b and p2_b to both integrators, where no device used them. Their
+drivers and the two ports of each integrator are removed, and each phase
+line is now a three-input NAND of the divider, en and the other family's
+gap reader, followed by its drivers, so two gates stand between each gap
+delay and its phase line in place of four. The clock generator holds 148
+MOSFETs in place of 176, and its gaps stay within 2 to 5 ns at the locked
+and the crossed corners (design note 1.111, crossed-corner note section
+5).

@@ -23,8 +23,13 @@ specification and the changed plan (rows C6 onwards). The OTA's larger
 second stage was reviewed in the same way after it was built (rows C10 to
 C12). The decimator's clear, the state agreement's replay and the OTA's
 longer loads were reviewed in the same way after they were built (rows C13
-to C19). The table below keeps each finding with its failing case, its
-severity, the fix and the test or run that covers it. A row that is
+to C19). The built design was then reviewed again by three reviewers who
+read its netlists, benches, notes and datasheet beside a clean-clone CI
+run and whole-modulator runs at crossed corners (rows B1 to B9). The
+changes that followed are those of the plan's section on the review of the
+built design, which was itself reviewed with the plan. The table below
+keeps each finding with its failing case, its severity, the fix and the
+test or run that covers it. A row that is
 still unmet stands in signoff/pending.
 
 2. Findings
@@ -464,3 +469,102 @@ The findings are listed in the order of the review, serious ones first.
        integrator_large at every corner, and at the crossed corners, where
        the common-mode range fails at fs_hot_low (design note 1.84,
        signoff/pending).
+   * - B1
+     - In the ss_cold modulator run one accepted step of 1.15 ns spanned
+       p2's rising edge, and in it the high comparator's set-reset latch
+       went to its other state with set, reset and hold at 0 V. q_high fell
+       6 ns into phase 2, so the DAC applied level 0 to a code of +1
+       (state_agreement 0.133 FS).
+     - serious
+     - The bits pass a latch in the quantizer that closes at the strobe's
+       fall and stays closed through phase 2, so the DAC, the pins and the
+       decimator take one decision (architecture changes, section 8). The
+       modulator bench sets breakpoints every 1 ns from 3.5 to 9.5 ns after
+       each rising clk edge from a source that drives nothing, so no step
+       spans a phase edge (0.34 ns at most, design note 1.110).
+     - modulator.late_flips at every corner (row late_flips) and
+       modulator.state_error_fs (row state_agreement) in the sign-off run.
+       make check-codes CORNER=ss_cold against trtol 1 (design note 1.113):
+       no late flip in either run, and the codes part at code 82 after a
+       smooth drift, which stands in signoff/pending (check_codes), as does
+       make check-step (step_check).
+   * - B2
+     - Sample 30 of the threshold bench at ss_cold gave the thresholds row
+       its worst figure (29.97 mV) and one wrong decision, and
+       quantizer_decisions was judged at the corners only.
+     - serious
+     - The wrong decision was the first code after the release, held at
+       level 0 by design and judged as a decision (design note 1.90). The
+       post-processing now checks that code apart, the search's window
+       closes at the strobe's fall, and the comparators' gate reset
+       switches are 2 um wide, so no decision is left on the gates at
+       ss_cold (note 1.92).
+     - Rows quantizer_late_flips and quantizer_decisions at every corner,
+       quantizer_late_flips_mismatch and quantizer_decisions_mismatch in
+       the 30 samples at ss_cold, and thresholds.
+   * - B3
+     - The CMFB error device's drain sat on cmfb with about 0.14 V across
+       it at fs_hot_low, and the output common mode fell 46.6 mV.
+     - serious
+     - Error drains on LVT diodes with a copy of the error tail and a
+       delayed mirror were built, drawn and met every OTA row at the locked
+       corners, and 0.96 mV at fs_hot_low, but drove the outputs to the
+       supply before every release and were not kept (design notes 1.100
+       to 1.108).
+     - ota_loop.error_sense_margin_mv and error_reference_margin_mv
+       (printed at every corner and in make crossed); crossed_cm_range in
+       signoff/pending.
+   * - B4
+     - Every bench drove the input at vdd/2, while the input's common mode
+       reaches OTA1's inputs through Cs1 in proportion to the share of +-1
+       codes.
+     - serious
+     - The datasheet states the input common-mode range as measured. The
+       low end, VCM - 100 mV, leaves the tail's cascode out of saturation
+       at ss_cold (design notes 1.102, 1.107).
+     - Rows input_cm_low and input_cm_high (ota_loop, every corner;
+       input_cm_low in signoff/pending); make input-cm runs the whole
+       modulator at VCM +-100 mV at ss_cold.
+   * - B5
+     - The same CI took 48 minutes on one machine and 106 on another, the
+       ff_cold modulator run costing twice the others.
+     - serious
+     - A clock generator of 148 MOSFETs without p1_b and p2_b drivers, runs
+       as long as their rows need (383 periods at +0.25 FS, 287 at the
+       transfer inputs with no model), a threshold search for the model
+       that stops after its middle block, and the small-load fault aimed at
+       the noise bench.
+     - The CPU time note's table of every item of the clean-clone run, and
+       20-period runs side by side (ff_cold 1.39 times tt, newton_ff_cold
+       in signoff/pending).
+   * - B6
+     - At the release v1's common mode sat 54 to 182 mV below vdd/2 at the
+       locked corners and swung to the supply at sf_cold_low.
+     - serious
+     - Not fixed. At ss_cold the OTAs' bias is not up 2.06 us after en
+       (design notes 1.103, 1.106).
+     - Row release_cm (integrator_release, every corner), in
+       signoff/pending at ss_cold.
+   * - B7
+     - The OTA-noise estimate integrates too wide and scales by
+       (Cs+Cp)/Cs.
+     - minor
+     - None so far. The estimate stands as it was computed.
+     - sndr.noise_uv (stretch row input_noise), printed as an estimate.
+   * - B8
+     - OTA2 is a full copy of OTA1 at a sixth of the load, about 0.3 mW
+       that a third of its current would save.
+     - minor
+     - None so far.
+     - Row power.
+   * - B9
+     - comparator.spice named xreset_p and xreset_n twice, OTA2's hold and
+       reset margins were not shown, and the transfer runs and the model's
+       threshold deck ran more than their rows read.
+     - minor
+     - The gate reset switches are xgate_rst_p and xgate_rst_n. ota2_loop
+       prints OTA2's hold and reset margins. The transfer runs skip the
+       model, and its threshold deck ends after the middle block.
+     - Rows phase_margin_hold_ota2 and phase_margin_cm_reset_ota2 at every
+       corner; tests/test_sndr_bench.py for the shortened deck.
+
