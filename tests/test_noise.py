@@ -27,7 +27,7 @@ def write_raw(path, frequency, vectors, points=None):
     path.write_text("\n".join(lines) + "\n")
 
 
-def synthetic(path, exponent=1.0):
+def synthetic(path, exponent=1.0, switches=("rswtopp",), resistor=False):
     frequency = np.geomspace(10, 1e9, 161)
     flicker_out = GAIN**2 * FLICKER / frequency**exponent
     white_out = GAIN**2 * WHITE * np.ones_like(frequency)
@@ -37,10 +37,13 @@ def synthetic(path, exponent=1.0):
         "inoise_spectrum": np.sqrt(total) / GAIN,
         "onoise.m.xdut.x1.msky130_fd_pr__nfet_01v8.1overf": np.sqrt(flicker_out),
         "onoise.m.xdut.x1.msky130_fd_pr__nfet_01v8.id": np.sqrt(white_out),
-        "onoise_rswtopp": np.sqrt(switch_out),
-        "onoise_rswtopp_1overf": np.zeros_like(frequency),
-        "onoise_spectrum": np.sqrt(total),
     }
+    for name in switches:
+        vectors[f"onoise_{name}"] = np.sqrt(switch_out / len(switches))
+        vectors[f"onoise_{name}_1overf"] = np.zeros_like(frequency)
+    if resistor:
+        vectors["onoise_r.xdut.xrsense1.rbody_thermal"] = np.full(frequency.size, 1e-9)
+    vectors["onoise_spectrum"] = np.sqrt(total)
     write_raw(path, frequency, vectors)
     return path
 
@@ -118,26 +121,8 @@ def test_poly_resistor_bodies_must_make_noise():
 # integrator_noise bench
 # ---------------------------------------------------------------------------
 
-def bench_raw(path):
-    frequency = np.geomspace(10, 1e9, 161)
-    flicker_out = GAIN**2 * FLICKER / frequency
-    white_out = GAIN**2 * WHITE * np.ones_like(frequency)
-    switch_out = SWITCH * np.ones_like(frequency)
-    total = flicker_out + white_out + switch_out
-    vectors = {
-        "inoise_spectrum": np.sqrt(total) / GAIN,
-        "onoise.m.xdut.x1.msky130_fd_pr__nfet_01v8.1overf": np.sqrt(flicker_out),
-        "onoise.m.xdut.x1.msky130_fd_pr__nfet_01v8.id": np.sqrt(white_out),
-        "onoise_r.xdut.xrsense1.rbody_thermal": np.full(frequency.size, 1e-9),
-    }
-    for name in integrator_noise.SWITCHES:
-        vectors[f"onoise_{name}"] = np.sqrt(switch_out / len(integrator_noise.SWITCHES))
-    vectors["onoise_spectrum"] = np.sqrt(total)
-    write_raw(path / "noise.raw", frequency, vectors)
-
-
 def test_bench_figures(tmp_path, monkeypatch, capsys):
-    bench_raw(tmp_path)
+    synthetic(tmp_path / "noise.raw", switches=integrator_noise.SWITCHES, resistor=True)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     integrator_noise.main()
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
