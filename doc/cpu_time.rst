@@ -457,3 +457,262 @@ gave 0.712 mV and 0.384 mV. v1 differs most in the period after each code
 +1 and comes back within a few periods, while v2's difference grows by
 about 0.04 mV a period, twice as fast as with the previous generator. The
 0.1 mV of the check is missed, as it was before.
+
+11. Sign-off run of ccb7031
+===========================
+
+The figures below come from the run of `.ci/run` on a clean clone of commit
+ccb7031 with an empty HOME, started at 05:17 UTC on an 8-core machine,
+which ran signoff/vensig.toml on all eight cores and
+signoff/integrator1.toml on two beside it. It took 48 minutes, against 45
+minutes asked of it and the 30 that the specification aims at, and the
+ff_cold modulator run set its length. This stands in signoff/pending
+(ci_time).
+
+The machine's speed is stated by a 20-period tt timing run of commit
+c3663ac made on it the same day (/work/timing/c3663ac_tt, outside the
+project), which took 51.6 s of CPU with a few other simulations running
+beside it. The same run took 84 s on the machine of the review of the
+built design, so this machine is about 1.6 times faster.
+
+The run's cost was cut in five ways since c3663ac. The modulator runs at
++0.25 FS last 383 periods, enough for the decimator's third word, in place
+of 400. The transfer runs at -0.5 and 0 FS last 287 periods, enough for
+codes 32 to 287, and run neither the model's block simulations nor its
+comparison, which no row reads there. The model's threshold search ends
+after its middle common-mode block, the only one that it reads (4.05 us in
+place of 7.95 us), in the modulator bench and in the sndr bench alike.
+The planted fault of the small loads is judged on flicker_noise, which the
+integrator_noise bench prints in a few seconds a corner, where it reran the
+sndr bench. The clock generator holds 148 MOSFETs in place of 176 (section
+10). The sndr runs fell from 12 to 23 minutes to 4 to 6 minutes.
+
+The modulator runs printed the transient CPU below. Each ran beside the
+model's block simulations and the rest of the sign-off, with more
+processes than cores for most of the run, so the CPU of a run is about
+twice what the same run takes alone.
+
+=========  ======  =======  =====================
+Corner     xin     Periods  Transient CPU (s)
+=========  ======  =======  =====================
+tt         +0.25   383      1530
+ss_cold    +0.25   383      1639
+ss_hot     +0.25   383      1458
+ff_cold    +0.25   383      2560
+tt         0       287      1123
+tt         -0.5    287      1144
+=========  ======  =======  =====================
+
+ff_cold cost 1.67 times tt in that run, against 1.39 in the 20-period runs
+side by side of section 10, so the aim of 1.25 is missed
+(signoff/pending, newton_ff_cold).
+
+The time-outs are three times the longest runs of this run: 145 minutes
+for the modulator bench (47.4 minutes), 18 minutes for the sndr bench (5.8)
+and for the threshold search (5.7). The flow keeps three times the 7.8
+minutes of section 9, 24 minutes.
+
+The table below lists every item of the run, read from its run folders
+by `python -m vensig.run_times build/signoff/vensig build/signoff/integrator1`
+and copied here unchanged. An item's time is the span from the first file
+written in its folder to the last, in seconds, so it holds the item's wait
+for the tool's own steps as well as its simulation. A fault's copy counts
+through its runs only. The items add up to 21,294 s, about 5.9 hours of
+run time, and the longest is the ff_cold modulator run, 2,842 s from start
+to end. The 34 threshold searches took 5,936 s, the six modulator runs
+10,542 s, and the four sndr runs 1,059 s.
+
+::
+
+    vensig/cells/integrator1                                                     6.7
+    vensig/cells/ota                                                             6.0
+    vensig/faults/cmfb_without_sense_cap/run/cells/ota                           5.4
+    vensig/faults/cmfb_without_sense_cap/run/spec/ota_loop/ff_cold               4.3
+    vensig/faults/cmfb_without_sense_cap/run/spec/ota_loop/ss_cold               4.0
+    vensig/faults/cmfb_without_sense_cap/run/spec/ota_loop/ss_hot                3.0
+    vensig/faults/cmfb_without_sense_cap/run/spec/ota_loop/tt                    2.9
+    vensig/faults/decimator_22_bit_sum/run/spec/decimator/tt                     3.5
+    vensig/faults/small_load_devices/run/cells/ota                               6.1
+    vensig/faults/small_load_devices/run/spec/integrator_noise/ff_cold           2.4
+    vensig/faults/small_load_devices/run/spec/integrator_noise/ss_cold           3.2
+    vensig/faults/small_load_devices/run/spec/integrator_noise/ss_hot            1.5
+    vensig/faults/small_load_devices/run/spec/integrator_noise/tt                3.4
+    vensig/faults/tgate_standard_pmos/run/spec/tgate_ron/ff_cold                 0.6
+    vensig/faults/tgate_standard_pmos/run/spec/tgate_ron/ss_cold                 0.5
+    vensig/faults/tgate_standard_pmos/run/spec/tgate_ron/ss_hot                  0.4
+    vensig/faults/tgate_standard_pmos/run/spec/tgate_ron/tt                      0.4
+    vensig/spec/clock_phases/ff_cold                                           212.3
+    vensig/spec/clock_phases/ss_cold                                           210.5
+    vensig/spec/clock_phases/ss_hot                                            196.2
+    vensig/spec/clock_phases/tt                                                196.1
+    vensig/spec/decimator/tt                                                     3.1
+    vensig/spec/flow/tt                                                        320.1
+    vensig/spec/integrator_large/ff_cold                                        29.8
+    vensig/spec/integrator_large/ss_cold                                        16.2
+    vensig/spec/integrator_large/ss_hot                                         14.9
+    vensig/spec/integrator_large/tt                                             15.7
+    vensig/spec/integrator_noise/ff_cold                                         2.7
+    vensig/spec/integrator_noise/ss_cold                                         2.0
+    vensig/spec/integrator_noise/ss_hot                                          1.6
+    vensig/spec/integrator_noise/tt                                              2.0
+    vensig/spec/integrator_release/ff_cold                                     132.0
+    vensig/spec/integrator_release/ss_cold                                      94.0
+    vensig/spec/integrator_release/ss_hot                                       92.4
+    vensig/spec/integrator_release/tt                                           86.7
+    vensig/spec/integrator_step/ss_cold_sample_1                                26.8
+    vensig/spec/integrator_step/ss_cold_sample_10                               26.6
+    vensig/spec/integrator_step/ss_cold_sample_11                               23.5
+    vensig/spec/integrator_step/ss_cold_sample_12                               22.7
+    vensig/spec/integrator_step/ss_cold_sample_13                               22.0
+    vensig/spec/integrator_step/ss_cold_sample_14                               20.3
+    vensig/spec/integrator_step/ss_cold_sample_15                               14.8
+    vensig/spec/integrator_step/ss_cold_sample_16                               19.8
+    vensig/spec/integrator_step/ss_cold_sample_17                               20.1
+    vensig/spec/integrator_step/ss_cold_sample_18                               20.9
+    vensig/spec/integrator_step/ss_cold_sample_19                               21.6
+    vensig/spec/integrator_step/ss_cold_sample_2                                19.9
+    vensig/spec/integrator_step/ss_cold_sample_20                               16.8
+    vensig/spec/integrator_step/ss_cold_sample_21                               20.4
+    vensig/spec/integrator_step/ss_cold_sample_22                               20.2
+    vensig/spec/integrator_step/ss_cold_sample_23                               19.5
+    vensig/spec/integrator_step/ss_cold_sample_24                               19.2
+    vensig/spec/integrator_step/ss_cold_sample_25                               21.6
+    vensig/spec/integrator_step/ss_cold_sample_26                               20.7
+    vensig/spec/integrator_step/ss_cold_sample_27                               25.0
+    vensig/spec/integrator_step/ss_cold_sample_28                               24.1
+    vensig/spec/integrator_step/ss_cold_sample_29                               24.0
+    vensig/spec/integrator_step/ss_cold_sample_3                                18.4
+    vensig/spec/integrator_step/ss_cold_sample_30                               23.7
+    vensig/spec/integrator_step/ss_cold_sample_4                                21.2
+    vensig/spec/integrator_step/ss_cold_sample_5                                27.2
+    vensig/spec/integrator_step/ss_cold_sample_6                                37.1
+    vensig/spec/integrator_step/ss_cold_sample_7                                25.5
+    vensig/spec/integrator_step/ss_cold_sample_8                                19.3
+    vensig/spec/integrator_step/ss_cold_sample_9                                32.6
+    vensig/spec/modulator/ff_cold_xin_0.25                                    2841.6
+    vensig/spec/modulator/ss_cold_xin_0.25                                    1858.2
+    vensig/spec/modulator/ss_hot_xin_0.25                                     1669.7
+    vensig/spec/modulator/tt_xin_-0.5                                         1221.0
+    vensig/spec/modulator/tt_xin_0.0                                          1211.2
+    vensig/spec/modulator/tt_xin_0.25                                         1739.9
+    vensig/spec/ota2_loop/ff_cold                                               14.2
+    vensig/spec/ota2_loop/ss_cold                                               12.0
+    vensig/spec/ota2_loop/ss_hot                                                11.2
+    vensig/spec/ota2_loop/tt                                                    12.0
+    vensig/spec/ota_loop/ff_cold                                                 4.2
+    vensig/spec/ota_loop/ss_cold                                                 3.7
+    vensig/spec/ota_loop/ss_cold_sample_1                                        7.6
+    vensig/spec/ota_loop/ss_cold_sample_10                                       7.9
+    vensig/spec/ota_loop/ss_cold_sample_11                                       8.0
+    vensig/spec/ota_loop/ss_cold_sample_12                                       6.7
+    vensig/spec/ota_loop/ss_cold_sample_13                                       6.1
+    vensig/spec/ota_loop/ss_cold_sample_14                                       3.8
+    vensig/spec/ota_loop/ss_cold_sample_15                                       3.2
+    vensig/spec/ota_loop/ss_cold_sample_16                                       4.8
+    vensig/spec/ota_loop/ss_cold_sample_17                                       6.3
+    vensig/spec/ota_loop/ss_cold_sample_18                                       4.1
+    vensig/spec/ota_loop/ss_cold_sample_19                                       4.2
+    vensig/spec/ota_loop/ss_cold_sample_2                                        7.4
+    vensig/spec/ota_loop/ss_cold_sample_20                                       6.4
+    vensig/spec/ota_loop/ss_cold_sample_21                                       3.2
+    vensig/spec/ota_loop/ss_cold_sample_22                                       4.2
+    vensig/spec/ota_loop/ss_cold_sample_23                                       4.1
+    vensig/spec/ota_loop/ss_cold_sample_24                                       3.9
+    vensig/spec/ota_loop/ss_cold_sample_25                                       3.5
+    vensig/spec/ota_loop/ss_cold_sample_26                                       5.8
+    vensig/spec/ota_loop/ss_cold_sample_27                                       3.3
+    vensig/spec/ota_loop/ss_cold_sample_28                                       4.0
+    vensig/spec/ota_loop/ss_cold_sample_29                                       5.2
+    vensig/spec/ota_loop/ss_cold_sample_3                                        4.7
+    vensig/spec/ota_loop/ss_cold_sample_30                                       5.0
+    vensig/spec/ota_loop/ss_cold_sample_4                                        7.8
+    vensig/spec/ota_loop/ss_cold_sample_5                                        4.7
+    vensig/spec/ota_loop/ss_cold_sample_6                                        5.2
+    vensig/spec/ota_loop/ss_cold_sample_7                                        4.9
+    vensig/spec/ota_loop/ss_cold_sample_8                                        4.0
+    vensig/spec/ota_loop/ss_cold_sample_9                                        4.8
+    vensig/spec/ota_loop/ss_hot                                                  2.4
+    vensig/spec/ota_loop/tt                                                      3.5
+    vensig/spec/power_down/ff_cold                                              24.0
+    vensig/spec/power_down/ss_cold                                              20.6
+    vensig/spec/power_down/ss_hot                                               20.6
+    vensig/spec/power_down/tt                                                   20.8
+    vensig/spec/quantizer_threshold/ff_cold                                    339.7
+    vensig/spec/quantizer_threshold/ss_cold                                    187.1
+    vensig/spec/quantizer_threshold/ss_cold_sample_1                           145.3
+    vensig/spec/quantizer_threshold/ss_cold_sample_10                          134.7
+    vensig/spec/quantizer_threshold/ss_cold_sample_11                          161.3
+    vensig/spec/quantizer_threshold/ss_cold_sample_12                          139.6
+    vensig/spec/quantizer_threshold/ss_cold_sample_13                          134.9
+    vensig/spec/quantizer_threshold/ss_cold_sample_14                          163.7
+    vensig/spec/quantizer_threshold/ss_cold_sample_15                          172.3
+    vensig/spec/quantizer_threshold/ss_cold_sample_16                          202.8
+    vensig/spec/quantizer_threshold/ss_cold_sample_17                          209.8
+    vensig/spec/quantizer_threshold/ss_cold_sample_18                          193.9
+    vensig/spec/quantizer_threshold/ss_cold_sample_19                          186.4
+    vensig/spec/quantizer_threshold/ss_cold_sample_2                           162.3
+    vensig/spec/quantizer_threshold/ss_cold_sample_20                          191.9
+    vensig/spec/quantizer_threshold/ss_cold_sample_21                          203.9
+    vensig/spec/quantizer_threshold/ss_cold_sample_22                          167.5
+    vensig/spec/quantizer_threshold/ss_cold_sample_23                          170.7
+    vensig/spec/quantizer_threshold/ss_cold_sample_24                          158.8
+    vensig/spec/quantizer_threshold/ss_cold_sample_25                          159.4
+    vensig/spec/quantizer_threshold/ss_cold_sample_26                          155.4
+    vensig/spec/quantizer_threshold/ss_cold_sample_27                          153.8
+    vensig/spec/quantizer_threshold/ss_cold_sample_28                          165.2
+    vensig/spec/quantizer_threshold/ss_cold_sample_29                          164.9
+    vensig/spec/quantizer_threshold/ss_cold_sample_3                           174.0
+    vensig/spec/quantizer_threshold/ss_cold_sample_30                          169.9
+    vensig/spec/quantizer_threshold/ss_cold_sample_4                           197.3
+    vensig/spec/quantizer_threshold/ss_cold_sample_5                           162.8
+    vensig/spec/quantizer_threshold/ss_cold_sample_6                           163.6
+    vensig/spec/quantizer_threshold/ss_cold_sample_7                           174.6
+    vensig/spec/quantizer_threshold/ss_cold_sample_8                           170.9
+    vensig/spec/quantizer_threshold/ss_cold_sample_9                           155.5
+    vensig/spec/quantizer_threshold/ss_hot                                     171.3
+    vensig/spec/quantizer_threshold/tt                                         170.6
+    vensig/spec/sndr/ff_cold_amplitude_dbfs_-6_band_hz_20000_tone_hz_4700      346.8
+    vensig/spec/sndr/ss_cold_amplitude_dbfs_-6_band_hz_20000_tone_hz_4700      250.2
+    vensig/spec/sndr/ss_hot_amplitude_dbfs_-6_band_hz_20000_tone_hz_4700       230.8
+    vensig/spec/sndr/tt_amplitude_dbfs_-6_band_hz_20000_tone_hz_4700           231.6
+    vensig/spec/tgate_ron/ff_cold                                                0.3
+    vensig/spec/tgate_ron/ss_cold                                                0.3
+    vensig/spec/tgate_ron/ss_hot                                                 0.3
+    vensig/spec/tgate_ron/tt                                                     0.4
+    integrator1/cells/integrator1                                               49.1
+    integrator1/cells/ota                                                       66.8
+    integrator1/drc                                                             53.7
+    integrator1/faults/array_unit_as_dummy/run/cells/integrator1                 7.8
+    integrator1/faults/array_unit_as_dummy/run/cells/ota                         8.5
+    integrator1/spec/integrator_step/ss_cold_sample_1                           73.0
+    integrator1/spec/integrator_step/ss_cold_sample_10                          23.1
+    integrator1/spec/integrator_step/ss_cold_sample_11                          32.4
+    integrator1/spec/integrator_step/ss_cold_sample_12                          30.3
+    integrator1/spec/integrator_step/ss_cold_sample_13                          19.8
+    integrator1/spec/integrator_step/ss_cold_sample_14                          20.2
+    integrator1/spec/integrator_step/ss_cold_sample_15                          16.9
+    integrator1/spec/integrator_step/ss_cold_sample_16                          23.0
+    integrator1/spec/integrator_step/ss_cold_sample_17                          16.8
+    integrator1/spec/integrator_step/ss_cold_sample_18                          13.2
+    integrator1/spec/integrator_step/ss_cold_sample_19                          19.7
+    integrator1/spec/integrator_step/ss_cold_sample_2                           73.1
+    integrator1/spec/integrator_step/ss_cold_sample_20                          18.0
+    integrator1/spec/integrator_step/ss_cold_sample_21                          21.1
+    integrator1/spec/integrator_step/ss_cold_sample_22                          25.1
+    integrator1/spec/integrator_step/ss_cold_sample_23                          20.4
+    integrator1/spec/integrator_step/ss_cold_sample_24                          21.3
+    integrator1/spec/integrator_step/ss_cold_sample_25                          26.4
+    integrator1/spec/integrator_step/ss_cold_sample_26                          26.8
+    integrator1/spec/integrator_step/ss_cold_sample_27                          26.1
+    integrator1/spec/integrator_step/ss_cold_sample_28                          26.5
+    integrator1/spec/integrator_step/ss_cold_sample_29                          23.1
+    integrator1/spec/integrator_step/ss_cold_sample_3                           59.5
+    integrator1/spec/integrator_step/ss_cold_sample_30                          32.8
+    integrator1/spec/integrator_step/ss_cold_sample_4                           57.5
+    integrator1/spec/integrator_step/ss_cold_sample_5                           43.9
+    integrator1/spec/integrator_step/ss_cold_sample_6                           41.1
+    integrator1/spec/integrator_step/ss_cold_sample_7                           25.6
+    integrator1/spec/integrator_step/ss_cold_sample_8                           27.2
+    integrator1/spec/integrator_step/ss_cold_sample_9                           23.7
+    sum                                                                      21293.8
+    longest                                                                   2841.6  vensig/spec/modulator/ff_cold_xin_0.25

@@ -62,3 +62,10 @@ def test_table(tmp_path, capsys):
     lines = capsys.readouterr().out.splitlines()
     assert lines[-2].split() == ["sum", "10.0"]
     assert lines[-1].split()[:2] == ["longest", "10.0"]
+
+
+def test_folder_holding_runs_is_not_counted_twice(tmp_path):
+    run_folder(tmp_path, "faults/small_load/run/spec/noise/tt", 0, 4)
+    (tmp_path / "faults/small_load/patch.log.cmd").write_text("patch\n")
+    found = dict(run_times.items(tmp_path))
+    assert found == {"faults/small_load/run/spec/noise/tt": pytest.approx(4)}

@@ -12,14 +12,18 @@ def items(root):
     """(item, seconds) for every run folder under root, in path order.
 
     A run folder is one that holds the command line of a tool run
-    (a *.log.cmd file). Its run time is the span of the modification times
-    of every file below it, from the first file written to the last.
+    (a *.log.cmd file) and holds no other run folder, so that no time is
+    counted twice. Its run time is the span of the modification times of
+    every file below it, from the first file written to the last.
     """
     root = Path(root)
     if not root.is_dir():
         raise MeasureError(f"{root} is not a folder")
+    folders = {path.parent for path in root.rglob("*.log.cmd")}
+    leaves = [folder for folder in folders
+              if not any(other != folder and folder in other.parents for other in folders)]
     found = []
-    for folder in sorted({path.parent for path in root.rglob("*.log.cmd")}):
+    for folder in sorted(leaves):
         times = [path.stat().st_mtime for path in folder.rglob("*") if path.is_file()]
         found.append((str(folder.relative_to(root)), max(times) - min(times)))
     if not found:

@@ -9,7 +9,8 @@ switched-capacitor integrators with delaying timing, every loop coefficient
 quantizer, and a three-level switched-capacitor DAC closes both loops. Each
 comparator of the quantizer subtracts its ladder tap from v2 on a
 switched-capacitor front end and hands a single-pair latch a fixed common
-mode. Integrator 1 and its OTA are drawn in Magic. A sinc3 decimator by 128
+mode, and both bits pass a latch that closes at the strobe's fall, so the
+DAC, the pins and the decimator take one decision a period. Integrator 1 and its OTA are drawn in Magic. A sinc3 decimator by 128
 in SystemVerilog (rtl/decimator.sv) turns the bits into a 16-bit word at 40
 kS/s, and a Python model of the loop (vensig/model.py), fed by block
 simulations at each corner, gives the SNDR. The project is judged by the
@@ -134,7 +135,10 @@ of their own: `make time-modulator` (20-period CPU timing at tt and
 ff_cold), `make check-step CORNER=...` (the modulator's time-step settings
 against trtol=1 and a 0.2 ns step), `make crossed` (each block's shortest
 bench at the crossed corners of doc/crossed_corners.rst) and `make
-fault-state` (integrator 1 with Ci1 10% high against the state agreement).
+fault-state` (integrator 1 with Ci1 10% high against the state agreement),
+`make check-codes CORNER=...` (the whole run's codes with the bench's time
+steps against trtol 1) and `make input-cm` (the whole modulator at ss_cold
+with its input common mode 100 mV below and above VCM).
 
 ## Tools
 
@@ -168,8 +172,9 @@ The planted faults of tests/faults are patches that the sign-off runs apply
 to a copy of the project. The transmission gate drawn with the standard
 PMOS is caught by tgate_on_resistance, integrator 1 with one integrating
 unit drawn as a dummy by LVS, the decimator with 22-bit registers by
-decimator_bench, and the OTA with its load devices drawn at a quarter of
-their size (a figure of the model) by sndr. The drawn OTA without the
+decimator_bench, and the OTA with its load devices drawn at an eighth of
+their width and length by flicker_noise, the model's flicker term, on the
+short integrator_noise bench. The drawn OTA without the
 capacitors across its CMFB sensing resistors stops the operating point of
 ota_loop instead of failing phase_margin_cm, which counts as no catch, so
 it stands in signoff/pending as a listed miss. Integrator 1 with Ci1 10%
