@@ -38,31 +38,33 @@ signed off. The datasheet is doc/datasheet.rst.
 
 The table gives each row of the specification and each row of the
 project's own with its worst figure and the view it was judged on. Every
-figure comes from one run of `.ci/run` on a clean clone of commit f4a1c3a
+figure comes from one run of `.ci/run` on a clean clone of commit ccb7031
 (`signoff run signoff/vensig.toml` and `signoff run
-signoff/integrator1.toml`), read from each run folder of that run. That
-run ended SIGNOFF OPEN for signoff/vensig.toml, with every failing item in signoff/pending (state_agreement at ss_cold and the listed fault miss), and SIGNOFF PASS for signoff/integrator1.toml. Integrator 1 (with its own OTA) and the OTA
-of integrator 2 are simulated from their Magic extractions (capacitance
-only), every other block from its schematic with junction areas and
-estimated wire loads; the sndr row comes from the Python model fed by
-block simulations at the same corner, and the decimator's rows from its
-RTL in Icarus and its layout from the OpenROAD flow. Rows that are not
-met stand in signoff/pending.
+signoff/integrator1.toml`), read from the run folders of that run. That
+run ended SIGNOFF OPEN for signoff/vensig.toml, with every failing item in
+signoff/pending (release_cm and input_cm_low at ss_cold, and the listed
+fault miss), and SIGNOFF PASS for signoff/integrator1.toml. Integrator 1
+(with its own OTA) and the OTA of integrator 2 are simulated from their
+Magic extractions (capacitance only), and every other block from its
+schematic with junction areas and estimated wire loads. The sndr row comes
+from the Python model fed by block simulations at the same corner, and the
+decimator's rows from its RTL in Icarus and its layout from the OpenROAD
+flow. Rows that are not met stand in signoff/pending.
 
 | Row | Limit | Worst figure (run) | Bench, view | Status |
 |---|---|---|---|---|
-| sndr | at least 76 dB | 81.674 dB (ss_hot, 4 runs) | sndr, model fed by the extracted OTA and integrator 1 and the schematic quantizer | met |
+| sndr | at least 76 dB | 82.207 dB (tt, 4 runs) | sndr, model fed by the extracted OTA and integrator 1 and the schematic quantizer | met |
 | mean_code | at most 0.02 FS | 0 FS (4 runs) | modulator, extracted integrator 1 and OTA | met |
 | transfer | at most 0.02 FS | 0 FS (2 runs) | modulator, extracted integrator 1 and OTA | met |
 | model_agreement | at most 0.01 FS | 0 FS (4 runs) | modulator, extracted integrator 1 and OTA, model | met |
-| power | at most 2.5 mW | 0.9294 mW (tt) | modulator, extracted integrator 1 and OTA | met |
+| power | at most 2.5 mW | 0.9277 mW (tt) | modulator, extracted integrator 1 and OTA | met |
 | ota_gain | at least 60 dB | 71.6955 dB (sample 4, 30 runs) | ota_loop, extracted OTA | met |
-| settling | at most 85 ns | 59.644 ns (sample 5, 30 runs) | integrator_step, extracted integrator 1 | met |
-| thresholds | at most 40 mV | 29.965 mV (sample 30, 30 runs) | quantizer_threshold, schematic quantizer, extracted OTA | met |
+| settling | at most 85 ns | 60.269 ns (sample 13, 30 runs) | integrator_step, extracted integrator 1 | met |
+| thresholds | at most 40 mV | 10.475 mV (sample 19, 30 runs) | quantizer_threshold, schematic quantizer, extracted OTA | met |
 | phase_margin | at least 55 deg | 85.57 deg (ff_cold, 4 runs) | ota_loop, extracted OTA | met |
 | phase_margin_cm | at least 50 deg | 63.29 deg (ff_cold, 4 runs) | ota_loop, extracted OTA | met |
-| sndr_typical | at least 82 dB (stretch) | 82.343 dB (tt) | sndr, model | met |
-| input_noise | printed (stretch) | 20.276 uV (ss_hot), an estimate from .noise | sndr, extracted OTA | printed |
+| sndr_typical | at least 82 dB (stretch) | 82.207 dB (tt) | sndr, model | met |
+| input_noise | printed (stretch) | 20.276 uV (ss_hot, 4 runs), an estimate from .noise | sndr, extracted OTA | printed |
 | decimator_bench | at most 0 | 0 (tt) | decimator, RTL on Icarus (cocotb) | met |
 | decimator_reset | at most 0 | 0 (tt) | decimator, RTL on Icarus | met |
 | slack_slow | at least 0 ns | 0.913 ns | flow, routed decimator, sky130hd | met |
@@ -71,24 +73,33 @@ met stand in signoff/pending.
 | tgate_on_resistance (own) | at most 1 kOhm | 0.7535 kOhm (ss_cold, 4 runs) | tgate_ron, schematic | met |
 | tail_headroom (own) | at least 50 mV | 61.3888 mV (ss_cold, 4 runs) | ota_loop, extracted OTA | met |
 | phase_margin_cm_hold (own) | at least 50 deg | 63.25 deg (ff_cold, 4 runs) | ota_loop, extracted OTA | met |
-| settling_largest (own) | at most 85 ns | 70.883 ns (ss_hot, 4 runs) | integrator_large, extracted integrator 1 | met |
-| v2_common_mode (own) | at most 20 mV | 3.886 mV (ss_hot, 4 runs) | modulator, extracted integrator 1 and OTA | met |
+| settling_largest (own) | at most 85 ns | 70.937 ns (ss_hot, 4 runs) | integrator_large, extracted integrator 1 | met |
+| v2_common_mode (own) | at most 20 mV | 4.043 mV (ss_hot, 4 runs) | modulator, extracted integrator 1 and OTA | met |
 | decimator_in_loop (own) | at most 0 | 0 (4 runs) | modulator, extracted integrator 1 and OTA, RTL through d_cosim | met |
-| state_agreement (own) | at most 0.015 FS | 0.13298 FS (ss_cold); 0.00416 to 0.00531 FS at the other corners | modulator, extracted integrator 1 and OTA, model | pending |
-| flicker_noise (own) | at most 10 uV | 8.382 uV (ss_hot, 4 runs) | sndr, extracted OTA | met |
-| supply_power_down (own) | printed | 0.926 uA (ff_cold, 4 runs) | power_down, extracted integrator 1 and OTA | printed |
-| reference_power_down (own) | printed | 11.93 uA (ff_cold, 4 runs) | power_down, extracted integrator 1 and OTA | printed |
+| state_agreement (own) | at most 0.015 FS | 0.00673 FS (tt, 4 runs from 0.00362) | modulator, extracted integrator 1 and OTA, model | met |
+| late_flips (own) | at most 0 | 0 (4 runs) | modulator, extracted integrator 1 and OTA | met |
+| flicker_noise (own) | at most 10 uV | 8.382 uV (ss_hot, 4 runs) | integrator_noise, extracted OTA | met |
+| supply_power_down (own) | printed | 0.972 uA (ff_cold, 4 runs) | power_down, extracted integrator 1 and OTA | printed |
+| reference_power_down (own) | printed | 11.927 uA (ff_cold, 4 runs) | power_down, extracted integrator 1 and OTA | printed |
 | cm_error (own) | at most 10 mV | 4.465 mV (ss_hot, 4 runs) | ota_loop, extracted OTA | met |
 | cm_error_mismatch (own) | at most 10 mV | 6.7098 mV (sample 18, 30 runs) | ota_loop, extracted OTA | met |
 | cmfb_tail_margin (own) | at least 50 mV | 113.887 mV (ss_cold, 4 runs) | ota_loop, extracted OTA | met |
 | cmfb_tail_margin_mismatch (own) | at least 50 mV | 110.598 mV (sample 6, 30 runs) | ota_loop, extracted OTA | met |
 | phase_margin_hold (own) | at least 55 deg | 62.65 deg (ss_cold, 4 runs) | ota_loop, extracted OTA | met |
 | phase_margin_ota2 (own) | at least 55 deg | 97.3 deg (ff_cold, 4 runs) | ota2_loop, extracted OTA | met |
-| phase_margin_cm_ota2 (own) | at least 50 deg | 63.79 deg (ff_cold, 4 runs) | ota2_loop, extracted OTA | met |
+| phase_margin_cm_ota2 (own) | at least 50 deg | 63.8 deg (ff_cold, 4 runs) | ota2_loop, extracted OTA | met |
+| phase_margin_hold_ota2 (own) | at least 55 deg | 90.08 deg (ff_cold, 4 runs) | ota2_loop, extracted OTA | met |
+| phase_margin_cm_reset_ota2 (own) | at least 50 deg | 61.64 deg (ff_cold, 4 runs) | ota2_loop, extracted OTA | met |
+| input_cm_low (own) | at least 50 mV | -18.5454 mV (ss_cold; 92 to 109 mV elsewhere) | ota_loop, extracted OTA | pending |
+| input_cm_high (own) | at least 50 mV | 92.7505 mV (ff_cold, 4 runs) | ota_loop, extracted OTA | met |
+| release_cm (own) | at most 100 mV | 317.749 mV (ss_cold; 74.4 to 81.3 mV elsewhere) | integrator_release, extracted integrator 1 and OTA | pending |
 | quantizer_decisions (own) | at most 0 | 0 (4 runs) | quantizer_threshold, schematic quantizer, extracted OTA | met |
-| threshold_corners (own) | at most 40 mV | 5.311 mV (ff_cold, 4 runs) | quantizer_threshold, schematic quantizer, extracted OTA | met |
-| clock_gap_min (own) | at least 2 ns | 2.505 ns (ff_cold, 4 runs) | clock_phases, schematic | met |
-| clock_gap_max (own) | at most 5 ns | 4.5222 ns (ss_hot, 4 runs) | clock_phases, schematic | met |
+| quantizer_decisions_mismatch (own) | at most 0 | 0 (30 runs) | quantizer_threshold, schematic quantizer, extracted OTA | met |
+| quantizer_late_flips (own) | at most 0 | 0 (4 runs) | quantizer_threshold, schematic quantizer, extracted OTA | met |
+| quantizer_late_flips_mismatch (own) | at most 0 | 0 (30 runs) | quantizer_threshold, schematic quantizer, extracted OTA | met |
+| threshold_corners (own) | at most 40 mV | 6.236 mV (ff_cold, 4 runs) | quantizer_threshold, schematic quantizer, extracted OTA | met |
+| clock_gap_min (own) | at least 2 ns | 2.6948 ns (ff_cold, 4 runs) | clock_phases, schematic | met |
+| clock_gap_max (own) | at most 5 ns | 4.518 ns (ss_hot, 4 runs) | clock_phases, schematic | met |
 | sleep_sequence (own) | at most 0 | 0 (4 runs) | clock_phases, schematic | met |
 | dac_decoding (own) | at most 0 | 0 (4 runs) | clock_phases, schematic | met |
 
@@ -98,17 +109,23 @@ with the figures below.
 | Check or row | Limit | Figure | Status |
 |---|---|---|---|
 | DRC (KLayout deck and Magic) | no violation | none in integrator1 and ota | met |
-| LVS | match | integrator1 65 devices and 28 ports, ota 37 devices and 9 ports | met |
-| Extraction (capacitance) | | integrator1 4896 fF, ota 3682 fF of wiring | done |
-| settling, extracted, 30 samples at ss_cold | at most 85 ns | 59.644 ns (sample 5; 30 values from 56.329 to 59.644) | met |
+| LVS | match | integrator1 65 devices and 26 ports, ota 37 devices and 9 ports | met |
+| Extraction (capacitance) | | integrator1 4895 fF, ota 3682 fF of wiring | done |
+| settling, extracted, 30 samples at ss_cold | at most 85 ns | 60.269 ns (sample 13; 30 values from 56.901 to 60.269) | met |
 | Planted fault array_unit_as_dummy | caught | caught by LVS | met |
 
-The modulator runs 400 periods from a supply ramp with en and rst_n low,
-then the start-up sequence, with the decimator in Icarus beside it and the
-model's block simulations in two more ngspice processes, and takes the mean
-of codes 32 to 287. The CPU time of that run and of the whole sign-off is
-recorded in doc/cpu_time.rst (sections 8 and 9). The run above took 110 minutes, set by the ff_cold modulator run (5008 s of CPU, about 96 minutes from start to end), against the 30 minutes asked of it; this stands in signoff/pending.
-
+The modulator runs from a supply ramp with en and rst_n low, then the
+start-up sequence, with the decimator in Icarus beside it. At +0.25 FS it
+runs 383 periods, enough for the decimator's third word, with the model's
+block simulations in two more ngspice processes, and at the transfer
+inputs it runs 287 periods on transistors alone. Mean codes are taken over
+codes 32 to 287. A source that drives nothing sets time-step breakpoints
+in the window where the phases start, so that no step spans a phase edge.
+The run above took 48 minutes on an 8-core machine, set by the ff_cold
+modulator run (2560 s of CPU, 47 minutes from start to end), against 45
+minutes asked of it and the 30 that the specification aims at. This stands
+in signoff/pending, and the CPU time note (section 11) lists every item of
+the run.
 
 ## Use
 
