@@ -62,8 +62,10 @@ rst_n           input      active-low reset, released synchronously to clk
 en              input      enable, which powers the bias, OTAs and
                            comparators down and holds the loop in reset
                            while low
-q_high          output     quantizer bit, high when v2 > +VREF/4
-q_low           output     quantizer bit, high when v2 > -VREF/4
+q_high          output     quantizer bit, high when v2 > +VREF/4, held
+                           from the strobe's fall through phase 2
+q_low           output     quantizer bit, high when v2 > -VREF/4, held
+                           from the strobe's fall through phase 2
 clk_bit         output     5.12 MHz bit clock, whose rising edge starts
                            phase 2 with both bits stable
 clear_n         output     low while the loop is in reset, the decimator's
@@ -92,6 +94,7 @@ Bit rate                            5.12                MHz
 Reference, refp - refn              0.8                 V
 Bias current, ibias                 10                  uA
 Full scale (FS)                     +-0.8               V
+Input common mode         VCM-0.1   VCM       VCM+0.1   V
 Usable input                        0.95                FS
 Band                                20                  kHz
 Oversampling ratio                  128
@@ -99,7 +102,15 @@ Output word rate                    40                  kS/s
 ========================  ========  ========  ========  ======
 
 The reference and the input are centred on vdd/2, and the input's common
-mode is VCM, the middle tap of the quantizer's ladder. A level of 0 dBFS is
+mode is nominally VCM, the middle tap of the quantizer's ladder. An input
+common mode away from VCM reaches OTA1's inputs through Cs1 in proportion
+to the share of codes at +-1, and moves them by up to the same amount the
+other way (design note 1.102). With the input 100 mV below VCM, OTA1's tail
+cascode keeps 92 to 109 mV above Vdsat at tt, ss_hot and ff_cold but falls
+18.5 mV below it at ss_cold, and with the input 100 mV above VCM the tail
+and pair keep 92.8 mV or more at every corner (rows input_cm_low and
+input_cm_high, run ccb7031). The low end of the range is therefore not yet
+met at ss_cold and stands in signoff/pending. A level of 0 dBFS is
 a sine of 0.8 V peak differential, and -6 dBFS is 0.4 V peak. The loop
 stays stable to about 0.95 FS and overloads at 0 dBFS, so 0.95 FS is the
 usable range. The clock's duty cycle may lie anywhere from 40% to 60%,
@@ -142,9 +153,9 @@ ff_cold    ff       1.98 V  -40 C        low
 =============================
 
 Every measured figure in this section comes from one run of the CI script
-on a clean clone of commit f4a1c3a, which ran `signoff run` on
+on a clean clone of commit ccb7031, which ran `signoff run` on
 signoff/vensig.toml and on signoff/integrator1.toml. The tables call it run
-f4a1c3a. The source column names the view that a figure was taken on.
+ccb7031. The source column names the view that a figure was taken on.
 Extracted means integrator 1 and the OTAs from their extractions with the
 rest on schematics, schematic means the block on its schematic, model
 means the Python model fed by block simulations at the same corner, RTL
@@ -156,48 +167,47 @@ flow.
 
 The converter's figures are given below against the specification's
 limits. Mean code errors are the mean of codes 32 to 287 of a
-whole-modulator run of 400 periods against the ideal. The model's figures
+whole-modulator run (383 periods at +0.25 FS, 287 at the other inputs)
+against the ideal. The model's figures
 at -6 dBFS come from 65,536 codes of a coherent tone at 4765.6 Hz, the one
 nearest 4.7 kHz.
 
 ==================  ========================  ===========  ==================  ==========  =======
 Parameter           Condition                 Limit        Worst figure        Source      Run
 ==================  ========================  ===========  ==================  ==========  =======
-SNDR                -6 dBFS, 4.7 kHz, 20 kHz  >= 76 dB     81.67 dB (ss_hot)   model       f4a1c3a
+SNDR                -6 dBFS, 4.7 kHz, 20 kHz  >= 76 dB     82.21 dB (tt)       model       ccb7031
                     band, every corner
-SNDR, typical       as above, tt (stretch)    >= 82 dB     82.34 dB            model       f4a1c3a
-SNR                 as above, every corner    printed      81.99 dB (ss_hot)   model       f4a1c3a
-SFDR                as above, every corner    printed      93.66 dB (ss_hot)   model       f4a1c3a
-Peak SNDR           level sweep, 4.7 kHz,     printed      85.90 dB at -1      model       f4a1c3a
-                    every corner                           dBFS (ss_hot)
-Input noise         in band, .noise of        printed      20.28 uV (ss_hot)   extracted   f4a1c3a
+SNDR, typical       as above, tt (stretch)    >= 82 dB     82.21 dB            model       ccb7031
+Input noise         in band, .noise of        printed      20.28 uV (ss_hot)   extracted   ccb7031
                     integrator 1 with kT/C,
                     an estimate (stretch)
-OTA1 flicker noise  78 Hz to 20 kHz, input    <= 10 uV     8.38 uV (ss_hot)    extracted   f4a1c3a
+OTA1 flicker noise  78 Hz to 20 kHz, input    <= 10 uV     8.38 uV (ss_hot)    extracted   ccb7031
                     referred (own)
-Mean code error     +0.25 FS, every corner    <= 0.02 FS   0 FS at every       extracted   f4a1c3a
+Mean code error     +0.25 FS, every corner    <= 0.02 FS   0 FS at every       extracted   ccb7031
                                                            corner
-Mean code error     -0.5 FS and 0 FS, tt      <= 0.02 FS   0 FS at both        extracted   f4a1c3a
-Model agreement     mean code, +0.25 FS,      <= 0.01 FS   0 FS at every       model       f4a1c3a
+Mean code error     -0.5 FS and 0 FS, tt      <= 0.02 FS   0 FS at both        extracted   ccb7031
+Model agreement     mean code, +0.25 FS,      <= 0.01 FS   0 FS at every       model       ccb7031
                     every corner                           corner
-State agreement     v2 against the model      <= 0.015 FS  0.133 FS (ss_cold,  model       f4a1c3a
-                    replayed, +0.25 FS (own)               unmet), 0.0053
-                                                           elsewhere
-Power               tt, +0.25 FS, modulator   <= 2.5 mW    0.929 mW            extracted   f4a1c3a
+State agreement     v2 against the model      <= 0.015 FS  0.0067 FS (tt),     model       ccb7031
+                    replayed, +0.25 FS (own)               0.0050 (ss_cold)
+Late flips          bit changes from clk_bit  0 (own)      0 at every corner   extracted   ccb7031
+                    to the next strobe,
+                    +0.25 FS
+Power               tt, +0.25 FS, modulator   <= 2.5 mW    0.928 mW            extracted   ccb7031
                     and clock generator
-Decimator in the    words against the         0 (own)      0 at every corner   RTL         f4a1c3a
+Decimator in the    words against the         0 (own)      0 at every corner   RTL         ccb7031
 loop                model's sinc3, every
                     corner
-Decimator errors    cocotb on Icarus,         0            0                   RTL         f4a1c3a
+Decimator errors    cocotb on Icarus,         0            0                   RTL         ccb7031
                     words against the model
-Decimator reset     Icarus, unknown output    0            0                   RTL         f4a1c3a
+Decimator reset     Icarus, unknown output    0            0                   RTL         ccb7031
                     bits after reset
-Slack, slow         OpenROAD flow, slow       >= 0 ns      0.913 ns            layout      f4a1c3a
+Slack, slow         OpenROAD flow, slow       >= 0 ns      0.913 ns            layout      ccb7031
                     Liberty corner, 5%
                     derate
-Slack, fast         fast Liberty corner,      >= 0 ns      0.286 ns            layout      f4a1c3a
+Slack, fast         fast Liberty corner,      >= 0 ns      0.286 ns            layout      ccb7031
                     5% derate
-Route violations    routed decimator          0            0                   layout      f4a1c3a
+Route violations    routed decimator          0            0                   layout      ccb7031
 ==================  ========================  ===========  ==================  ==========  =======
 
 4.2 Blocks
@@ -211,45 +221,58 @@ no mismatch.
 =======================  ========================  ===============  ===================  ==========  =======
 Parameter                Condition                 Limit            Worst figure         Source      Run
 =======================  ========================  ===============  ===================  ==========  =======
-OTA DC gain              30 samples                >= 60 dB         71.7 dB (sample 4)   extracted   f4a1c3a
-Settling, 0.4 V step     to 0.1%, integrator       <= 85 ns         59.6 ns (sample 5)   extracted   f4a1c3a
+OTA DC gain              30 samples                >= 60 dB         71.7 dB (sample 4)   extracted   ccb7031
+Settling, 0.4 V step     to 0.1%, integrator       <= 85 ns         60.3 ns (sample 13)  extracted   ccb7031
                          load, 30 samples
-Settling, largest step   0.78 V to 0.1%, real      <= 85 ns (own)   70.9 ns (ss_hot)     extracted   f4a1c3a
+Settling, largest step   0.78 V to 0.1%, real      <= 85 ns (own)   70.9 ns (ss_hot)     extracted   ccb7031
                          phases
-Threshold error          each threshold from       <= 40 mV         30.0 mV (sample 30)  schematic   f4a1c3a
+Threshold error          each threshold from       <= 40 mV         10.5 mV (sample 19)  schematic   ccb7031
                          +-VREF/4, 30 samples
-Threshold error          three common modes of v2  <= 40 mV (own)   5.31 mV (ff_cold)    schematic   f4a1c3a
-Wrong decisions          v2 beyond 40 mV of both   0 (own)          0 (1 in sample 30,   schematic   f4a1c3a
-                         thresholds                                 not judged)
-Phase margin, OTA1       differential, integrate   >= 55 deg        85.6 deg (ff_cold)   extracted   f4a1c3a
-Phase margin, OTA1       common mode, integrate    >= 50 deg        63.3 deg (ff_cold)   extracted   f4a1c3a
-Phase margin, OTA1       differential, hold        >= 55 deg (own)  62.7 deg (ss_cold)   extracted   f4a1c3a
-Phase margin, OTA1       common mode, hold and     >= 50 deg (own)  63.3 deg (ff_cold)   extracted   f4a1c3a
+Threshold error          three common modes of v2  <= 40 mV (own)   6.24 mV (ff_cold)    schematic   ccb7031
+Wrong decisions          first code other than     0 (own)          0, and 0 in 30       schematic   ccb7031
+                         level 0, or v2 beyond                      samples
+                         40 mV of both thresholds
+Late flips               bits changed from the     0 (own)          0, and 0 in 30       schematic   ccb7031
+                         strobe's fall to the end                   samples
+                         of the next phase 2
+Phase margin, OTA1       differential, integrate   >= 55 deg        85.6 deg (ff_cold)   extracted   ccb7031
+Phase margin, OTA1       common mode, integrate    >= 50 deg        63.3 deg (ff_cold)   extracted   ccb7031
+Phase margin, OTA1       differential, hold        >= 55 deg (own)  62.7 deg (ss_cold)   extracted   ccb7031
+Phase margin, OTA1       common mode, hold and     >= 50 deg (own)  63.3 deg (ff_cold)   extracted   ccb7031
                          reset
-Phase margin, OTA2       differential, integrate   >= 55 deg (own)  97.3 deg (ff_cold)   extracted   f4a1c3a
-Phase margin, OTA2       common mode, integrate    >= 50 deg (own)  63.8 deg (ff_cold)   extracted   f4a1c3a
-OTA tail margin          Vds above Vdsat           >= 50 mV (own)   61.4 mV (ss_cold)    extracted   f4a1c3a
-OTA common-mode error    output from vcm           <= 10 mV (own)   4.47 mV (ss_hot)     extracted   f4a1c3a
-OTA common-mode error    30 samples                <= 10 mV (own)   6.71 mV (sample 18)  extracted   f4a1c3a
-CMFB tail margin         Vds above Vdsat           >= 50 mV (own)   113.9 mV (ss_cold)   extracted   f4a1c3a
-CMFB tail margin         30 samples                >= 50 mV (own)   110.6 mV (sample 6)  extracted   f4a1c3a
-v2 common mode           from vcm before each      <= 20 mV (own)   3.89 mV (ss_hot)     extracted   f4a1c3a
+Phase margin, OTA2       differential, integrate   >= 55 deg (own)  97.3 deg (ff_cold)   extracted   ccb7031
+Phase margin, OTA2       common mode, integrate    >= 50 deg (own)  63.8 deg (ff_cold)   extracted   ccb7031
+Phase margin, OTA2       differential, hold        >= 55 deg (own)  90.1 deg (ff_cold)   extracted   ccb7031
+Phase margin, OTA2       common mode, reset        >= 50 deg (own)  61.6 deg (ff_cold)   extracted   ccb7031
+OTA tail margin          Vds above Vdsat           >= 50 mV (own)   61.4 mV (ss_cold)    extracted   ccb7031
+Input range, low end     input at VCM - 100 mV,    >= 50 mV (own)   -18.5 mV (ss_cold,   extracted   ccb7031
+                         tail and pair margin                       unmet)
+Input range, high end    input at VCM + 100 mV,    >= 50 mV (own)   92.8 mV (ff_cold)    extracted   ccb7031
+                         tail and pair margin
+OTA common-mode error    output from vcm           <= 10 mV (own)   4.47 mV (ss_hot)     extracted   ccb7031
+OTA common-mode error    30 samples                <= 10 mV (own)   6.71 mV (sample 18)  extracted   ccb7031
+Output common mode at    from vcm, release         <= 100 mV (own)  317.7 mV (ss_cold,   extracted   ccb7031
+release                  through 20 periods                         unmet), 81.3 mV
+                                                                    elsewhere
+CMFB tail margin         Vds above Vdsat           >= 50 mV (own)   113.9 mV (ss_cold)   extracted   ccb7031
+CMFB tail margin         30 samples                >= 50 mV (own)   110.6 mV (sample 6)  extracted   ccb7031
+v2 common mode           from vcm before each      <= 20 mV (own)   4.04 mV (ss_hot)     extracted   ccb7031
                          strobe, +0.25 FS
-Switch on-resistance     0.41 V to 1.21 V          <= 1 kOhm (own)  0.754 kOhm           schematic   f4a1c3a
+Switch on-resistance     0.41 V to 1.21 V          <= 1 kOhm (own)  0.754 kOhm           schematic   ccb7031
                                                                     (ss_cold)
-Clock non-overlap        between phase families    >= 2 ns (own)    2.51 ns (ff_cold)    schematic   f4a1c3a
-Clock non-overlap        between phase families    <= 5 ns (own)    4.52 ns (ss_hot)     schematic   f4a1c3a
-Sleep sequence errors    en low, en raised         0 (own)          0                    schematic   f4a1c3a
+Clock non-overlap        between phase families    >= 2 ns (own)    2.69 ns (ff_cold)    schematic   ccb7031
+Clock non-overlap        between phase families    <= 5 ns (own)    4.52 ns (ss_hot)     schematic   ccb7031
+Sleep sequence errors    en low, en raised         0 (own)          0                    schematic   ccb7031
                          without rst_n
-DAC decoding errors      against the truth table   0 (own)          0                    schematic   f4a1c3a
+DAC decoding errors      against the truth table   0 (own)          0                    schematic   ccb7031
 =======================  ========================  ===============  ===================  ==========  =======
 
 The samples named in the table are the worst of the 30. The threshold rows
 use the schematic quantizer with the extracted OTA of integrator 2 driving
-it. The wrong decisions are judged at the four corners; the 30th mismatch
-sample at ss_cold printed one, with a 58.5 mV spread of its decisions,
-which design note 1.68 keeps beside the bit lost in the modulator run at
-ss_cold.
+it. The first code after a release is held at level 0 by design and is
+checked apart from the threshold searches (design note 1.90). The output
+common mode at the release misses its row at ss_cold, where the OTAs' bias
+is not yet up 2.06 us after en (design notes 1.103 and 1.106).
 
 5. Error budget
 ===============
@@ -297,8 +320,9 @@ band as sampled white noise, and a third of it lies above 100 MHz
 first-stage loads were lengthened (design notes 1.80 to 1.83). Leak and
 settling each add less than 1e-11 V^2 to the quantization line. The model
 keeps a
-5.7 dB margin on the 76 dB limit at ss_hot, and the 82 dB stretch row is
-met at typical (82.34 dB).
+5.7 dB margin on the 76 dB limit at ss_hot in run ef40cbe. In run ccb7031
+the lowest SNDR is 82.21 dB at tt (82.25 dB at ss_hot), a 6.2 dB margin,
+and the 82 dB stretch row is met at typical.
 
 6. Noise transfer and quantizer gain
 ====================================
@@ -340,7 +364,8 @@ Ideal SQNR, -6 dBFS, 20 kHz   89.5 dB                      89.3 dB (model test)
 bench of a sign-off run (default build/signoff/vensig). Each one shows the
 typical corner and the corner of lowest SNDR at -6 dBFS, and its title names
 the run folder and the run's verdict. The pictures below were drawn from
-run f4a1c3a, whose sign-off folder was copied to build/ci_f4a1c3a.
+run ccb7031, whose sign-off folder was copied to build/ci_ccb7031. At -6
+dBFS the lowest SNDR of that run is at tt, so the one curve is both.
 
 The first picture is the one-sided output spectrum at -6 dBFS with the
 20 kHz band marked.
@@ -364,7 +389,8 @@ In normal operation en and rst_n are high. The start-up sequence raises en
 with rst_n low, waits 2 us for the bias, then releases rst_n, which the
 clock generator takes in on a falling edge of clk. The first code after the
 release is level 0, and the first decision is taken in the first whole
-phase 1 after it. The decimator's valid stays low until the first word
+phase 1 after it. Each decision is held at the pins from the strobe's fall
+through the next phase 2, where the DAC takes it. The decimator's valid stays low until the first word
 whose kernel holds only codes taken after the release, the third. The modulator bench starts
 every corner from a supply ramp with en and rst_n low.
 
@@ -387,9 +413,9 @@ high    high    clear   normal operation
 ======  ======  ======  ====================================================
 
 In reset each OTA's inputs are tied to VCMI and its outputs are shorted
-together, which clears the integrating capacitors. The SR latches read
-level 0, the divider is held in phase 1 and the decimator is cleared. A rise
-of en alone never restarts the loop. In run f4a1c3a the clock_phases bench
+together, which clears the integrating capacitors. The comparators'
+latches and the bit register read level 0, the divider is held in phase 1 and the decimator is cleared. A rise
+of en alone never restarts the loop. In run ccb7031 the clock_phases bench
 found no wrong phase, strobe, bit-clock edge or latch state in these
 sequences at any corner (section 4.2).
 
@@ -397,7 +423,7 @@ sequences at any corner (section 4.2).
 -----------------------
 
 The power_down bench holds en and rst_n low with the clock running and reads
-the currents below (extracted, run f4a1c3a). The quantizer's ladder stays
+the currents below (extracted, run ccb7031). The quantizer's ladder stays
 across refp and refn in power-down, so the reference keeps supplying about
 10 uA until it is switched off outside the IP.
 
@@ -408,7 +434,7 @@ Corner     Supply current  Reference
 tt         0.72 uA         10.00 uA
 ss_cold    0.55 uA         9.14 uA
 ss_hot     0.64 uA         8.61 uA
-ff_cold    0.93 uA         11.93 uA
+ff_cold    0.97 uA         11.93 uA
 =========  ==============  ==============
 
 9. Offset
@@ -417,7 +443,7 @@ ff_cold    0.93 uA         11.93 uA
 The offset is not trimmed, and no figure of it with mismatch has been
 measured. The modulator bench runs without mismatch samples, and at tt
 with the input at 0 FS the mean of codes 32 to 287 was exactly 0 (run
-f4a1c3a). A mean of 256 three-level codes moves in steps of 1/256 FS (3.1
+ccb7031). A mean of 256 three-level codes moves in steps of 1/256 FS (3.1
 mV), so that
 figure bounds only the offset of the nominal circuit, and only to about that
 step.
@@ -426,7 +452,7 @@ step.
 ==========
 
 Integrator 1 with its OTA is drawn in Magic from the kit's device
-generators, and run f4a1c3a found no DRC violation and an LVS match in
+generators, and run ccb7031 found no DRC violation and an LVS match in
 both cells. From the bottom, the cell holds the OTA, one row of switches and the
 common-centroid capacitor array (Integrator 1 layout, section 1). The
 picture below is drawn by `make layout-image` from the GDS that
