@@ -214,3 +214,43 @@ most of them up, as the phase NAND loads the gap reader more than the
 inverter that it replaces, so the upper end at ff_cold_rc_high keeps
 0.19 ns where it kept 0.32 ns. The clock supply falls by 1.0 to 1.2 uA at the locked corners
 against design note 1.55.
+
+6. Circuit of ccb7031
+=====================
+
+`make crossed` was run on the circuit of commit ccb7031, with the bit
+register, the lean clock generator and the OTA of design note 1.83, at the
+six crossed corners with no mismatch (build/sim/crossed). ota_loop and
+ota2_loop ran on the extracted OTA, integrator_step and integrator_release
+on the extracted integrator 1, and the rest on schematics. The table gives
+every row that misses at a crossed corner, and every other row was met at
+all six.
+
+===========================  ===============  ================  ===============================
+Row                          Corner           Figure            Limit held at the locked corners
+===========================  ===============  ================  ===============================
+tail_headroom                sf_cold_low      42.1 mV           at least 50 mV
+cm_error                     fs_hot_low       46.6 mV           at most 10 mV
+phase_margin_hold            ff_cold_rc_high  54.71 deg         at least 55 deg
+input_cm_low                 sf_cold_low      -37.3 mV          at least 50 mV
+input_cm_low                 ss_cold_rc_low   33.3 mV           at least 50 mV
+input_cm_high                fs_hot_low       44.7 mV           at least 50 mV
+release_cm                   ss_cold_high     354.5 mV          at most 100 mV
+release_cm                   sf_cold_low      338.0 mV          at most 100 mV
+release_cm                   ss_cold_rc_low   323.6 mV          at most 100 mV
+release_cm                   ff_cold_rc_high  110.5 mV          at most 100 mV
+===========================  ===============  ================  ===============================
+
+At fs_hot_low the CMFB's sensing device stands 45.2 mV below Vdsat
+(ota_loop.error_sense_margin_mv), which is the cause of review row B3, and
+the threshold search there finds no q_low transition at the lower common
+mode, so quantizer_decisions, threshold_corners and quantizer_late_flips
+give no value at that corner. At the five other crossed corners the
+quantizer reads 13.3 mV of threshold error at most, with no wrong decision
+and no late flip. The phase margins read 81.2 deg (differential) and 59.8
+deg (common mode) at least, OTA2's hold and reset margins 72.5 and 57.8
+deg at least, the 0.4 V step settles in 59.1 ns at most, the switches read
+0.754 kOhm at most, and the clock gaps lie between 2.54 and 4.76 ns with
+no sleep or decoding error. The misses stand in signoff/pending
+(crossed_tail_margin, crossed_cm_range, crossed_hold_margin,
+crossed_input_range, crossed_release).
