@@ -110,7 +110,13 @@ cascode keeps 92 to 109 mV above Vdsat at tt, ss_hot and ff_cold but falls
 18.5 mV below it at ss_cold, and with the input 100 mV above VCM the tail
 and pair keep 92.8 mV or more at every corner (rows input_cm_low and
 input_cm_high, run ccb7031). The low end of the range is therefore not yet
-met at ss_cold and stands in signoff/pending. A level of 0 dBFS is
+met at ss_cold and stands in signoff/pending. The whole modulator was run
+at ss_cold with +0.25 FS in and the input common mode 100 mV below and
+100 mV above VCM (`make input-cm`, build/sim/input_cm, on the circuit of
+ccb7031). Both runs gave a mean of codes 32 to 287 of exactly 0.25 FS, the
+decimator's word equal to the model's, a state agreement of 0.0056 and
+0.0052 FS, and no late flip, so the codes hold at both ends even where the
+tail's cascode has left saturation. A level of 0 dBFS is
 a sine of 0.8 V peak differential, and -6 dBFS is 0.4 V peak. The loop
 stays stable to about 0.95 FS and overloads at 0 dBFS, so 0.95 FS is the
 usable range. The clock's duty cycle may lie anywhere from 40% to 60%,
