@@ -904,6 +904,16 @@ an error. The cocotb runner passes its own sys.path to the simulator as
 PYTHONPATH and drops a PYTHONPATH given in its environment. The bench now
 puts the project root and benches/ on sys.path before it starts the run.
 
+1.72 OTA2 bench driving phase sources that were removed (ota2_loop, tt)
+-----------------------------------------------------------------------
+
+Once the clock generator lost p1_b and p2_b (note 1.111), the ota2_loop
+deck still set the levels of its vp1b and vp2b sources for the hold and
+reset networks, which had been written beside that change, and ngspice
+stopped with "no such device or model name vp1b" (build/sim/merged_tt).
+The two alter lines of each network were removed. The bench then gave the
+same margins as before at the four corners (build/sim/merged_ota2).
+
 1.80 Longer loads at the same W/L (ota_loop, every corner)
 ----------------------------------------------------------
 
