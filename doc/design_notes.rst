@@ -1539,3 +1539,14 @@ states part by a millivolt cannot give, and it stays failed. Comparing
 only the codes before the first decision that falls within the two runs'
 difference of v2 would test the latches alone; it has not been written.
 The bench's run took 1084 s of CPU and the reference 2374 s, side by side.
+
+The same check on the merged circuit of ccb7031, with the bit register and
+383 periods (build/sim/check_codes_ss_cold, rerun), gave the same picture.
+v1 of the two runs differs by 0.2 to 0.8 mV from code 8 on, integrator 2
+integrates that difference, and v2 before the strobe is 0.2 mV apart at
+code 12, 3.0 mV at code 40 and 12.2 mV at code 82, where it read
+187.0 mV in the bench's run and 199.2 mV in the reference, either side of
+q_high's threshold. The codes agree up to code 81 and 104 of the 384
+differ. Neither run has a late flip (0 in each, counted from both runs'
+traces with vensig.codes.late_flips). The bench's run took 1276 s of CPU
+and the reference 2688 s, beside other simulations.

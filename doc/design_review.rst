@@ -485,9 +485,9 @@ The findings are listed in the order of the review, serious ones first.
      - modulator.late_flips at every corner (row late_flips) and
        modulator.state_error_fs (row state_agreement) in the sign-off run.
        make check-codes CORNER=ss_cold against trtol 1 (design note 1.113):
-       no late flip in either run, and the codes part at code 82 after a
-       smooth drift, which stands in signoff/pending (check_codes), as does
-       make check-step (step_check).
+       no late flip in either run, and the codes part at code 82 after v2
+       drifts 12.2 mV apart, which stands in signoff/pending (check_codes),
+       as does make check-step (step_check).
    * - B2
      - Sample 30 of the threshold bench at ss_cold gave the thresholds row
        its worst figure (29.97 mV) and one wrong decision, and
