@@ -507,6 +507,14 @@ ff_cold cost 1.67 times tt in that run, against 1.39 in the 20-period runs
 side by side of section 10, so the aim of 1.25 is missed
 (signoff/pending, newton_ff_cold).
 
+A second run of `.ci/run` on a clean clone of commit 1262d44, whose
+circuits and benches are those of ccb7031, started at 06:50 UTC on the
+same machine and took 37 minutes, with the same verdicts. Its modulator
+runs took 1072, 1130, 1049 and 1979 s of transient CPU at tt, ss_cold,
+ss_hot and ff_cold, and 815 and 803 s at 0 and -0.5 FS, so ff_cold cost
+1.85 times tt there. The two runs show how much a run's time depends on
+the machine's load.
+
 The time-outs are three times the longest runs of this run: 145 minutes
 for the modulator bench (47.4 minutes), 18 minutes for the sndr bench (5.8)
 and for the threshold search (5.7). The flow keeps three times the 7.8

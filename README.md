@@ -122,8 +122,10 @@ inputs it runs 287 periods on transistors alone. Mean codes are taken over
 codes 32 to 287. A source that drives nothing sets time-step breakpoints
 in the window where the phases start, so that no step spans a phase edge.
 The run above took 48 minutes on an 8-core machine, set by the ff_cold
-modulator run (2560 s of CPU, 47 minutes from start to end), against 45
-minutes asked of it and the 30 that the specification aims at. This stands
+modulator run (2560 s of CPU, 47 minutes from start to end), and a second
+clean-clone run of commit 1262d44, with the same circuits and benches,
+took 37 minutes, against 45 minutes asked of it and the 30 that the
+specification aims at. This stands
 in signoff/pending, and the CPU time note (section 11) lists every item of
 the run.
 
